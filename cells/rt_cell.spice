@@ -25,4 +25,10 @@ XPD2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.6
 * pull-ups: hvt and long, weak for write at sf and for standby leakage (DR12)
 XPU1 Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPU2 QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wire loads of this cell's share of the lines, to be dropped once the cell is drawn (the
+* extraction has the wires): bitlines on met1 over a 2.2 um cell height, wordline on met2
+* strapping the poly over a 4.0 um cell width, about 0.14 fF/um each with the neighbours.
+CWBL BL VSS 0.3f
+CWBLB BLB VSS 0.3f
+CWWL WL VSS 0.56f
 .ends rt_cell
