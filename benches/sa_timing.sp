@@ -1,0 +1,160 @@
+* sa_timing: rt_sa alone, driven like the reads and writes of one bit, 20 fF on Q.
+* Bench parts (ideal, bench only): the selected column's bitlines BL/BLB (13 fF each, Cbit)
+* joined to DL/DLB by an ideal switch of 2 kOhm standing for the mux leg while SEL is high; the
+* rest of the data line's own load (mux leg junctions and write driver, 12 fF budget less the
+* SA's share) as 6 fF on DL and on DLB; the bitline precharge as a 1 kOhm switch to VDD while
+* PREB is low; the read cell as a current sink on BL or BLB while the wordline is up; the write
+* driver as a 500 Ohm switch to ground on DL or DLB while WE is up.
+* Six 5 ns cycles: A read 0, B read 1, C write 0 (DL low), D read 0, E write 1 (DLB low),
+* F read 1. Each cycle: SAE falls at its start (SAE is held high from the read until the next
+* access, DR6), PREB rises at +0.1 ns, the wordline (and SEL) at +0.6 ns (architecture steps 2, 3). Read: the cell sinks
+* 9 uA, so the split grows by about 110 mV in 300 ps; SAE rises (50 ps edge) when the split on
+* DL/DLB reaches 110 mV, found by a first run with SAE held low (tsplit); the wordline and SEL
+* fall 0.6 ns after SAE, and PREB falls 0.1 ns later, so DL/DLB recharge while SAE is still
+* high. Write: the driver pulls one line to 0 V from +0.6 to +2.3 ns, while SAE is low; PREB
+* falls at +2.4 ns and the SA's own precharge alone brings DL/DLB back (SEL is off).
+* Figures: split_mv (DL-DLB magnitude at SAE 50 %, cycle B), sae_q_ns (SAE 50 % to Q 50 %, the
+* slowest of B rise, D fall, F rise), q_ok (1 when Q is right after every read and holds through
+* the recharge under SAE high and through both writes under SAE low: it never crosses 10 %/90 %
+* of VDD outside the windows that follow SAE's rises), pre_ns (PREB 50 % to DL within 10 mV of
+* VDD after the write of cycle C, SA's precharge alone), c_dl_ff (small-signal capacitance into
+* DL of a second rt_sa, SAE low, PREB high, DL and DLB at VDD, at 100 MHz).
+.include ../cells/rt_sa.spice
+.param tsp=1.2n
+.param iread=9u
+.param cp=5n
+* cycle starts
+.param ta=0 tb={cp} tc={2*cp} td={3*cp} te={4*cp} tf={5*cp}
+* read timing in a cycle: wordline on at +0.6 ns, SAE 50 % at +0.6 ns + tsp
+.param twl=0.6n
+VDD vdd 0 {vdd}
+* SAE: read cycles A, B, D, F rise at the split; falls at the start of B, C, E, F
+VSAE sae 0 PWL(0 0
++ {ta+twl+tsp-25p} 0 {ta+twl+tsp+25p} {vdd}
++ {tb} {vdd} {tb+50p} 0 {tb+twl+tsp-25p} 0 {tb+twl+tsp+25p} {vdd}
++ {tc} {vdd} {tc+50p} 0
++ {td+twl+tsp-25p} 0 {td+twl+tsp+25p} {vdd}
++ {te} {vdd} {te+50p} 0
++ {tf+twl+tsp-25p} 0 {tf+twl+tsp+25p} {vdd})
+* PREB: high at +0.2 ns; low 0.7 ns after SAE in reads, at +2.4 ns in writes
+VPREB preb 0 PWL(0 0
++ {ta+0.1n} 0 {ta+0.15n} {vdd} {ta+twl+tsp+0.7n} {vdd} {ta+twl+tsp+0.75n} 0
++ {tb+0.1n} 0 {tb+0.15n} {vdd} {tb+twl+tsp+0.7n} {vdd} {tb+twl+tsp+0.75n} 0
++ {tc+0.1n} 0 {tc+0.15n} {vdd} {tc+2.4n} {vdd} {tc+2.45n} 0
++ {td+0.1n} 0 {td+0.15n} {vdd} {td+twl+tsp+0.7n} {vdd} {td+twl+tsp+0.75n} 0
++ {te+0.1n} 0 {te+0.15n} {vdd} {te+2.4n} {vdd} {te+2.45n} 0
++ {tf+0.1n} 0 {tf+0.15n} {vdd} {tf+twl+tsp+0.7n} {vdd} {tf+twl+tsp+0.75n} 0)
+* SEL (mux leg on): the wordline window of reads, the write window of writes
+VSEL sel 0 PWL(0 0
++ {ta+twl} 0 {ta+twl+20p} 1 {ta+twl+tsp+0.6n} 1 {ta+twl+tsp+0.62n} 0
++ {tb+twl} 0 {tb+twl+20p} 1 {tb+twl+tsp+0.6n} 1 {tb+twl+tsp+0.62n} 0
++ {tc+twl} 0 {tc+twl+20p} 1 {tc+2.3n} 1 {tc+2.32n} 0
++ {td+twl} 0 {td+twl+20p} 1 {td+twl+tsp+0.6n} 1 {td+twl+tsp+0.62n} 0
++ {te+twl} 0 {te+twl+20p} 1 {te+2.3n} 1 {te+2.32n} 0
++ {tf+twl} 0 {tf+twl+20p} 1 {tf+twl+tsp+0.6n} 1 {tf+twl+tsp+0.62n} 0)
+* the read cell: on BL for reads of 0 (A, D), on BLB for reads of 1 (B, F)
+IBL bl 0 PWL(0 0
++ {ta+twl} 0 {ta+twl+20p} {iread} {ta+twl+tsp+0.6n} {iread} {ta+twl+tsp+0.62n} 0
++ {td+twl} 0 {td+twl+20p} {iread} {td+twl+tsp+0.6n} {iread} {td+twl+tsp+0.62n} 0)
+IBLB blb 0 PWL(0 0
++ {tb+twl} 0 {tb+twl+20p} {iread} {tb+twl+tsp+0.6n} {iread} {tb+twl+tsp+0.62n} 0
++ {tf+twl} 0 {tf+twl+20p} {iread} {tf+twl+tsp+0.6n} {iread} {tf+twl+tsp+0.62n} 0)
+* the write driver: DL low in C, DLB low in E
+VWE0 we0 0 PWL(0 0 {tc+twl} 0 {tc+twl+20p} 1 {tc+2.3n} 1 {tc+2.32n} 0)
+VWE1 we1 0 PWL(0 0 {te+twl} 0 {te+twl+20p} 1 {te+2.3n} 1 {te+2.32n} 0)
+.model swsel sw vt=0.5 vh=0.1 ron=2k roff=1e12
+.model swwe sw vt=0.5 vh=0.1 ron=500 roff=1e12
+.model swpre sw vt=0.5 vh=0.1 ron=1k roff=1e12
+SMUX bl dl sel 0 swsel
+SMUXB blb dlb sel 0 swsel
+SWD dl 0 we0 0 swwe
+SWDB dlb 0 we1 0 swwe
+* bitline precharge: on while PREB is low
+EPRE pre 0 vdd preb 1
+SPRE vdd bl pre 0 swpre
+SPREB vdd blb pre 0 swpre
+CBL bl 0 13f
+CBLB blb 0 13f
+CDL dl 0 6f
+CDLB dlb 0 6f
+XDUT dl dlb preb sae q vdd 0 rt_sa
+CQ q 0 20f
+* the capacitance probe: a second rt_sa, SAE low, PREB high, DL/DLB at VDD
+VCDL dlc 0 dc {vdd} ac 1
+VCDLB dlbc 0 {vdd}
+XCAP dlc dlbc vdd 0 qc vdd 0 rt_sa
+CQC qc 0 20f
+.control
+set num_threads=1
+* DL capacitance seen from the SA
+ac lin 1 100meg 100meg
+let cdl = -imag(i(vcdl)) / (2 * pi * 100e6)
+let c_dl_ff = cdl * 1e15
+print c_dl_ff
+destroy all
+* first run: SAE not yet up (it rises at 1.8 ns), the time from the wordline to a 110 mV split on DL/DLB (cycle A)
+save v(dl) v(dlb) v(vdd)
+tran 5p 1.75n 0 5p
+let dd = v(dlb) - v(dl)
+meas tran tw110 when dd=0.11 rise=1
+let tsplit = tw110 - 0.6e-9
+set tsps = "$&tsplit"
+destroy all
+let tsplit = $tsps
+alterparam tsp = $tsps
+reset
+save v(dl) v(dlb) v(q) v(sae) v(preb) v(vdd)
+tran 5p 30n 0 10p
+let vh = 0.5 * v(vdd)[0]
+let v10 = 0.1 * v(vdd)[0]
+let v90 = 0.9 * v(vdd)[0]
+let vpre = v(vdd)[0] - 0.01
+let tsae_b = 5e-9 + 0.6e-9 + tsplit
+let tsae_d = 15e-9 + 0.6e-9 + tsplit
+let tsae_f = 25e-9 + 0.6e-9 + tsplit
+let dd = v(dl) - v(dlb)
+meas tran split_b find dd at=$&tsae_b
+meas tran split_d find dd at=$&tsae_d
+let split_mv = 1000 * min(split_b, -split_d)
+* SAE to Q: B rise, D fall, F rise
+meas tran sae_b when v(sae)=$&vh rise=2
+meas tran sae_d when v(sae)=$&vh rise=3
+meas tran sae_f when v(sae)=$&vh rise=4
+meas tran q_b when v(q)=$&vh rise=1 td=$&sae_b
+meas tran q_d when v(q)=$&vh fall=1 td=$&sae_d
+meas tran q_f when v(q)=$&vh rise=1 td=$&sae_f
+let t_b = q_b - sae_b
+let t_d = q_d - sae_d
+let t_f = q_f - sae_f
+let sae_q_ns = 1e9 * max(max(t_b, t_d), t_f)
+* Q must stay put outside the 1 ns after each SAE rise: low A+1 ns .. B SAE, high B+1 ns ..
+* D SAE (recharge under SAE high, write 0 under SAE low), low D+1 ns .. F SAE (write 1),
+* high from F+1 ns to the end
+let a1 = 0.6e-9 + tsplit + 1e-9
+let b1 = tsae_b + 1e-9
+let d1 = tsae_d + 1e-9
+let f1 = tsae_f + 1e-9
+meas tran qmax_a max v(q) from=$&a1 to=$&tsae_b
+meas tran qmin_b min v(q) from=$&b1 to=$&tsae_d
+meas tran qmax_d max v(q) from=$&d1 to=$&tsae_f
+meas tran qmin_f min v(q) from=$&f1 to=30e-9
+let q_ok = 0
+if qmax_a < v10
+  if qmin_b > v90
+    if qmax_d < v10
+      if qmin_f > v90
+        let q_ok = 1
+      end
+    end
+  end
+end
+* DL restore after the write of cycle C: PREB 50 % fall to DL within 10 mV of VDD
+meas tran pre_c when v(preb)=$&vh fall=3
+meas tran dl_c when v(dl)=$&vpre rise=1 td=$&pre_c
+let pre_ns = 1e9 * (dl_c - pre_c)
+* how far the SA's own switching lifts DL above VDD (kick of SAE and PREB edges)
+meas tran dlmax max v(dl)
+let dl_over_mv = 1000 * (dlmax - v(vdd)[0])
+print split_mv sae_q_ns q_ok pre_ns dl_over_mv
+.endc
+.end

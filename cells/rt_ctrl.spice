@@ -1,0 +1,110 @@
+* rt_ctrl: the macro's control block, built from sky130_fd_sc_hd cells (their transistor
+* netlists from the kit). Ports:
+*   in : CLK CEN WEN A5..A0 D3..D0 RDONE (replica detector) RWLF (far end of RWL)
+*   out: RA5..RA2 (row address to the predecoders), DQ3..DQ0 (write data), ACTW (wordline
+*        enable), RWLB (replica wordline request, active low), PREB (precharge off when high),
+*        SEL3..SEL0 / SELB3..SELB0 (column select, true and complement), WE (write enable),
+*        SAE (sense enable)
+* Sequence (architecture, access sequence):
+* - CLK is buffered into 13 flops (CEN, WEN, A5..A0, D3..D0). CLKPB, a pulse at CLK's rise as
+*   long as two delay cells, resets the SAE latch: SAE, set by the previous read, is held until
+*   this moment (DR6), so the StrongARM resets before any line moves.
+* - When a toggle flop clocked with the input flops changes (DR10, DR15: after their
+*   clock-to-Q, so the address is settled), the pulse SET raises ACT through a NOR latch if
+*   CEN was low.
+* - PREB = ACT or RWLF: precharge turns off with ACT, and turns back on only after the far end
+*   of RWL has fallen (DR8). SEL, SELB and WE are gated by PREB, so they follow the same edges.
+*   ACTW = ACT and PREB (interlock: no wordline before the precharge is off).
+* - RWLB = not(ACT and PREB) drives the replica wordline driver: one gate fewer than the
+*   wordline path (and2 + predecoder NAND), so RWL starts ahead of the far WL (DR4).
+* - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. Write: a write timer (ACT
+*   through two long-channel inverters) ends ACT; RDONE is ignored and SAE stays low, so Q holds (DR7).
+* Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
+* a bin that fails BSIM4's check at ss, doc/failures.md); the write timer's long delay is own
+* long-channel inverters, since the kit's delay cells are 50-80 ps each at tt.
+.subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWLF RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW RWLB PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS
+* clock buffer into the 13 flops (about 30 fF of clock pins and wire)
+XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
+* input flops
+XFCEN CLKB CEN VSS VSS VDD VDD CENQ sky130_fd_sc_hd__dfxtp_1
+XFWEN CLKB WEN VSS VSS VDD VDD WENQ sky130_fd_sc_hd__dfxtp_1
+XFA5 CLKB A5 VSS VSS VDD VDD RA5 sky130_fd_sc_hd__dfxtp_1
+XFA4 CLKB A4 VSS VSS VDD VDD RA4 sky130_fd_sc_hd__dfxtp_1
+XFA3 CLKB A3 VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dfxtp_1
+XFA2 CLKB A2 VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dfxtp_1
+XFA1 CLKB A1 VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
+XFA0 CLKB A0 VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1
+XFD3 CLKB D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
+XFD2 CLKB D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
+XFD1 CLKB D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
+XFD0 CLKB D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
+* CLKPB: low from CLK's rise for two delay cells; it resets the SAE latch (DR6)
+XDL1 CLKB VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__dlymetal6s2s_1
+XDL2 CLKD1 VSS VSS VDD VDD CLKD2 sky130_fd_sc_hd__dlymetal6s2s_1
+XIV1 CLKD2 VSS VSS VDD VDD CLKD2N sky130_fd_sc_hd__inv_1
+* SET: a toggle flop of the same kind as the input flops changes state at their clock-to-Q at
+* every edge; the XNOR of its output and the same output four delay cells later is low for a
+* pulse that starts when the flops have settled (DR10, DR15) and tracks them over corners.
+XTF CLKB TQN VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_1
+XTFI TQ VSS VSS VDD VDD TQN sky130_fd_sc_hd__inv_1
+XTD1 TQ VSS VSS VDD VDD TQD1 sky130_fd_sc_hd__dlymetal6s2s_1
+XTD2 TQD1 VSS VSS VDD VDD TQD2 sky130_fd_sc_hd__dlymetal6s2s_1
+XTD3 TQD2 VSS VSS VDD VDD TQD3 sky130_fd_sc_hd__dlymetal6s2s_1
+XTD4 TQD3 VSS VSS VDD VDD TQD4 sky130_fd_sc_hd__dlymetal6s2s_1
+XTX TQ TQD4 VSS VSS VDD VDD TXN sky130_fd_sc_hd__xnor2_1
+* SET = not TXN and not CENQ (an access was asked for at this edge)
+XSET TXN CENQ VSS VSS VDD VDD SET sky130_fd_sc_hd__nor2_1
+* ACT latch (NOR pair): set by SET, reset by END; kept small and light so that it flips
+* within the SET pulse, and buffered (ACT feeds five gates and the write timer)
+XACT1 END ACTN VSS VSS VDD VDD ACTL sky130_fd_sc_hd__nor2_1
+XACT2 SET ACTL VSS VSS VDD VDD ACTN sky130_fd_sc_hd__nor2_1
+XACTB ACTL VSS VSS VDD VDD ACT sky130_fd_sc_hd__buf_4
+* precharge off from ACT until RWL's far end has fallen (DR8); buf_8 drives 16 columns, the
+* SA precharge and the replica (about 80 fF)
+XPRO ACT RWLF VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
+XPRB PREO VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_8
+XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
+* wordline enable and replica wordline request (interlocked on PREB). ACTW drives the two
+* predecoders (about 28 fF, benches/rowdec.sp): and2_4; RWLB drives one rt_wldrv (10 fF)
+XACW ACT PREB VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
+XRWB ACT PREB VSS VSS VDD VDD RWLB sky130_fd_sc_hd__nand2_2
+* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset by
+* CLKPB low at the next CLK rise (held until the next access, DR6); buf_4 drives the four SA
+* tails
+XCKPB CLKB CLKD2N VSS VSS VDD VDD CLKPB sky130_fd_sc_hd__nand2_1
+XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_1
+XSA1 SSETB SAEN VSS VSS VDD VDD SAEL sky130_fd_sc_hd__nand2_1
+XSA2 CLKPB SAEL VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
+XSAB SAEL VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+* write timer (DR7): ACT through two long-channel inverters, in a write only. Each stage is an
+* nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter loading the next one's gate (about 9 fF):
+* about 0.45 ns a stage at tt (benches/ctrl.sp), so the wordline of a write stays high for
+* about 1 ns, several times the cell's flip time at sf.
+XWN1 ACTD1 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWP1 ACTD1 ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWN2 ACTD2 ACTD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWP2 ACTD2 ACTD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWTN WENQ ACTD2 VSS VSS VDD VDD WTN sky130_fd_sc_hd__nand2b_1
+* END = SAE or WT  (WT = ACTD2 and not WENQ; WTN is its complement)
+XWTI WTN VSS VSS VDD VDD WT sky130_fd_sc_hd__inv_1
+XEND SAEL WT VSS VSS VDD VDD END sky130_fd_sc_hd__or2_1
+* write enable: a write access, within PREB's window (DR8)
+XWE WENQ PREBN VSS VSS VDD VDD WEI sky130_fd_sc_hd__nor2_1
+XWEB WEI VSS VSS VDD VDD WE sky130_fd_sc_hd__buf_2
+* column select from A1 A0, within PREB's window
+XA1N AQ1 VSS VSS VDD VDD AQ1N sky130_fd_sc_hd__inv_1
+XA0N AQ0 VSS VSS VDD VDD AQ0N sky130_fd_sc_hd__inv_1
+XS0 AQ1 AQ0 PREBN VSS VSS VDD VDD SELI0 sky130_fd_sc_hd__nor3_1
+XS1 AQ1 AQ0N PREBN VSS VSS VDD VDD SELI1 sky130_fd_sc_hd__nor3_1
+XS2 AQ1N AQ0 PREBN VSS VSS VDD VDD SELI2 sky130_fd_sc_hd__nor3_1
+XS3 AQ1N AQ0N PREBN VSS VSS VDD VDD SELI3 sky130_fd_sc_hd__nor3_1
+* SEL drives 8 NMOS legs (4 bits, both lines), SELB 8 PMOS legs: about 15 fF each with wire
+XSB0 SELI0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_2
+XSB1 SELI1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_2
+XSB2 SELI2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_2
+XSB3 SELI3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__buf_2
+XSN0 SELI0 VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__inv_2
+XSN1 SELI1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__inv_2
+XSN2 SELI2 VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__inv_2
+XSN3 SELI3 VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__inv_2
+.ends rt_ctrl
