@@ -2,7 +2,7 @@
 * benches/timed_stim.inc: access 1 reads 0000, access 2 writes 1111, access 3 reads 1111 so
 * that all four Q rise. The energy is the supply's charge over access 3's whole CLK period,
 * from its edge (6*per) to the next (7*per), so the precharge restore is counted, times VDD.
-* Prints read_pj.
+* VDD is a constant source here, so the energy is VDD times the charge. Prints read_pj.
 .param per=5n tr=50p code=3 tmode=1
 .param vdd=1.8
 VDD vdd 0 {vdd}
@@ -25,12 +25,12 @@ VZW tswen 0 0
 VT0 t0 0 {vdd*(code-2*floor(code/2))}
 VT1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 t2 0 {vdd*floor(code/4)}
-.meas tran e_read integ par('-v(vdd)*i(vdd)') from={6*per} to={7*per}
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(q0) v(q1) v(q2) v(q3)
 tran 20p 40n
-let read_pj = e_read * 1e12
+meas tran q_read integ i(vdd) from=30n to=35n
+let read_pj = -mean(v(vdd)) * q_read * 1e12
 print read_pj
 .endc
 .end

@@ -20,37 +20,38 @@
 * VDD after the write of cycle C, SA's precharge alone), c_dl_ff (small-signal capacitance into
 * DL of a second rt_sa, SAE low, PREB high, DL and DLB at VDD, at 100 MHz).
 .include ../cells/rt_sa.spice
-.param tsp=1.2n
+.param tsp=0.6n
 .param iread=9u
 .param cp=5n
-* cycle starts
+* cycle starts (the CLK edges)
 .param ta=0 tb={cp} tc={2*cp} td={3*cp} te={4*cp} tf={5*cp}
-* read timing in a cycle: wordline on at +0.6 ns, SAE 50 % at +0.6 ns + tsp
-.param twl=0.6n
+* in a cycle: SAE falls at +tsf (0: cleared by CLK), PREB rises at +tph (ACT at +1.1 ns, step 2
+* +0.1 ns), the wordline and SEL at +twl (step 3), SAE 50 % at +twl+tsp
+.param tsf=0 tph=1.2n twl=1.7n
 VDD vdd 0 {vdd}
-* SAE: read cycles A, B, D, F rise at the split; falls at the start of B, C, E, F
+* SAE: read cycles A, B, D, F rise at the split; falls in B, C, E, F at +tsf
 VSAE sae 0 PWL(0 0
 + {ta+twl+tsp-25p} 0 {ta+twl+tsp+25p} {vdd}
-+ {tb} {vdd} {tb+50p} 0 {tb+twl+tsp-25p} 0 {tb+twl+tsp+25p} {vdd}
-+ {tc} {vdd} {tc+50p} 0
++ {tb+tsf} {vdd} {tb+tsf+50p} 0 {tb+twl+tsp-25p} 0 {tb+twl+tsp+25p} {vdd}
++ {tc+tsf} {vdd} {tc+tsf+50p} 0
 + {td+twl+tsp-25p} 0 {td+twl+tsp+25p} {vdd}
-+ {te} {vdd} {te+50p} 0
++ {te+tsf} {vdd} {te+tsf+50p} 0
 + {tf+twl+tsp-25p} 0 {tf+twl+tsp+25p} {vdd})
-* PREB: high at +0.2 ns; low 0.7 ns after SAE in reads, at +2.4 ns in writes
+* PREB: high at +tph; low 0.7 ns after SAE in reads, at +3.3 ns in writes
 VPREB preb 0 PWL(0 0
-+ {ta+0.1n} 0 {ta+0.15n} {vdd} {ta+twl+tsp+0.7n} {vdd} {ta+twl+tsp+0.75n} 0
-+ {tb+0.1n} 0 {tb+0.15n} {vdd} {tb+twl+tsp+0.7n} {vdd} {tb+twl+tsp+0.75n} 0
-+ {tc+0.1n} 0 {tc+0.15n} {vdd} {tc+2.4n} {vdd} {tc+2.45n} 0
-+ {td+0.1n} 0 {td+0.15n} {vdd} {td+twl+tsp+0.7n} {vdd} {td+twl+tsp+0.75n} 0
-+ {te+0.1n} 0 {te+0.15n} {vdd} {te+2.4n} {vdd} {te+2.45n} 0
-+ {tf+0.1n} 0 {tf+0.15n} {vdd} {tf+twl+tsp+0.7n} {vdd} {tf+twl+tsp+0.75n} 0)
++ {ta+tph} 0 {ta+tph+50p} {vdd} {ta+twl+tsp+0.7n} {vdd} {ta+twl+tsp+0.75n} 0
++ {tb+tph} 0 {tb+tph+50p} {vdd} {tb+twl+tsp+0.7n} {vdd} {tb+twl+tsp+0.75n} 0
++ {tc+tph} 0 {tc+tph+50p} {vdd} {tc+3.3n} {vdd} {tc+3.35n} 0
++ {td+tph} 0 {td+tph+50p} {vdd} {td+twl+tsp+0.7n} {vdd} {td+twl+tsp+0.75n} 0
++ {te+tph} 0 {te+tph+50p} {vdd} {te+3.3n} {vdd} {te+3.35n} 0
++ {tf+tph} 0 {tf+tph+50p} {vdd} {tf+twl+tsp+0.7n} {vdd} {tf+twl+tsp+0.75n} 0)
 * SEL (mux leg on): the wordline window of reads, the write window of writes
 VSEL sel 0 PWL(0 0
 + {ta+twl} 0 {ta+twl+20p} 1 {ta+twl+tsp+0.6n} 1 {ta+twl+tsp+0.62n} 0
 + {tb+twl} 0 {tb+twl+20p} 1 {tb+twl+tsp+0.6n} 1 {tb+twl+tsp+0.62n} 0
-+ {tc+twl} 0 {tc+twl+20p} 1 {tc+2.3n} 1 {tc+2.32n} 0
++ {tc+twl} 0 {tc+twl+20p} 1 {tc+3.2n} 1 {tc+3.22n} 0
 + {td+twl} 0 {td+twl+20p} 1 {td+twl+tsp+0.6n} 1 {td+twl+tsp+0.62n} 0
-+ {te+twl} 0 {te+twl+20p} 1 {te+2.3n} 1 {te+2.32n} 0
++ {te+twl} 0 {te+twl+20p} 1 {te+3.2n} 1 {te+3.22n} 0
 + {tf+twl} 0 {tf+twl+20p} 1 {tf+twl+tsp+0.6n} 1 {tf+twl+tsp+0.62n} 0)
 * the read cell: on BL for reads of 0 (A, D), on BLB for reads of 1 (B, F)
 IBL bl 0 PWL(0 0
@@ -60,8 +61,8 @@ IBLB blb 0 PWL(0 0
 + {tb+twl} 0 {tb+twl+20p} {iread} {tb+twl+tsp+0.6n} {iread} {tb+twl+tsp+0.62n} 0
 + {tf+twl} 0 {tf+twl+20p} {iread} {tf+twl+tsp+0.6n} {iread} {tf+twl+tsp+0.62n} 0)
 * the write driver: DL low in C, DLB low in E
-VWE0 we0 0 PWL(0 0 {tc+twl} 0 {tc+twl+20p} 1 {tc+2.3n} 1 {tc+2.32n} 0)
-VWE1 we1 0 PWL(0 0 {te+twl} 0 {te+twl+20p} 1 {te+2.3n} 1 {te+2.32n} 0)
+VWE0 we0 0 PWL(0 0 {tc+twl} 0 {tc+twl+20p} 1 {tc+3.2n} 1 {tc+3.22n} 0)
+VWE1 we1 0 PWL(0 0 {te+twl} 0 {te+twl+20p} 1 {te+3.2n} 1 {te+3.22n} 0)
 .model swsel sw vt=0.5 vh=0.1 ron=2k roff=1e12
 .model swwe sw vt=0.5 vh=0.1 ron=500 roff=1e12
 .model swpre sw vt=0.5 vh=0.1 ron=1k roff=1e12
@@ -92,12 +93,13 @@ let cdl = -imag(i(vcdl)) / (2 * pi * 100e6)
 let c_dl_ff = cdl * 1e15
 print c_dl_ff
 destroy all
-* first run: SAE not yet up (it rises at 1.8 ns), the time from the wordline to a 110 mV split on DL/DLB (cycle A)
+* first run: SAE late (0.6 ns after the wordline); the time from cycle B's wordline to a
+* 110 mV split on DL/DLB, taken before B's SAE
 save v(dl) v(dlb) v(vdd)
-tran 5p 1.75n 0 5p
-let dd = v(dlb) - v(dl)
-meas tran tw110 when dd=0.11 rise=1
-let tsplit = tw110 - 0.6e-9
+tran 10p 10n 0 10p
+let dd = v(dl) - v(dlb)
+meas tran tw110 when dd=0.11 rise=1 td=6.7e-9
+let tsplit = tw110 - 6.7e-9
 set tsps = "$&tsplit"
 destroy all
 let tsplit = $tsps
@@ -109,9 +111,9 @@ let vh = 0.5 * v(vdd)[0]
 let v10 = 0.1 * v(vdd)[0]
 let v90 = 0.9 * v(vdd)[0]
 let vpre = v(vdd)[0] - 0.01
-let tsae_b = 5e-9 + 0.6e-9 + tsplit
-let tsae_d = 15e-9 + 0.6e-9 + tsplit
-let tsae_f = 25e-9 + 0.6e-9 + tsplit
+let tsae_b = 5e-9 + 1.7e-9 + tsplit
+let tsae_d = 15e-9 + 1.7e-9 + tsplit
+let tsae_f = 25e-9 + 1.7e-9 + tsplit
 let dd = v(dl) - v(dlb)
 meas tran split_b find dd at=$&tsae_b
 meas tran split_d find dd at=$&tsae_d
@@ -130,7 +132,7 @@ let sae_q_ns = 1e9 * max(max(t_b, t_d), t_f)
 * Q must stay put outside the 1 ns after each SAE rise: low A+1 ns .. B SAE, high B+1 ns ..
 * D SAE (recharge under SAE high, write 0 under SAE low), low D+1 ns .. F SAE (write 1),
 * high from F+1 ns to the end
-let a1 = 0.6e-9 + tsplit + 1e-9
+let a1 = 1.7e-9 + tsplit + 1e-9
 let b1 = tsae_b + 1e-9
 let d1 = tsae_d + 1e-9
 let f1 = tsae_f + 1e-9
@@ -155,6 +157,19 @@ let pre_ns = 1e9 * (dl_c - pre_c)
 * how far the SA's own switching lifts DL above VDD (kick of SAE and PREB edges)
 meas tran dlmax max v(dl)
 let dl_over_mv = 1000 * (dlmax - v(vdd)[0])
-print split_mv sae_q_ns q_ok pre_ns dl_over_mv
+* DL and DLB at the wordline's rise in B, D, F: how far from VDD a read starts (kicks of the SA's
+* reset and of PREB), and their difference (a split error that the SA itself leaves)
+let t_wb = 5e-9 + 1.7e-9
+let t_wd = 15e-9 + 1.7e-9
+let t_wf = 25e-9 + 1.7e-9
+meas tran dl_wb find v(dl) at=$&t_wb
+meas tran dl_wd find v(dl) at=$&t_wd
+meas tran dl_wf find v(dl) at=$&t_wf
+meas tran dd_wb find dd at=$&t_wb
+meas tran dd_wd find dd at=$&t_wd
+meas tran dd_wf find dd at=$&t_wf
+let dl_start_mv = 1000 * (max(max(dl_wb, dl_wd), dl_wf) - v(vdd)[0])
+let dd_start_mv = 1000 * max(max(abs(dd_wb), abs(dd_wd)), abs(dd_wf))
+print split_mv sae_q_ns q_ok pre_ns dl_over_mv dl_start_mv dd_start_mv
 .endc
 .end

@@ -41,22 +41,30 @@ meas tran ts4 when v(xdut.sae)=$&half rise=5
 meas tran ts5 when v(xdut.sae)=$&half rise=6
 meas tran ts6 when v(xdut.sae)=$&half rise=7
 meas tran ts7 when v(xdut.sae)=$&half rise=8
-meas tran s0 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts0
-meas tran s1 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts1
-meas tran s2 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts2
-meas tran s3 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts3
-meas tran s4 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts4
-meas tran s5 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts5
-meas tran s6 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts6
-meas tran s7 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&ts7
-let split0_mv = s0 * 1000
-let split1_mv = s1 * 1000
-let split2_mv = s2 * 1000
-let split3_mv = s3 * 1000
-let split4_mv = s4 * 1000
-let split5_mv = s5 * 1000
-let split6_mv = s6 * 1000
-let split7_mv = s7 * 1000
+meas tran b0 find v(xdut.xcol.bl15) at=$&ts0
+meas tran bb0 find v(xdut.xcol.blb15) at=$&ts0
+meas tran b1 find v(xdut.xcol.bl15) at=$&ts1
+meas tran bb1 find v(xdut.xcol.blb15) at=$&ts1
+meas tran b2 find v(xdut.xcol.bl15) at=$&ts2
+meas tran bb2 find v(xdut.xcol.blb15) at=$&ts2
+meas tran b3 find v(xdut.xcol.bl15) at=$&ts3
+meas tran bb3 find v(xdut.xcol.blb15) at=$&ts3
+meas tran b4 find v(xdut.xcol.bl15) at=$&ts4
+meas tran bb4 find v(xdut.xcol.blb15) at=$&ts4
+meas tran b5 find v(xdut.xcol.bl15) at=$&ts5
+meas tran bb5 find v(xdut.xcol.blb15) at=$&ts5
+meas tran b6 find v(xdut.xcol.bl15) at=$&ts6
+meas tran bb6 find v(xdut.xcol.blb15) at=$&ts6
+meas tran b7 find v(xdut.xcol.bl15) at=$&ts7
+meas tran bb7 find v(xdut.xcol.blb15) at=$&ts7
+let split0_mv = (b0 - bb0) * 1000
+let split1_mv = (b1 - bb1) * 1000
+let split2_mv = (b2 - bb2) * 1000
+let split3_mv = (b3 - bb3) * 1000
+let split4_mv = (b4 - bb4) * 1000
+let split5_mv = (b5 - bb5) * 1000
+let split6_mv = (b6 - bb6) * 1000
+let split7_mv = (b7 - bb7) * 1000
 print split0_mv split1_mv split2_mv split3_mv split4_mv split5_mv split6_mv split7_mv
 let steps = vector(7)
 let steps[0] = split1_mv - split0_mv

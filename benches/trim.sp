@@ -125,16 +125,20 @@ else
   meas tran tsae3 when v(xdut.sae)=$&half rise=2
   meas tran tsae5 when v(xdut.sae)=$&half rise=3
   meas tran tsae3f when v(xdut.sae)=$&half fall=1 td=$&ta
-  meas tran sbl3 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&tsae3
-  meas tran sbl5 find v(xdut.xcol.bl15,xdut.xcol.blb15) at=$&tsae5
-  meas tran sdl3 find v(xdut.xcol.dl,xdut.xcol.dlb) at=$&tsae3
-  meas tran sdl5 find v(xdut.xcol.dl,xdut.xcol.dlb) at=$&tsae5
+  meas tran bl3 find v(xdut.xcol.bl15) at=$&tsae3
+  meas tran blb3 find v(xdut.xcol.blb15) at=$&tsae3
+  meas tran bl5 find v(xdut.xcol.bl15) at=$&tsae5
+  meas tran blb5 find v(xdut.xcol.blb15) at=$&tsae5
+  meas tran dl3 find v(xdut.xcol.dl) at=$&tsae3
+  meas tran dlb3 find v(xdut.xcol.dlb) at=$&tsae3
+  meas tran dl5 find v(xdut.xcol.dl) at=$&tsae5
+  meas tran dlb5 find v(xdut.xcol.dlb) at=$&tsae5
   let sb = vector(2)
-  let sb[0] = abs(sbl3)
-  let sb[1] = abs(sbl5)
+  let sb[0] = abs(bl3 - blb3)
+  let sb[1] = abs(bl5 - blb5)
   let sd = vector(2)
-  let sd[0] = abs(sdl3)
-  let sd[1] = abs(sdl5)
+  let sd[0] = abs(dl3 - dlb3)
+  let sd[1] = abs(dl5 - dlb5)
   let split_bl_mv = 1000 * vecmin(sb)
   let split_dl_mv = 1000 * vecmin(sd)
   print split_bl_mv split_dl_mv

@@ -15,8 +15,9 @@
 * - PREB = ACT or RWLF: precharge turns off with ACT, and turns back on only after the far end
 *   of RWL has fallen (DR8). SEL, SELB and WE are gated by PREB, so they follow the same edges.
 *   ACTW = ACT and PREB (interlock: no wordline before the precharge is off).
-* - RWLB = not(ACT and PREB) drives the replica wordline driver: one gate fewer than the
-*   wordline path (and2 + predecoder NAND), so RWL starts ahead of the far WL (DR4).
+* - RWLB = not(ACT and PREB) drives the replica wordline driver: four stages fewer than the
+*   wordline path (inv, buf_4, predecoder NAND), so RWL leads the far WL by about the
+*   detector and SAE path (DR4).
 * - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. Write: a write timer (ACT
 *   through two long-channel inverters) ends ACT; RDONE is ignored and SAE stays low, so Q holds (DR7).
 * Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
@@ -65,8 +66,14 @@ XPRO ACT RWLF VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
 XPRB PREO VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_8
 XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
 * wordline enable and replica wordline request (interlocked on PREB). ACTW drives the two
-* predecoders (about 28 fF, benches/rowdec.sp): and2_4; RWLB drives one rt_wldrv (10 fF)
-XACW ACT PREB VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
+* predecoders (about 28 fF, benches/rowdec.sp) through nand2, inv and buf_4: two stages more
+* than an and2, so that with the predecoder's NAND3 the wordline path is four stages longer
+* than RWL's, which starts at the nand2 below. RWL thus leads the far WL by about the delay of
+* the detector and the SAE path (inverter, nand3, nand2, buf_4), the delay that the replica
+* would otherwise leave uncancelled (DR4, t_res). RWLB drives one rt_wldrv (10 fF).
+XACW1 ACT PREB VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_2
+XACW2 ACTWN VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__inv_2
+XACW3 ACTWD VSS VSS VDD VDD ACTW sky130_fd_sc_hd__buf_4
 XRWB ACT PREB VSS VSS VDD VDD RWLB sky130_fd_sc_hd__nand2_2
 * SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset by
 * CLKPB low at the next CLK rise (held until the next access, DR6); buf_4 drives the four SA
