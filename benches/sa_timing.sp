@@ -1,24 +1,35 @@
 * sa_timing: rt_sa alone, driven like the reads and writes of one bit, 20 fF on Q.
 * Bench parts (ideal, bench only): the selected column's bitlines BL/BLB (13 fF each, Cbit)
 * joined to DL/DLB by an ideal switch of 2 kOhm standing for the mux leg while SEL is high; the
-* rest of the data line's own load (mux leg junctions and write driver, 12 fF budget less the
+* rest of the data line's own load (mux leg junctions and write driver: the 12 fF budget less the
 * SA's share) as 6 fF on DL and on DLB; the bitline precharge as a 1 kOhm switch to VDD while
-* PREB is low; the read cell as a current sink on BL or BLB while the wordline is up; the write
+* PREB is low; the read cell as a 9 uA sink on BL or BLB while the wordline is up; the write
 * driver as a 500 Ohm switch to ground on DL or DLB while WE is up.
-* Six 5 ns cycles: A read 0, B read 1, C write 0 (DL low), D read 0, E write 1 (DLB low),
-* F read 1. Each cycle: SAE falls at its start (SAE is held high from the read until the next
-* access, DR6), PREB rises at +0.1 ns, the wordline (and SEL) at +0.6 ns (architecture steps 2, 3). Read: the cell sinks
-* 9 uA, so the split grows by about 110 mV in 300 ps; SAE rises (50 ps edge) when the split on
-* DL/DLB reaches 110 mV, found by a first run with SAE held low (tsplit); the wordline and SEL
-* fall 0.6 ns after SAE, and PREB falls 0.1 ns later, so DL/DLB recharge while SAE is still
-* high. Write: the driver pulls one line to 0 V from +0.6 to +2.3 ns, while SAE is low; PREB
-* falls at +2.4 ns and the SA's own precharge alone brings DL/DLB back (SEL is off).
-* Figures: split_mv (DL-DLB magnitude at SAE 50 %, cycle B), sae_q_ns (SAE 50 % to Q 50 %, the
-* slowest of B rise, D fall, F rise), q_ok (1 when Q is right after every read and holds through
-* the recharge under SAE high and through both writes under SAE low: it never crosses 10 %/90 %
-* of VDD outside the windows that follow SAE's rises), pre_ns (PREB 50 % to DL within 10 mV of
-* VDD after the write of cycle C, SA's precharge alone), c_dl_ff (small-signal capacitance into
-* DL of a second rt_sa, SAE low, PREB high, DL and DLB at VDD, at 100 MHz).
+* Six 5 ns cycles from CLK edges at 0, 5, .. 25 ns: A read 0, B read 1, C write 0 (DL low),
+* D read 0, E write 1 (DLB low), F read 1. In a cycle: SAE (high since the last read, DR6) falls
+* at the CLK edge (+tsf, 0 here: rt_sa needs SAE low about 1 ns before PREB rises, see below);
+* PREB rises at +1.2 ns (ACT at +1.1 ns, step 2), the wordline and SEL at +1.7 ns (step 3).
+* Read: the split grows by about 110 mV in 300 ps; SAE rises (50 ps edge) when the split on
+* DL/DLB reaches 110 mV, the delay (tsplit) taken from a first run with SAE late; the wordline
+* and SEL fall 0.6 ns after SAE and PREB falls 0.1 ns later, so DL/DLB recharge while SAE is
+* still high. Write: the driver pulls one line to 0 V from +1.7 to +3.2 ns while SAE is low;
+* PREB falls at +3.3 ns with SEL off, so the SA's own precharge alone restores DL/DLB.
+* Why SAE must fall early: the StrongARM's reset lifts its input gates' channel charge (about
+* 13 fC a side) into DL/DLB. With SAE falling at the CLK edge the SA's precharge takes it; with
+* SAE falling only 0.1 ns before PREB rises (tsf=1.1n) DL started the read at VDD+0.8 V at ss.
+* Figures:
+*  c_dl_ff     small-signal capacitance into DL of a second rt_sa (SAE low, PREB high, DL/DLB at
+*              VDD) at 100 MHz: the SA's share of C_DL (input gates, precharge junctions)
+*  split_mv    the smaller DL/DLB split at SAE 50 % of cycles B and D (110 mV by construction)
+*  sae_q_ns    SAE 50 % to Q 50 %, the slowest of B (Q rises), D (falls), F (rises)
+*  q_ok        1 when Q is right after each read and holds, within 10 %/90 % of VDD, from 1 ns
+*              after each SAE rise to the next SAE rise: through the recharge under SAE high and
+*              through both writes under SAE low (Q changes only on a SAE rise)
+*  pre_ns      PREB 50 % fall to DL within 10 mV of VDD after the write of cycle C, by the SA's
+*              precharge alone (budget about 1.5 ns at ss)
+*  dl_over_mv  the highest DL over the run, above VDD (the SA's reset kick, during precharge)
+*  dl_start_mv DL above VDD when the wordline rises in B, D, F (the PREB edge's kick on DL)
+*  dd_start_mv |DL-DLB| at that time: a split error left by the SA itself (previous decision)
 .include ../cells/rt_sa.spice
 .param tsp=0.6n
 .param iread=9u

@@ -23,8 +23,8 @@
 * the pair does: [S1] gains, in input mV per mV of dVt, were 1.25 with one strong tail, 0.49 with
 * a weak tail alone (but 0.9 ns of regeneration at ss). The weak tail integrates the input first;
 * the strong tail, on SAE delayed by 2 long-channel inverters (rise only), then regenerates.
-* [S1] gains of the final sizes: input 0.97, latch nfet 0.79, latch pfet 0.02, resets 0.01,
-* SN/RN inverters 0.01-0.04: estimated sigma 5.9 mV against the 8 mV budget (limit 15 mV).
+* [S1] gains of the final sizes: input 1.0, latch nfet 0.80, latch pfet 0.035, resets 0.01,
+* SN/RN inverters 0.01-0.04: estimated sigma 6.1 mV against the 8 mV budget (limit 15 mV).
 .subckt rt_sa DL DLB PREB SAE Q VDD VSS
 *
 * --- DL/DLB precharge and equalizer (PREB low). Layout VDD|XP1|DL|XPE|DLB|XP2|VDD, so DL and
@@ -61,10 +61,12 @@ XS4 SAED SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * size factor at 0.15 um doubles sigma for the same area.
 XM3 ON OP X1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=0.58 pd=8.58 ps=4.29
 XM4 OP ON X2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=0.58 pd=8.58 ps=4.29
-* latch pfets 1/0.3: they act only once ON/OP are far below VDD, gain 0.02 [S1]; 1 um restores
-* the losing output within the SR latch's set time at ss [S2]
-XM5 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch pfets 2/0.15: they act only once ON/OP are far below VDD, gain 0.035 [S1] (0.5 mV). They
+* set where a balanced decision hangs: with 1/0.3 both outputs sat near 0.65 V at ss, the nfets
+* barely on, and an input 0.1-0.4 mV from the flip point was still undecided 3 ns after SAE;
+* with 2/0.15 the balance point is higher and every such trial decides within 3 ns at ss.
+XM5 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * resets on SAE low, minimum size: SAE falls about 1 ns before the next rise, and the reset then
 * has that time; smaller devices inject less charge at SAE's rise (0.84 um changed nothing in
 * speed and offset, [S1, S2]). T is not reset: it rises to VDD-Vt through the pair.
