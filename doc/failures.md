@@ -41,3 +41,53 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **Cause:** ngspice's default trapezoidal integration and sparse solver on the 3,000-device macro.
 - **Fix:** `[spice] options = "klu method=gear"` in signoff/sram.toml. The same 128 ns ran to the
   end with gear (4 min 44 s with the sparse solver) and with KLU (2 min 39 s, trapezoidal).
+
+## A minimum trim switch on four load units made code 4 slower than code 3
+- **What failed:** the steps bench at tt gave a smaller split at code 4 than at code 3, by 65 mV:
+  the binary load did not add up.
+- **Cause:** every transmission gate was W=0.42. On the four-unit load its resistance times the
+  load (about 34 fF) was a time constant comparable to the replica window, so most of that load
+  never charged RBL's fall in time, while codes 1-3 switched in one and two units fully.
+- **Fix:** each switch scaled with its load (0.42, 0.84, 1.68 um for one, two and four units),
+  so that every bit's RC is the same few tens of ps; the splits then rise with every code.
+
+## A wordline fell slowly at the end of an access
+- **What failed:** in benches/rowdec.sp at ss the selected wordline fell late after ACTW fell;
+  the end of an access (architecture step 6) waits for it.
+- **Cause:** the fall path runs through the predecoder's enable PMOS and the first inverter's hvt
+  PMOS, sized first for leakage and not for speed.
+- **Fix:** the enable PMOS of rt_predec widened to 3.0 um and the first inverter's PMOS of
+  rt_wldrv to 4.0 um (two fingers of 2.0 um, hvt).
+
+## The row decoder's bench left its load cells at their metastable point
+- **What failed:** in the first benches/rowdec.sp the sixteen load cells of each row had free
+  storage nodes, and the operating point put every cell at its metastable point, where it draws
+  crowbar current and loads the wordline unlike a cell that holds a bit.
+- **Cause:** a symmetric cell has a DC solution at its midpoint, and ngspice's operating point
+  finds it; a failed operating point also becomes a transient one without notice.
+- **Fix:** the bench writes a checkerboard into the load cells by .ic; standby current is taken
+  with the state held.
+
+## The StrongARM's reset kicked DL far above VDD
+- **What failed:** benches/sa_timing.sp at ss: with SAE falling only 0.1 ns before PREB rose, DL
+  started the read at VDD + 0.8 V; with the DL precharge PMOS at 0.42 um, DL still reached
+  VDD + 0.45 V during precharge.
+- **Cause:** when SAE falls, the reset devices lift the input gates' channel charge (about 13 fC
+  a side) into DL/DLB, which only the DL precharge can take.
+- **Fix:** SAE falls at the CLK edge (rt_ctrl resets the SAE latch there), about 1 ns before PREB
+  rises, and the DL precharge PMOS are 0.84 um: DL stays within 0.12-0.18 V of VDD.
+
+## A NAND latch on the StrongARM outputs gave an offset that followed the last read
+- **What failed:** the offset bench with the SR latch's gates on ON/OP directly: about +-1.8 mV
+  of offset that changed with the previous decision, and 60 mV with a NAND input on its top nfet.
+- **Cause:** the latch loads ON and OP by its state (an inverted or an off channel).
+- **Fix:** two equal inverters (SN, RN) between ON/OP and a NOR latch: equal loads whatever the
+  latch holds (input-referred gain 0.01-0.04 mV per mV of their mismatch).
+
+## Balanced decisions of the StrongARM hung at ss
+- **What failed:** with latch PMOS of 1/0.3 um, inputs 0.1-0.4 mV from the flip point were still
+  undecided 3 ns after SAE at ss (the offset search's decision check failed).
+- **Cause:** both outputs settled near 0.65 V, where the latch NMOS are barely on and the loop
+  gain is low.
+- **Fix:** latch PMOS 2/0.15 um: the balance point is higher and every such trial decides within
+  3 ns at ss; their share of the offset is 0.5 mV.
