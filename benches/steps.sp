@@ -1,8 +1,11 @@
 * steps: bitline split at sense enable for every trim code (row trim_step, DR3, DR4, DR14).
 * Access 0 writes 1010 to the word in row 15, column group 3 (bit 3 in column 15, inside
-* rt_col, the column farthest from the row decoder); accesses 1..8 read it back at codes 0..7,
-* the code changing at the falling edge before each read (TRIM changes only between
-* accesses). The split is V(BL15) - V(BLB15) when SAE crosses VDD/2 rising.
+* rt_col, the column farthest from the row decoder); accesses 1..8 read it back at codes 0..7.
+* TRIM changes only between accesses: at 0.9 of a period after the edge of the read before,
+* when that access has ended (its WL is low by about 3.6 ns at ss, architecture step 6) and
+* precharge is on, so a load switched in is restored with RBL before the next RWL rises.
+* (Changing it at the falling edge, as the other inputs are, cut into reads that last past
+* half a period at the slow corners: doc/failures.md.) The split is V(BL15) - V(BLB15) when SAE crosses VDD/2 rising.
 * Prints split0_mv .. split7_mv and min_step_mv (least increase between adjacent codes).
 .param per=5n tr=50p
 .param vdd=1.8
@@ -24,10 +27,10 @@ VD0 d0 0 0
 * access 0 (edge 3) writes, accesses 1..8 (edges 4..11) read; idle after
 VCEN cen 0 PWL(0 {vdd} {2.5*per} {vdd} {2.5*per+tr} 0 {11.5*per} 0 {11.5*per+tr} {vdd})
 VWEN wen 0 PWL(0 {vdd} {2.5*per} {vdd} {2.5*per+tr} 0 {3.5*per} 0 {3.5*per+tr} {vdd})
-* code k for the read at edge k+4
-VT0 t0 0 PULSE(0 {vdd} {4.5*per} {tr} {tr} {per-tr} {2*per})
-VT1 t1 0 PULSE(0 {vdd} {5.5*per} {tr} {tr} {2*per-tr} {4*per})
-VT2 t2 0 PULSE(0 {vdd} {7.5*per} {tr} {tr} {4*per-tr} {8*per})
+* code k for the read at edge k+4, set at 0.9 of a period after edge k+3
+VT0 t0 0 PULSE(0 {vdd} {4.9*per} {tr} {tr} {per-tr} {2*per})
+VT1 t1 0 PULSE(0 {vdd} {5.9*per} {tr} {tr} {2*per-tr} {4*per})
+VT2 t2 0 PULSE(0 {vdd} {7.9*per} {tr} {tr} {4*per-tr} {8*per})
 .control
 set num_threads=1
 save v(xdut.sae) v(xdut.xcol.bl15) v(xdut.xcol.blb15) v(vdd)

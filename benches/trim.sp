@@ -3,8 +3,9 @@
 * over, the search is carried out here, in .control:
 * 1. Search (tmode=0): accesses 0..3 write a checkerboard to four words (rows 12..15, column
 *    groups 0..3, D_i = (j + i) mod 2 for access j); then for each code c = 0..7, fastest
-*    first, accesses 4+4c .. 7+4c read the four words back with TRIM = c (the code changes at
-*    the falling edge before the first of them, only between accesses). The first code whose
+*    first, accesses 4+4c .. 7+4c read the four words back with TRIM = c. The code changes
+*    only between accesses: at 0.9 of a period after the edge of the access before the first
+*    of them, when that access has ended and precharge is on (doc/failures.md). The first code whose
 *    sixteen bits all read right is trim.first; trim.code = first + 3, saturating at 7
 *    (trim.sat = 1); no passing code is trim.fail = 1, and then no split or access is printed,
 *    so the rows that need them fail (DR9).
@@ -32,10 +33,12 @@ VSD1 tsd1 0 PULSE(0 {svm} {2.5*per} {tr} {tr} {per-tr} {2*per})
 VSD3 tsd3 0 PULSE(0 {svm} {2.5*per} {tr} {tr} {per-tr} {2*per})
 VSCEN tscen 0 PWL(0 {svm} {2.5*per} {svm} {2.5*per+tr} 0 {38.5*per} 0 {38.5*per+tr} {svm})
 VSWEN tswen 0 PWL(0 {svm} {2.5*per} {svm} {2.5*per+tr} 0 {6.5*per} 0 {6.5*per+tr} {svm})
-* trim code: in the search c = floor((j-4)/4) for access j >= 4; in the timed read, code
-VST0 t0 tt0 PULSE(0 {svm} {10.5*per} {tr} {tr} {4*per-tr} {8*per})
-VST1 t1 tt1 PULSE(0 {svm} {14.5*per} {tr} {tr} {8*per-tr} {16*per})
-VST2 t2 tt2 PULSE(0 {svm} {22.5*per} {tr} {tr} {16*per-tr} {32*per})
+* trim code: in the search c = floor((j-4)/4) for access j >= 4, each code set at 0.9 of a
+* period after the edge before its first access; in the timed read the chosen code, held
+* constant (VTT*, in series)
+VST0 t0 tt0 PULSE(0 {svm} {10.9*per} {tr} {tr} {4*per-tr} {8*per})
+VST1 t1 tt1 PULSE(0 {svm} {14.9*per} {tr} {tr} {8*per-tr} {16*per})
+VST2 t2 tt2 PULSE(0 {svm} {22.9*per} {tr} {tr} {16*per-tr} {32*per})
 VTT0 tt0 0 {vdd*tmode*(code-2*floor(code/2))}
 VTT1 tt1 0 {vdd*tmode*(floor(code/2)-2*floor(code/4))}
 VTT2 tt2 0 {vdd*tmode*floor(code/4)}

@@ -44,8 +44,13 @@ XLA9 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0
 XLA10 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
 * RBL wire: the same met1 line as a bitline, 16 cell heights of 0.3 fF (dropped once drawn)
 CWRBL RBL VSS 4.8f
-* precharge to VDD on PREB low, as rt_pre (W=0.55: restores RBL from the trip level in time)
-XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.080 pd=1.68 ps=0.84
+* precharge to VDD on PREB low, a PMOS as in rt_pre (DR5). Unlike a bitline, RBL falls the
+* whole way (RWL stays high until the access ends) and carries up to about 80 fF at code 7, so
+* it must come back from 0 V within 10 mV of VDD in about 1.5 ns at ss (architecture step 7):
+* a time constant under 0.29 ns, an on-resistance under 3.6 kOhm. W=2.0 gives about 2.5 kOhm at
+* ss (from the 100 uA that W=0.55 carries at ss, tables/gmid_pfet_01v8_ss.csv); W=0.55 left
+* RBL 120 mV short at code 7 at tt (doc/failures.md). Its junction adds about 1.5 fF to C_RBL0.
+XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * trim switches: transmission gates, nfet and pfet W=0.42 for one unit and scaled with the
 * load (0.84 for two, 1.68 for four), so that every bit's R*C is the same few tens of ps, small
 * against the replica window (a minimum switch on four units made code 4 slower than code 3

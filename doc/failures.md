@@ -91,3 +91,25 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   gain is low.
 - **Fix:** latch PMOS 2/0.15 um: the balance point is higher and every such trial decides within
   3 ns at ss; their share of the offset is 0.5 mV.
+
+## The steps bench changed TRIM in the middle of the slow reads
+- **What failed:** the first full sign-off run (`make test`, 2026-12-24) gave steps.min_step_mv
+  = -198.8 mV at ss: the split at code 7 (670.9 mV) came out below that at code 6 (869.7 mV),
+  and at sf code 7 was below code 6 as well.
+- **Cause:** the bench changed TRIM at the falling CLK edge, 2.5 ns after the read's edge, as it
+  changes the other inputs; but TRIM is not sampled by a flop, and at ss sense enable rises
+  about 2.9 ns after the edge (the run's ts7 - 55 ns), so the load was switched out in the
+  middle of the read. The trim search did the same on the last read of each code.
+- **Fix:** in steps and trim, each code is set 0.9 of a period after the edge of the access
+  before, when that access has ended and precharge is on (the specification: TRIM changes only
+  between accesses).
+
+## RBL was not back at VDD before the next access at the high codes
+- **What failed:** a copy of the steps deck at tt with RBL saved (run by hand with ngspice on the
+  sign-off run's netlist) showed RBL at 1.758, 1.723 and 1.680 V at the CLK edges that start the
+  reads at codes 5, 6 and 7 (1.799-1.800 V at codes 0 to 2, 1.794-1.795 V at codes 3 and 4).
+- **Cause:** RBL, unlike a bitline, falls the whole way (to -0.4 V, kicked below ground when RWL
+  falls) and carries up to about 80 fF at code 7; the W=0.55 precharge PMOS copied from rt_pre
+  cannot restore it within the architecture's step 7 window, so the high codes start low and
+  trip early.
+- **Fix:** rt_replica's precharge PMOS W=2.0 (on-resistance about 2.5 kOhm at ss).
