@@ -113,3 +113,36 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   cannot restore it within the architecture's step 7 window, so the high codes start low and
   trip early.
 - **Fix:** rt_replica's precharge PMOS W=2.0 (on-resistance about 2.5 kOhm at ss).
+
+## A read after a read started with DL 0.2 V higher than a read after a write
+- **What failed:** steps at tt gave 20.7 mV from code 0 to code 1 against 69-90 mV for the other
+  steps. The code-0 read is the one right after the write; a copy of the steps deck with more
+  nodes saved showed BL15 at 1.846 V at sense enable in it and 1.89-1.90 V in the reads after a
+  read, and DL at 1.92-1.98 V when SEL opened after a read against 1.88 V after the write.
+- **Cause:** SAE falls 0.45 ns after CLK and PREB rises 0.5 ns later. With SAE low, the
+  StrongARM's tail node T crept up to VDD-Vt through the input pair for several hundred ps, and
+  its gate coupling held DL/DLB up to 0.3 V above VDD against the DL precharge; after a write SAE
+  was already low, so there was nothing to settle. sa_timing with that window (SAE falling 0.5 ns
+  before PREB rises) showed 216 mV between the two cases; a wider DL precharge (1.68, 2.5 um)
+  only brought it to 118-135 mV and raised PREB's own kick.
+- **Fix:** a tail reset PMOS (1.0/0.15) on SAE low in rt_sa: 12.5 mV between the two cases in
+  the same bench; SAE to Q 0.437 -> 0.454 ns at tt; offset sigma 6.53 mV over 30 samples at tt
+  (6.11 before). The least step at tt became 63.8 mV (steps at tt); ss and sf stayed short
+  (9.6 and 21.4 mV), where the split runs past 1 V at the high codes.
+
+## The wordline lagged RWL by half the detector and SAE path: t_res of hundreds of ps
+- **What failed:** steps gave a split of 439 mV at code 0 at tt (the architecture plans
+  60-80 mV) and splits above 1 V at the high codes at ss and sf, where the bitline saturates and
+  the steps shrink (9.6 mV at ss, 21.4 mV at sf). A copy of the steps deck with the timing nodes
+  saved showed, at tt and code 0: RWL at 50 % 1.270 ns after CLK, the far WL 1.452 ns, RBL's
+  trip 1.479 ns, SAE 1.813 ns. The WL led SAE by 361 ps while the replica window (RWL to RBL's
+  trip) was 209 ps: 152 ps uncancelled at code 0 and 281 ps at code 7, where RBL falls slower
+  and the detector is slower.
+- **Cause:** the first cut's wordline path had only an inv_2 beyond RWL's besides buf_4 and the
+  predecoder, 182 ps against 334 ps from RBL's trip to SAE.
+- **Fix:** the wordline path in rt_ctrl now carries a copy of the detector inverter and of the
+  SAE path's nand3_1 and nand2_1 (DR4: gate for gate); PREB's return waits for RWL's far end
+  through copies of the same nand3_1 and nand2_1, so it still follows the far WL's fall (DR8).
+  Split at code 0 at tt 457 -> 304 mV; least step 63.8 -> 62.9 mV at tt, 9.6 -> 73.7 mV at ss;
+  sf stays short (18.0 mV: its steps are 113-188 mV, and the split still passes 1 V at code 5),
+  so t_res is not yet within 15 ps (signoff/pending).
