@@ -38,7 +38,7 @@ XP2 DLB PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=
 *
 * --- StrongARM
 * input pair, separate instances: 4/0.5 (2 um2), sigma(dVt) of the pair 3.96 mV, gain 0.97 [S1]:
-* 3.9 mV of the 5.9 mV. Its gate is off while SAE is low (T and X reset to VDD), so DL sees little
+* 3.9 mV of the 5.9 mV. Its gate is off while SAE is low (T and X at VDD-Vt), so DL sees little
 * more than overlap: C_DL of the whole SA 4.6 fF at tt, 4.7 fF at ss [S3] (budget 5-7 fF).
 * Drain X shared with M3/M4's source (both 4 um), source T shared by the pair.
 XM1 X1 DL T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
@@ -69,17 +69,11 @@ XM5 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XM6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * resets on SAE low, minimum size: SAE falls about 1 ns before the next rise, and the reset then
 * has that time; smaller devices inject less charge at SAE's rise (0.84 um changed nothing in
-* speed and offset, [S1, S2]).
+* speed and offset, [S1, S2]). T is not reset: it rises to VDD-Vt through the pair.
 XR1 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR2 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR3 X1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR4 X2 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tail reset 1.0/0.15 on SAE low: without it T crept up to VDD-Vt through the pair for several
-* hundred ps, and its gate coupling held DL/DLB up to 0.3 V above VDD until PREB rose, so a
-* read after a read started 0.2 V higher on DL than a read after a write (sa_timing with SAE
-* falling 0.5 ns before PREB rises, as in the macro: 216 mV; with this device 12.5 mV). T is the
-* pair's common node, so it adds no offset term; SAE to Q grows 0.437 -> 0.454 ns at tt [S3].
-XR5 T SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * --- SN/RN inverters: equal loads on ON and OP whatever the latch holds. A NAND latch on ON/OP
 * directly loads them by the state of the latch (an inverted or an off channel): +-1.8 mV of

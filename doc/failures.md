@@ -120,15 +120,20 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   nodes saved showed BL15 at 1.846 V at sense enable in it and 1.89-1.90 V in the reads after a
   read, and DL at 1.92-1.98 V when SEL opened after a read against 1.88 V after the write.
 - **Cause:** SAE falls 0.45 ns after CLK and PREB rises 0.5 ns later. With SAE low, the
-  StrongARM's tail node T crept up to VDD-Vt through the input pair for several hundred ps, and
-  its gate coupling held DL/DLB up to 0.3 V above VDD against the DL precharge; after a write SAE
+  StrongARM's tail node T creeps up to VDD-Vt through the input pair for several hundred ps, and
+  its gate coupling holds DL/DLB up to 0.3 V above VDD against the DL precharge; after a write SAE
   was already low, so there was nothing to settle. sa_timing with that window (SAE falling 0.5 ns
   before PREB rises) showed 216 mV between the two cases; a wider DL precharge (1.68, 2.5 um)
   only brought it to 118-135 mV and raised PREB's own kick.
-- **Fix:** a tail reset PMOS (1.0/0.15) on SAE low in rt_sa: 12.5 mV between the two cases in
-  the same bench; SAE to Q 0.437 -> 0.454 ns at tt; offset sigma 6.53 mV over 30 samples at tt
-  (6.11 before). The least step at tt became 63.8 mV (steps at tt); ss and sf stayed short
-  (9.6 and 21.4 mV), where the split runs past 1 V at the high codes.
+- **Tried:** a tail reset PMOS (1.0/0.15) on SAE low in rt_sa: 12.5 mV between the two cases in
+  the same bench, SAE to Q 0.437 -> 0.454 ns at tt, offset sigma 6.53 mV over 30 samples at tt;
+  the least step at tt became 63.8 mV (steps at tt).
+- **Why it was taken out again:** with it, the trim bench at fs did not finish in signoff's 30
+  minutes. A copy of its search (50 ps steps) to 17.97 ns took 19 Newton iterations a time point
+  against 3.75 without the device (same cells otherwise): with SAE low every terminal of the input
+  pair sits at VDD, and the pair's source and drain swap about Vds = 0 as DL moves. rt_sa is back
+  to the first cut; the read-after-read kick stays open (signoff/pending, trim_step). Next to try:
+  a reset that leaves the pair off with margin, or SAE's fall moved earlier against PREB's rise.
 
 ## The wordline lagged RWL by half the detector and SAE path: t_res of hundreds of ps
 - **What failed:** steps gave a split of 439 mV at code 0 at tt (the architecture plans
@@ -143,6 +148,7 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **Fix:** the wordline path in rt_ctrl now carries a copy of the detector inverter and of the
   SAE path's nand3_1 and nand2_1 (DR4: gate for gate); PREB's return waits for RWL's far end
   through copies of the same nand3_1 and nand2_1, so it still follows the far WL's fall (DR8).
-  Split at code 0 at tt 457 -> 304 mV; least step 63.8 -> 62.9 mV at tt, 9.6 -> 73.7 mV at ss;
-  sf stays short (18.0 mV: its steps are 113-188 mV, and the split still passes 1 V at code 5),
-  so t_res is not yet within 15 ps (signoff/pending).
+  With the tail reset of the entry above in place, the split at code 0 at tt went 457 -> 304 mV
+  and the least step 9.6 -> 73.7 mV at ss (steps at each corner); sf stayed short (18.0 mV: its
+  steps are 113-188 mV, and the split still passes 1 V at code 5), so t_res is not yet within
+  15 ps (signoff/pending). The figures without the tail reset are those of the latest make test.
