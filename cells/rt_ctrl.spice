@@ -12,15 +12,12 @@
 * - When a toggle flop clocked with the input flops changes (DR10, DR15: after their
 *   clock-to-Q, so the address is settled), the pulse SET raises ACT through a NOR latch if
 *   CEN was low.
-* - PREB = ACT or RWLFD: precharge turns off with ACT, and turns back on only after the far end
-*   of RWL has fallen (DR8), delayed by the same matched gates as the wordline path below, so
-*   that it still follows the far WL's fall. SEL, SELB and WE are gated by PREB, so they follow
-*   the same edges.
+* - PREB = ACT or RWLF: precharge turns off with ACT, and turns back on only after the far end
+*   of RWL has fallen (DR8). SEL, SELB and WE are gated by PREB, so they follow the same edges.
 *   ACTW = ACT and PREB (interlock: no wordline before the precharge is off).
-* - RWLB = not(ACT and PREB) drives the replica wordline driver. The wordline path carries,
-*   beyond RWL's, a copy of the detector inverter and of the SAE path's nand3_1 and nand2_1, then
-*   buf_4 and the predecoder NAND, so RWL leads the far WL by about the detector and SAE path
-*   (DR4, t_res).
+* - RWLB = not(ACT and PREB) drives the replica wordline driver: four stages fewer than the
+*   wordline path (inv, buf_4, predecoder NAND), so RWL leads the far WL by about the
+*   detector and SAE path (DR4).
 * - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. Write: a write timer (ACT
 *   through two long-channel inverters) ends ACT; RDONE is ignored and SAE stays low, so Q holds (DR7).
 * Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
@@ -65,27 +62,17 @@ XACT2 SET ACTL VSS VSS VDD VDD ACTN sky130_fd_sc_hd__nor2_1
 XACTB ACTL VSS VSS VDD VDD ACT sky130_fd_sc_hd__buf_4
 * precharge off from ACT until RWL's far end has fallen (DR8); buf_8 drives 16 columns, the
 * SA precharge and the replica (about 80 fF)
-* RWLFD: RWLF through copies of the SAE path's nand3_1 and nand2_1 (inputs tied high), so that
-* PREB's fall is delayed as much as the wordline's (see ACTW below; the first cut without the
-* matched gates in either path left t_res at hundreds of ps: doc/failures.md)
-XRFD1 RWLF VDD VDD VSS VSS VDD VDD RWLFDN sky130_fd_sc_hd__nand3_1
-XRFD2 RWLFDN VDD VSS VSS VDD VDD RWLFD sky130_fd_sc_hd__nand2_1
-XPRO ACT RWLFD VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
+XPRO ACT RWLF VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
 XPRB PREO VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_8
 XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
 * wordline enable and replica wordline request (interlocked on PREB). ACTW drives the two
-* predecoders (about 28 fF, benches/rowdec.sp) through nand2, then gate for gate the detector
-* and SAE path (DR4): a copy of rt_replica's detector inverter (pfet 0.55, nfet 0.42), nand3_1
-* and nand2_1 (inputs tied high), buf_4 as SAE's. RWL starts at the nand2 below, so RWL leads
-* the far WL by about the delay of the detector and the SAE path, the delay that the replica
-* would otherwise leave uncancelled (t_res). The first cut had only an inv_2 here: the WL lagged
-* RWL by 182 ps against 334 ps from RBL's trip to SAE at tt (doc/failures.md).
-* RWLB drives one rt_wldrv (10 fF).
+* predecoders (about 28 fF, benches/rowdec.sp) through nand2, inv and buf_4: two stages more
+* than an and2, so that with the predecoder's NAND3 the wordline path is four stages longer
+* than RWL's, which starts at the nand2 below. RWL thus leads the far WL by about the delay of
+* the detector and the SAE path (inverter, nand3, nand2, buf_4), the delay that the replica
+* would otherwise leave uncancelled (DR4, t_res). RWLB drives one rt_wldrv (10 fF).
 XACW1 ACT PREB VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_2
-XACWP ACTWI ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XACWN ACTWI ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XACW2 ACTWI VDD VDD VSS VSS VDD VDD ACTWJ sky130_fd_sc_hd__nand3_1
-XACW4 ACTWJ VDD VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__nand2_1
+XACW2 ACTWN VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__inv_2
 XACW3 ACTWD VSS VSS VDD VDD ACTW sky130_fd_sc_hd__buf_4
 XRWB ACT PREB VSS VSS VDD VDD RWLB sky130_fd_sc_hd__nand2_2
 * SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset by

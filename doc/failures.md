@@ -138,17 +138,22 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 ## The wordline lagged RWL by half the detector and SAE path: t_res of hundreds of ps
 - **What failed:** steps gave a split of 439 mV at code 0 at tt (the architecture plans
   60-80 mV) and splits above 1 V at the high codes at ss and sf, where the bitline saturates and
-  the steps shrink (9.6 mV at ss, 21.4 mV at sf). A copy of the steps deck with the timing nodes
-  saved showed, at tt and code 0: RWL at 50 % 1.270 ns after CLK, the far WL 1.452 ns, RBL's
-  trip 1.479 ns, SAE 1.813 ns. The WL led SAE by 361 ps while the replica window (RWL to RBL's
-  trip) was 209 ps: 152 ps uncancelled at code 0 and 281 ps at code 7, where RBL falls slower
-  and the detector is slower.
+  the steps shrink (13.6 mV at ss). A copy of the steps deck with the timing nodes saved showed,
+  at tt and code 0: RWL at 50 % 1.270 ns after CLK, the far WL 1.452 ns, RBL's trip 1.479 ns,
+  SAE 1.813 ns. The WL led SAE by 361 ps while the replica window (RWL to RBL's trip) was
+  209 ps: 152 ps uncancelled at code 0 and 281 ps at code 7, where RBL falls slower and the
+  detector is slower.
 - **Cause:** the first cut's wordline path had only an inv_2 beyond RWL's besides buf_4 and the
   predecoder, 182 ps against 334 ps from RBL's trip to SAE.
-- **Fix:** the wordline path in rt_ctrl now carries a copy of the detector inverter and of the
-  SAE path's nand3_1 and nand2_1 (DR4: gate for gate); PREB's return waits for RWL's far end
-  through copies of the same nand3_1 and nand2_1, so it still follows the far WL's fall (DR8).
-  With the tail reset of the entry above in place, the split at code 0 at tt went 457 -> 304 mV
-  and the least step 9.6 -> 73.7 mV at ss (steps at each corner); sf stayed short (18.0 mV: its
-  steps are 113-188 mV, and the split still passes 1 V at code 5), so t_res is not yet within
-  15 ps (signoff/pending). The figures without the tail reset are those of the latest make test.
+- **Tried:** the wordline path in rt_ctrl through a copy of the detector inverter and of the SAE
+  path's nand3_1 and nand2_1 (DR4: gate for gate), and PREB's return through copies of the same
+  nand3_1 and nand2_1, so that it still followed the far WL's fall (DR8). With it (and without
+  the tail reset of the entry above) an interrupted make test gave least steps of 34.6, 44.6,
+  47.5 and 8.2 mV at tt, ss, ff and sf and splits at code 0 of 284-374 mV; pattern met at sf and
+  fs (signoff sim pattern).
+- **Why it was taken out again:** in the same make test the trim bench's timed read at tt lost
+  its operating point (dynamic gmin, true gmin and source stepping all failed, 'Transient op
+  failed'), so the run was void. The first cut's operating point there is fragile as well (gmin
+  stepping failed at tt, ff and fs in the first make test, and source stepping then found it),
+  so the matched path waits until that operating point is made robust (signoff/pending).
+  rt_ctrl is back to the first cut.
