@@ -5,7 +5,8 @@
 * when that access has ended (its WL is low by about 3.6 ns at ss, architecture step 6) and
 * precharge is on, so a load switched in is restored with RBL before the next RWL rises.
 * (Changing it at the falling edge, as the other inputs are, cut into reads that last past
-* half a period at the slow corners: doc/failures.md.) The split is V(BL15) - V(BLB15) when SAE crosses VDD/2 rising.
+* half a period at the slow corners: doc/failures.md.)
+* The split is V(BL15) - V(BLB15) when SAE crosses VDD/2 rising.
 * Prints split0_mv .. split7_mv and min_step_mv (least increase between adjacent codes).
 .param per=5n tr=50p
 .param vdd=1.8

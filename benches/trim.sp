@@ -5,8 +5,8 @@
 *    groups 0..3, D_i = (j + i) mod 2 for access j); then for each code c = 0..7, fastest
 *    first, accesses 4+4c .. 7+4c read the four words back with TRIM = c. The code changes
 *    only between accesses: at 0.9 of a period after the edge of the access before the first
-*    of them, when that access has ended and precharge is on (doc/failures.md). The first code whose
-*    sixteen bits all read right is trim.first; trim.code = first + 3, saturating at 7
+*    of them, when that access has ended and precharge is on (doc/failures.md). The first
+*    code whose sixteen bits all read right is trim.first; trim.code = first + 3, saturating at 7
 *    (trim.sat = 1); no passing code is trim.fail = 1, and then no split or access is printed,
 *    so the rows that need them fail (DR9).
 * 2. Timed read (tmode=1, code = trim.code): the sequence of benches/timed_stim.inc on row 15,

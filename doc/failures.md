@@ -93,7 +93,7 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   3 ns at ss; their share of the offset is 0.5 mV.
 
 ## The steps bench changed TRIM in the middle of the slow reads
-- **What failed:** the first full sign-off run (`make test`, 2026-12-24) gave steps.min_step_mv
+- **What failed:** the first full sign-off run (`make test` on commit 5e8361c, 2026-12-24) gave steps.min_step_mv
   = -198.8 mV at ss: the split at code 7 (670.9 mV) came out below that at code 6 (869.7 mV),
   and at sf code 7 was below code 6 as well.
 - **Cause:** the bench changed TRIM at the falling CLK edge, 2.5 ns after the read's edge, as it
@@ -149,11 +149,11 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   path's nand3_1 and nand2_1 (DR4: gate for gate), and PREB's return through copies of the same
   nand3_1 and nand2_1, so that it still followed the far WL's fall (DR8). With it (and without
   the tail reset of the entry above) an interrupted make test gave least steps of 34.6, 44.6,
-  47.5 and 8.2 mV at tt, ss, ff and sf and splits at code 0 of 284-374 mV; pattern met at sf and
+  47.5 and 8.2 mV at tt, ss, ff and sf and splits at code 0 of 283-374 mV; pattern met at sf and
   fs (signoff sim pattern).
 - **Why it was taken out again:** in the same make test the trim bench's timed read at tt lost
   its operating point (dynamic gmin, true gmin and source stepping all failed, 'Transient op
   failed'), so the run was void. The first cut's operating point there is fragile as well (gmin
-  stepping failed at tt, ff and fs in the first make test, and source stepping then found it),
+  stepping failed at tt, ff and fs in the first make test, on commit 5e8361c, and source stepping then found it),
   so the matched path waits until that operating point is made robust (signoff/pending).
   rt_ctrl is back to the first cut.
