@@ -1,6 +1,6 @@
 # ratiotimed-sram
 
-A 64-word x 4-bit SRAM hard macro on the SKY130 1.8 V devices, drawn at transistor level for the
+A 64-word x 4-bit SRAM hard macro on the SKY130 1.8 V devices, designed at transistor level for the
 scratchpad of a small processor: one port, synchronous, 1.62-1.98 V, -40 to 105 C, a 5 ns cycle.
 Its sense timing comes from a replica bitline whose load is set by a 3-bit production trim code,
 so that sense enable fires when the selected bitline has split far enough at every corner. It
