@@ -12,6 +12,9 @@
 * - Pull-up pfet_01v8_hvt W=0.42 L=1.0: weaker than the access at sf (hardest write) and low
 *   leakage at ff 105 C (DR12). L=1.0 and not 0.5: the kit's hvt PMOS bin for W=0.42 with
 *   L between 0.45 and 1.0 fails BSIM4's parameter check at ss (doc/failures.md).
+* No wire loads here: the cell is drawn, and its extraction carries its wires; the levels that
+* still use the schematic (rt_bitcol, the replica wordline's dummy row in rt_macro, rt_col until
+* it is drawn) add each cell's share of BL, BLB and WL as capacitors.
 * Junctions: the Q/QB nodes are shared diffusion between pull-down, pull-up and access
 * (0.29 um contacted stripe); the bitline contact is shared with the mirrored cell above, so
 * each cell carries half of it (0.145 um of stripe).
@@ -25,10 +28,4 @@ XPD2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.6
 * pull-ups: hvt and long, weak for write at sf and for standby leakage (DR12)
 XPU1 Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPU2 QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* wire loads of this cell's share of the lines, to be dropped once the cell is drawn (the
-* extraction has the wires): bitlines on met1 over a 2.2 um cell height, wordline on met2
-* strapping the poly over a 4.0 um cell width, about 0.14 fF/um each with the neighbours.
-CWBL BL VSS 0.3f
-CWBLB BLB VSS 0.3f
-CWWL WL VSS 0.56f
 .ends rt_cell

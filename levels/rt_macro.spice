@@ -33,4 +33,6 @@ XDUM12 VDD VDD RWL VDD VSS rt_cell
 XDUM13 VDD VDD RWL VDD VSS rt_cell
 XDUM14 VDD VDD RWL VDD VSS rt_cell
 XDUM15 VDD VDD RWL VDD VSS rt_cell
+* the dummy row's wordline wire, 0.56 fF a cell as in rt_bitcol
+CWRWL RWL VSS 8.96f
 .ends rt_macro
