@@ -1,84 +1,161 @@
-* steps: bitline split at sense enable for every trim code (row trim_step, DR3, DR4, DR14).
-* Access 0 writes 1010 to the word in row 15, column group 3 (bit 3 in column 15, inside
-* rt_col, the column farthest from the row decoder); accesses 1..8 read it back at codes 0..7.
-* TRIM changes only between accesses: at 0.9 of a period after the edge of the read before,
-* when that access has ended (its WL is low by about 3.6 ns at ss, architecture step 6) and
-* precharge is on, so a load switched in is restored with RBL before the next RWL rises.
-* (Changing it at the falling edge, as the other inputs are, cut into reads that last past
-* half a period at the slow corners: doc/failures.md.)
-* The split is V(BL15) - V(BLB15) when SAE crosses VDD/2 rising.
-* Prints split0_mv .. split7_mv and min_step_mv (least increase between adjacent codes).
+* steps: bitline split at sense enable for every trim code (row trim_step; DR3, DR4, DR14, DR16,
+* DR17, DR18, DR22). Two words of column group 3, so bit 3 sits in column 15 inside rt_col:
+* A in row 15 (the row farthest from the sense amplifier) and B in row 14. X = 1010 (D3 = 1:
+* BLB15 falls in its read), Y = 0101 (BL15 falls). Access j starts at CLK edge j+3:
+*   0 A <- Y, 1 B <- X (the start), 2 A <- X, 3 B <- Y (each flips its word),
+*   4..11 read A, B, A, B, ... at codes 0..7 (each read's Q the inverse of the one before),
+*   12 read A and 13 read B at code 3 (after a read), 14 A <- Y, 15 A <- X (each flips A),
+*   16 read A at code 3 (after a write).
+* TRIM changes only between accesses: 0.9 of a period after the edge of the access before,
+* when that access has ended and precharge is on.
+* The macro starts from the supply ramp (benches/ramp.inc, uic; DR20).
+* Prints, for every code: the split |V(BL15) - V(BLB15)| when SAE crosses VDD/2 rising
+* (split0_mv .. split7_mv, min_step_mv) and t_res = (far WL to SAE) - (RWL to RBL's trip), all
+* at 50 % but RBL's trip, which is RBL crossing the detector's DC trip (a copy of rt_replica on
+* its own supply, its RBL swept: vsw_v = VDD - trip); tres_max_ps is the largest |t_res|.
+* The timing of every code (CLK to RWL, far WL, trip, SAE) is echoed.
+* DR17: shortfall_mv, the largest shortfall below VDD of BL15, BLB15, DL, DLB and RBL at the
+* CLK edge of each read; rbl_min_v, RBL's least level through the run.
+* DR18: dr18_mv = |split of read 12 (after a read) - split of read 16 (after a write)|.
+* DR6: sae_high_ns, the least time SAE stays high in a read.
+* DR22: wl_write_ns, how long WL15 stays high (50 %) in write 14; flip_ps, the flip time of a
+* lone rt_cell written by ideal lines on its own supply (WL 50 % to Q = QB), and write_ratio.
 .param per=5n tr=50p
 .param vdd=1.8
-VDD vdd 0 {vdd}
+.csparam per={per}
+.csparam vdd={vdd}
+.include ramp.inc
 .include macro.inc
 VCLK clk 0 PULSE(0 {vdd} {per} {tr} {tr} {per/2-tr} {per})
-* one word: row 15 (A5..A2 = 1111), column group 3 (A1 A0 = 11)
-VA5 a5 0 {vdd}
-VA4 a4 0 {vdd}
-VA3 a3 0 {vdd}
-VA2 a2 0 {vdd}
-VA1 a1 0 {vdd}
-VA0 a0 0 {vdd}
-* data 1010 (D3 = 1: BL15 stays high and BLB15 falls in a read)
-VD3 d3 0 {vdd}
-VD2 d2 0 0
-VD1 d1 0 {vdd}
-VD0 d0 0 0
-* access 0 (edge 3) writes, accesses 1..8 (edges 4..11) read; idle after
-VCEN cen 0 PWL(0 {vdd} {2.5*per} {vdd} {2.5*per+tr} 0 {11.5*per} 0 {11.5*per+tr} {vdd})
-VWEN wen 0 PWL(0 {vdd} {2.5*per} {vdd} {2.5*per+tr} 0 {3.5*per} 0 {3.5*per+tr} {vdd})
-* code k for the read at edge k+4, set at 0.9 of a period after edge k+3
-VT0 t0 0 PULSE(0 {vdd} {4.9*per} {tr} {tr} {per-tr} {2*per})
-VT1 t1 0 PULSE(0 {vdd} {5.9*per} {tr} {tr} {2*per-tr} {4*per})
-VT2 t2 0 PULSE(0 {vdd} {7.9*per} {tr} {tr} {4*per-tr} {8*per})
+* both words in rows 14/15 (A5..A3 = 111), column group 3 (A1 A0 = 11); A2 = 1 for A, 0 for B
+VA5 a5 0 PWL(0 0 {tramp} {vdd})
+VA4 a4 0 PWL(0 0 {tramp} {vdd})
+VA3 a3 0 PWL(0 0 {tramp} {vdd})
+VA1 a1 0 PWL(0 0 {tramp} {vdd})
+VA0 a0 0 PWL(0 0 {tramp} {vdd})
+VA2 a2 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {4.5*per} {vdd*0} {4.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {6.5*per} {vdd*0} {6.5*per+tr} {vdd*1} {7.5*per} {vdd*1} {7.5*per+tr} {vdd*0} {8.5*per} {vdd*0} {8.5*per+tr} {vdd*1} {9.5*per} {vdd*1} {9.5*per+tr} {vdd*0} {10.5*per} {vdd*0} {10.5*per+tr} {vdd*1} {11.5*per} {vdd*1} {11.5*per+tr} {vdd*0} {12.5*per} {vdd*0} {12.5*per+tr} {vdd*1} {13.5*per} {vdd*1} {13.5*per+tr} {vdd*0} {14.5*per} {vdd*0} {14.5*per+tr} {vdd*1} {15.5*per} {vdd*1} {15.5*per+tr} {vdd*0} {16.5*per} {vdd*0} {16.5*per+tr} {vdd*1})
+VWEN wen 0 PWL(0 0 {tramp} {vdd*1} {2.5*per} {vdd*1} {2.5*per+tr} {vdd*0} {6.5*per} {vdd*0} {6.5*per+tr} {vdd*1} {16.5*per} {vdd*1} {16.5*per+tr} {vdd*0} {18.5*per} {vdd*0} {18.5*per+tr} {vdd*1})
+VCEN cen 0 PWL(0 0 {tramp} {vdd*1} {2.5*per} {vdd*1} {2.5*per+tr} {vdd*0} {19.5*per} {vdd*0} {19.5*per+tr} {vdd*1})
+VD3 d3 0 PWL(0 0 {tramp} {vdd*0} {3.5*per} {vdd*0} {3.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {17.5*per} {vdd*0} {17.5*per+tr} {vdd*1})
+VD1 d1 0 PWL(0 0 {tramp} {vdd*0} {3.5*per} {vdd*0} {3.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {17.5*per} {vdd*0} {17.5*per+tr} {vdd*1})
+VD2 d2 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {5.5*per} {vdd*0} {5.5*per+tr} {vdd*1} {17.5*per} {vdd*1} {17.5*per+tr} {vdd*0})
+VD0 d0 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {5.5*per} {vdd*0} {5.5*per+tr} {vdd*1} {17.5*per} {vdd*1} {17.5*per+tr} {vdd*0})
+* code for read j (j = 4..11: j-4; after: 3), set 0.9 of a period after edge j+2
+VT0 t0 0 PWL(0 0 {7.9*per} 0 {7.91*per} {vdd} {8.9*per} {vdd} {8.91*per} 0 {9.9*per} 0 {9.91*per} {vdd}
++ {10.9*per} {vdd} {10.91*per} 0 {11.9*per} 0 {11.91*per} {vdd} {12.9*per} {vdd} {12.91*per} 0
++ {13.9*per} 0 {13.91*per} {vdd})
+VT1 t1 0 PWL(0 0 {8.9*per} 0 {8.91*per} {vdd} {10.9*per} {vdd} {10.91*per} 0 {12.9*per} 0 {12.91*per} {vdd})
+VT2 t2 0 PWL(0 0 {10.9*per} 0 {10.91*per} {vdd} {14.9*per} {vdd} {14.91*per} 0)
+* the detector's DC trip: a copy of rt_replica on its own supply, RBL forced by VRB
+VDDD vddd 0 {vdd}
+XDET 0 0 0 0 vddd rdd vddd 0 rt_replica
+VRB xdet.rbl 0 {vdd}
+* the cell's flip time: a lone rt_cell holding Q = 1, written to 0 by ideal lines
+VDDF vddf 0 {vdd}
+VFBL fbl 0 0
+VFWL fwl 0 PWL(0 0 1n 0 1.05n {vdd})
+XFL fbl vddf fwl vddf 0 rt_cell
+.ic v(xfl.q)={vdd} v(xfl.qb)=0
 .control
 set num_threads=1
-save v(xdut.sae) v(xdut.xcol.bl15) v(xdut.xcol.blb15) v(vdd)
-tran 20p 60n
-let half = mean(v(vdd)) / 2
-meas tran ts0 when v(xdut.sae)=$&half rise=1
-meas tran ts1 when v(xdut.sae)=$&half rise=2
-meas tran ts2 when v(xdut.sae)=$&half rise=3
-meas tran ts3 when v(xdut.sae)=$&half rise=4
-meas tran ts4 when v(xdut.sae)=$&half rise=5
-meas tran ts5 when v(xdut.sae)=$&half rise=6
-meas tran ts6 when v(xdut.sae)=$&half rise=7
-meas tran ts7 when v(xdut.sae)=$&half rise=8
-meas tran b0 find v(xdut.xcol.bl15) at=$&ts0
-meas tran bb0 find v(xdut.xcol.blb15) at=$&ts0
-meas tran b1 find v(xdut.xcol.bl15) at=$&ts1
-meas tran bb1 find v(xdut.xcol.blb15) at=$&ts1
-meas tran b2 find v(xdut.xcol.bl15) at=$&ts2
-meas tran bb2 find v(xdut.xcol.blb15) at=$&ts2
-meas tran b3 find v(xdut.xcol.bl15) at=$&ts3
-meas tran bb3 find v(xdut.xcol.blb15) at=$&ts3
-meas tran b4 find v(xdut.xcol.bl15) at=$&ts4
-meas tran bb4 find v(xdut.xcol.blb15) at=$&ts4
-meas tran b5 find v(xdut.xcol.bl15) at=$&ts5
-meas tran bb5 find v(xdut.xcol.blb15) at=$&ts5
-meas tran b6 find v(xdut.xcol.bl15) at=$&ts6
-meas tran bb6 find v(xdut.xcol.blb15) at=$&ts6
-meas tran b7 find v(xdut.xcol.bl15) at=$&ts7
-meas tran bb7 find v(xdut.xcol.blb15) at=$&ts7
-let split0_mv = (b0 - bb0) * 1000
-let split1_mv = (b1 - bb1) * 1000
-let split2_mv = (b2 - bb2) * 1000
-let split3_mv = (b3 - bb3) * 1000
-let split4_mv = (b4 - bb4) * 1000
-let split5_mv = (b5 - bb5) * 1000
-let split6_mv = (b6 - bb6) * 1000
-let split7_mv = (b7 - bb7) * 1000
+let half = vdd / 2
+* the trip first (the macro's supply is 0 V at every point of this sweep)
+dc vrb 0 $&vdd 0.002
+meas dc vtrip when v(xdet.rd1)=$&half
+let vsw_v = vdd - vtrip
+print vsw_v
+set vtrip = "$&vtrip"
+save v(clk) v(xdut.sae) v(xdut.rwl) v(xdut.wl15) v(xdut.wl14) v(xdut.xcol.xrep.rbl)
++ v(xdut.xcol.bl15) v(xdut.xcol.blb15) v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xfl.q) v(xfl.qb) v(fwl)
+tran 20p {20.5*per} uic
+let half = vdd / 2
+let vtrip = $vtrip
+* reads: j = 4..13 and 16 are the SAE rises 1..11
+let jr = vector(11)
+let i = 0
+while i < 10
+  let jr[i] = i + 4
+  let i = i + 1
+end
+let jr[10] = 16
+let split = vector(11)
+let tres = vector(8)
+let saeh = vector(11)
+let short = vector(55)
+let n = 0
+while n < 11
+  let j = jr[n]
+  let nn = n + 1
+  let te = (j + 3) * per
+  meas tran ts when v(xdut.sae)=$&half rise=$&nn
+  meas tran tsf when v(xdut.sae)=$&half fall=1 td=$&ts
+  meas tran b find v(xdut.xcol.bl15) at=$&ts
+  meas tran bb find v(xdut.xcol.blb15) at=$&ts
+  let split[n] = abs(b - bb) * 1000
+  let saeh[n] = (tsf - ts) * 1e9
+  meas tran e1 find v(xdut.xcol.bl15) at=$&te
+  meas tran e2 find v(xdut.xcol.blb15) at=$&te
+  meas tran e3 find v(xdut.xcol.dl) at=$&te
+  meas tran e4 find v(xdut.xcol.dlb) at=$&te
+  meas tran e5 find v(xdut.xcol.xrep.rbl) at=$&te
+  let short[5*n] = (vdd - e1) * 1000
+  let short[5*n+1] = (vdd - e2) * 1000
+  let short[5*n+2] = (vdd - e3) * 1000
+  let short[5*n+3] = (vdd - e4) * 1000
+  let short[5*n+4] = (vdd - e5) * 1000
+  if n < 8
+    meas tran trw when v(xdut.rwl)=$&half rise=1 td=$&te
+    meas tran ttr when v(xdut.xcol.xrep.rbl)=$&vtrip fall=1 td=$&te
+    if (j - 2 * floor(j / 2)) = 0
+      meas tran twl when v(xdut.wl15)=$&half rise=1 td=$&te
+    else
+      meas tran twl when v(xdut.wl14)=$&half rise=1 td=$&te
+    end
+    let tres[n] = ((ts - twl) - (ttr - trw)) * 1e12
+    let a1 = (trw - te) * 1e9
+    let a2 = (twl - te) * 1e9
+    let a3 = (ttr - te) * 1e9
+    let a4 = (ts - te) * 1e9
+    let sp = split[n]
+    let tr1 = tres[n]
+    echo "code $&n: CLK to RWL $&a1 ns, far WL $&a2 ns, RBL trip $&a3 ns, SAE $&a4 ns; split $&sp mV, t_res $&tr1 ps"
+  end
+  let n = n + 1
+end
+let split0_mv = split[0]
+let split1_mv = split[1]
+let split2_mv = split[2]
+let split3_mv = split[3]
+let split4_mv = split[4]
+let split5_mv = split[5]
+let split6_mv = split[6]
+let split7_mv = split[7]
 print split0_mv split1_mv split2_mv split3_mv split4_mv split5_mv split6_mv split7_mv
 let steps = vector(7)
-let steps[0] = split1_mv - split0_mv
-let steps[1] = split2_mv - split1_mv
-let steps[2] = split3_mv - split2_mv
-let steps[3] = split4_mv - split3_mv
-let steps[4] = split5_mv - split4_mv
-let steps[5] = split6_mv - split5_mv
-let steps[6] = split7_mv - split6_mv
+let i = 0
+while i < 7
+  let steps[i] = split[i+1] - split[i]
+  let i = i + 1
+end
 let min_step_mv = vecmin(steps)
-print min_step_mv
+let tres_max_ps = vecmax(abs(tres))
+print min_step_mv tres_max_ps
+let shortfall_mv = vecmax(short)
+let t0 = 2.5 * per
+meas tran rmin min v(xdut.xcol.xrep.rbl) from=$&t0
+let rbl_min_v = rmin
+let dr18_mv = abs(split[8] - split[10])
+let sae_high_ns = vecmin(saeh)
+print shortfall_mv rbl_min_v dr18_mv sae_high_ns
+* write 14 writes A (WL15) at edge 17
+let tw = 17 * per
+meas tran wr when v(xdut.wl15)=$&half rise=1 td=$&tw
+meas tran wf when v(xdut.wl15)=$&half fall=1 td=$&tw
+let wl_write_ns = (wf - wr) * 1e9
+meas tran fw when v(fwl)=$&half rise=1
+meas tran fx when v(xfl.q)=v(xfl.qb)
+let flip_ps = (fx - fw) * 1e12
+let write_ratio = wl_write_ns * 1000 / flip_ps
+print wl_write_ns flip_ps write_ratio
 .endc
 .end

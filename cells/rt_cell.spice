@@ -12,9 +12,8 @@
 * - Pull-up pfet_01v8_hvt W=0.42 L=1.0: weaker than the access at sf (hardest write) and low
 *   leakage at ff 105 C (DR12). L=1.0 and not 0.5: the kit's hvt PMOS bin for W=0.42 with
 *   L between 0.45 and 1.0 fails BSIM4's parameter check at ss (doc/failures.md).
-* No wire loads here: the cell is drawn, and its extraction carries its wires; the levels that
-* still use the schematic (rt_bitcol, the replica wordline's dummy row in rt_macro, rt_col until
-* it is drawn) add each cell's share of BL, BLB and WL as capacitors.
+* No wire loads here: the cell is drawn (layout/rt_cell.py), and every bench simulates its
+* extraction, which carries its share of BL, BLB and WL (about 0.5, 0.5 and 1.7 fF a cell).
 * Junctions: the Q/QB nodes are shared diffusion between pull-down, pull-up and access
 * (0.29 um contacted stripe); the bitline contact is shared with the mirrored cell above, so
 * each cell carries half of it (0.145 um of stripe).

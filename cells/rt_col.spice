@@ -3,7 +3,8 @@
 * bit 3's write driver and sense amplifier, and the replica bitline beside column 15.
 * Ports: BL12 BLB12 BL13 BLB13 BL14 BLB14 WL0..WL15 PREB SEL3..SEL0 SELB3..SELB0 WE SAE D Q
 *        RWL TRIM2 TRIM1 TRIM0 RDONE VDD VSS
-* It holds no devices of its own (every size is in its blocks' files), only its wire loads until drawn.
+* It holds no devices of its own: every size is in its blocks' files. The bit cell is drawn, and
+* its extraction carries its share of BL15, BLB15 and the wordlines.
 .subckt rt_col BL12 BLB12 BL13 BLB13 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE D Q RWL TRIM2 TRIM1 TRIM0 RDONE VDD VSS
 * column 15 (A[1:0] = 3 of bit 3), farthest from the row decoder
 XPRE BL15 BLB15 PREB VDD rt_pre
@@ -27,24 +28,4 @@ XMUX BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1
 XWD D WE DL DLB VDD VSS rt_wdrv
 XSA DL DLB PREB SAE Q VDD VSS rt_sa
 XREP RWL TRIM2 TRIM1 TRIM0 PREB RDONE VDD VSS rt_replica
-* wire loads of column 15's lines as in rt_bitcol, until the column is drawn (its extraction
-* then carries the wires, and these go)
-CWBL BL15 VSS 4.8f
-CWBLB BLB15 VSS 4.8f
-CWWL0 WL0 VSS 0.56f
-CWWL1 WL1 VSS 0.56f
-CWWL2 WL2 VSS 0.56f
-CWWL3 WL3 VSS 0.56f
-CWWL4 WL4 VSS 0.56f
-CWWL5 WL5 VSS 0.56f
-CWWL6 WL6 VSS 0.56f
-CWWL7 WL7 VSS 0.56f
-CWWL8 WL8 VSS 0.56f
-CWWL9 WL9 VSS 0.56f
-CWWL10 WL10 VSS 0.56f
-CWWL11 WL11 VSS 0.56f
-CWWL12 WL12 VSS 0.56f
-CWWL13 WL13 VSS 0.56f
-CWWL14 WL14 VSS 0.56f
-CWWL15 WL15 VSS 0.56f
 .ends rt_col

@@ -2,28 +2,36 @@
 * netlists from the kit). Ports:
 *   in : CLK CEN WEN A5..A0 D3..D0 RDONE (replica detector) RWLF (far end of RWL)
 *   out: RA5..RA2 (row address to the predecoders), DQ3..DQ0 (write data), ACTW (wordline
-*        enable), RWLB (replica wordline request, active low), PREB (precharge off when high),
+*        enable), ACTWR (replica wordline enable), PREB (precharge off when high),
 *        SEL3..SEL0 / SELB3..SELB0 (column select, true and complement), WE (write enable),
 *        SAE (sense enable)
 * Sequence (architecture, access sequence):
-* - CLK is buffered into 13 flops (CEN, WEN, A5..A0, D3..D0). CLKPB, a pulse at CLK's rise as
-*   long as two delay cells, resets the SAE latch: SAE, set by the previous read, is held until
-*   this moment (DR6), so the StrongARM resets before any line moves.
+* - CLK is buffered into 13 flops (CEN, WEN, A5..A0, D3..D0).
 * - When a toggle flop clocked with the input flops changes (DR10, DR15: after their
 *   clock-to-Q, so the address is settled), the pulse SET raises ACT through a NOR latch if
 *   CEN was low.
 * - PREB = ACT or RWLF: precharge turns off with ACT, and turns back on only after the far end
 *   of RWL has fallen (DR8). SEL, SELB and WE are gated by PREB, so they follow the same edges.
-*   ACTW = ACT and PREB (interlock: no wordline before the precharge is off).
-* - RWLB = not(ACT and PREB) drives the replica wordline driver: four stages fewer than the
-*   wordline path (inv, buf_4, predecoder NAND), so RWL leads the far WL by about the
-*   detector and SAE path (DR4).
-* - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. Write: a write timer (ACT
-*   through two long-channel inverters) ends ACT; RDONE is ignored and SAE stays low, so Q holds (DR7).
+* - ACTW (to the gated predecoder) and ACTWR (to the replica wordline's copy of it, in
+*   rt_rowdec) both come from ACTW0 = ACT and PREB (interlock: no wordline before the precharge
+*   is off), each through an or2 and an and2 of the same kind, so RWL and the far WL are built
+*   alike gate for gate (DR4). In a read, ACTW's rise also waits for a copy of the detector and
+*   SAE path (the replica's detector stages, the nand3, the SAE latch's nand2, the buf_4 with
+*   SAE's load): RWL leads the far WL by that path's own delay, which cancels it, so that
+*   t_res = (far WL to SAE) - (RWL to RBL's trip) stays small at every corner (DR4, DR16). Both
+*   fall together with ACTW0, so RWL's far end still marks the end of the wordline (DR8). In a
+*   write the copy is bypassed (WR holds the or2 high): the write needs no sense timing.
+* - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. SAE is held until precharge
+*   turns back on (PREB low resets the latch): after the wordline has fallen, long after the
+*   StrongARM has decided (DR6), and early enough that its reset kick on DL is taken by the DL
+*   precharge before the next access (DR18; the first cut held SAE until the next CLK edge, and
+*   the reset then lifted DL 0.1-0.3 V above VDD into the next read). Write: a write timer (RWL's
+*   far end through three long-channel inverters, so it counts from the wordline's own rise)
+*   ends ACT; RDONE is ignored and SAE stays low, so Q holds (DR7, DR22).
 * Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
 * a bin that fails BSIM4's check at ss, doc/failures.md); the write timer's long delay is own
 * long-channel inverters, since the kit's delay cells are 50-80 ps each at tt.
-.subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWLF RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW RWLB PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS
+.subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWLF RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW ACTWR PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS
 * clock buffer into the 13 flops (about 30 fF of clock pins and wire)
 XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
 * input flops
@@ -39,10 +47,6 @@ XFD3 CLKB D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
 XFD2 CLKB D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
 XFD1 CLKB D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
 XFD0 CLKB D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
-* CLKPB: low from CLK's rise for two delay cells; it resets the SAE latch (DR6)
-XDL1 CLKB VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__dlymetal6s2s_1
-XDL2 CLKD1 VSS VSS VDD VDD CLKD2 sky130_fd_sc_hd__dlymetal6s2s_1
-XIV1 CLKD2 VSS VSS VDD VDD CLKD2N sky130_fd_sc_hd__inv_1
 * SET: a toggle flop of the same kind as the input flops changes state at their clock-to-Q at
 * every edge; the XNOR of its output and the same output four delay cells later is low for a
 * pulse that starts when the flops have settled (DR10, DR15) and tracks them over corners.
@@ -65,35 +69,54 @@ XACTB ACTL VSS VSS VDD VDD ACT sky130_fd_sc_hd__buf_4
 XPRO ACT RWLF VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
 XPRB PREO VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_8
 XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
-* wordline enable and replica wordline request (interlocked on PREB). ACTW drives the two
-* predecoders (about 28 fF, benches/rowdec.sp) through nand2, inv and buf_4: two stages more
-* than an and2, so that with the predecoder's NAND3 the wordline path is four stages longer
-* than RWL's, which starts at the nand2 below. RWL thus leads the far WL by about the delay of
-* the detector and the SAE path (inverter, nand3, nand2, buf_4), the delay that the replica
-* would otherwise leave uncancelled (DR4, t_res). RWLB drives one rt_wldrv (10 fF).
+* wordline enables. ACTW0 = ACT and PREB (nand2_2, inv_2). ACTW drives the gated predecoder
+* (about 28 fF, benches/rowdec.sp), ACTWR the replica wordline's predecoder copy (the same
+* load): and2_4 each, rising through pin A, falling through pin B with ACTW0.
 XACW1 ACT PREB VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_2
-XACW2 ACTWN VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__inv_2
-XACW3 ACTWD VSS VSS VDD VDD ACTW sky130_fd_sc_hd__buf_4
-XRWB ACT PREB VSS VSS VDD VDD RWLB sky130_fd_sc_hd__nand2_2
-* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset by
-* CLKPB low at the next CLK rise (held until the next access, DR6); buf_4 drives the four SA
-* tails
-XCKPB CLKB CLKD2N VSS VSS VDD VDD CLKPB sky130_fd_sc_hd__nand2_1
+XACW2 ACTWN VSS VSS VDD VDD ACTW0 sky130_fd_sc_hd__inv_2
+* the copy of the detector and SAE path, driven by ACTWN's fall as the detector is by RBL's:
+* detector stages 1-3 as in rt_replica (with its stage 4 as load), nand3_1, nand2_1, buf_4 into
+* SAE's load (four rt_sa SAE inputs and the wire, about 25 fF, a stand-in capacitor)
+XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCD3P CD3 CD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XCD3N CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCD4P CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XCD4N CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_1
+XCS2 CS1 VDD VSS VSS VDD VDD CS2 sky130_fd_sc_hd__nand2_1
+XCS3 CS2 VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__buf_4
+CCS3 ACTWD VSS 25f
+* WR: this access writes; it holds the copy's or2 high (no sense timing in a write)
+XWRI WENQ VSS VSS VDD VDD WR sky130_fd_sc_hd__inv_1
+XAG1 ACTWD WR VSS VSS VDD VDD ACTWG sky130_fd_sc_hd__or2_1
+XAG2 ACTWG ACTW0 VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
+XAR1 ACTW0 VSS VSS VSS VDD VDD ACTWRG sky130_fd_sc_hd__or2_1
+XAR2 ACTWRG ACTW0 VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__and2_4
+* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low; RDONE on
+* the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18); buf_4
+* drives the four SA tails
 XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_1
 XSA1 SSETB SAEN VSS VSS VDD VDD SAEL sky130_fd_sc_hd__nand2_1
-XSA2 CLKPB SAEL VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
+XSA2 PREB SAEL VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
 XSAB SAEL VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
-* write timer (DR7): ACT through two long-channel inverters, in a write only. Each stage is an
-* nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter loading the next one's gate (about 9 fF):
-* about 0.45 ns a stage at tt (benches/ctrl.sp), so the wordline of a write stays high for
-* about 1 ns, several times the cell's flip time at sf.
-XWN1 ACTD1 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XWP1 ACTD1 ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* write timer (DR7, DR22): RWL's far end (it rises with the far WL) through three long-channel
+* inverters, in a write only. Each stage is an nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter
+* loading the next one's gate (about 9 fF), about 0.45 ns a stage at tt (benches/ctrl.sp);
+* counted from the wordline's own rise, the wordline stays high for the timer plus the end of
+* the access, at least three flip times of the cell at every corner (benches/steps.sp prints
+* both). The first cut's two stages from ACT held it 1.8-2.1 flip times (DR22).
+XWN1 ACTD1 RWLF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWP1 ACTD1 RWLF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWN2 ACTD2 ACTD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWP2 ACTD2 ACTD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XWTN WENQ ACTD2 VSS VSS VDD VDD WTN sky130_fd_sc_hd__nand2b_1
-* END = SAE or WT  (WT = ACTD2 and not WENQ; WTN is its complement)
-XWTI WTN VSS VSS VDD VDD WT sky130_fd_sc_hd__inv_1
+XWN3 ACTD3 ACTD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWP3 ACTD3 ACTD2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* WT = not ACTD3 and not WENQ: RWL's far end has been high for the timer, in a write
+XWTN ACTD3 WENQ VSS VSS VDD VDD WT sky130_fd_sc_hd__nor2_1
+* END = SAE or WT
 XEND SAEL WT VSS VSS VDD VDD END sky130_fd_sc_hd__or2_1
 * write enable: a write access, within PREB's window (DR8)
 XWE WENQ PREBN VSS VSS VDD VDD WEI sky130_fd_sc_hd__nor2_1

@@ -1,84 +1,152 @@
-* rt_replica: replica bitline that times sense enable (DR3, DR4, DR5, DR14).
+* rt_replica: replica bitline that times sense enable (DR3, DR4, DR5, DR14, DR16, DR17).
 * Ports: RWL TRIM2 TRIM1 TRIM0 PREB RDONE VDD VSS.
-* RBL is built like a bitline and precharged like one (DR5): 16 cell places on it, of which
-* K=5 are replica cells storing 0 (their storage node hard-tied low) with the access gate on
-* RWL, and 11 are load cells drawn as their access devices with the gate at VSS; the same
-* met1 wire load as a bitline; a precharge PMOS like rt_pre's on PREB.
-* A binary 1-2-4 load of MOS capacitors hangs on RBL through transmission gates (DR14: an
-* NMOS switch would not conduct in RBL's upper half, where the load must count). TRIM code 0
-* is the fastest, 7 the slowest. An inverter detects RBL crossing its trip and raises RDONE.
-* Replica equation (architecture, replica timing): split(code) = Vsw*C_RBL(code)/(K*C_col)
-*   + Icell*t_res/C_col, C_RBL(code) = C_RBL0 + code*dC. With C_col about 25-30 fF, the least
-* detector swing Vsw about 0.75 V (sf) and K=5, a step of 45 mV needs dC = 0.045*5*28/0.75,
-* about 8.5 fF: one unit is an nfet_01v8 gate of W=1.0 L=1.0 in inversion (Cox about
-* 8.5 fF/um2, tables/caps_*.csv).
+* RBL is built like a bitline and precharged like one (DR5): a column of 16 cell places whose two
+* bitlines are joined into RBL, every place a replica cell with both storage nodes held low and
+* both access devices on RBL, gates on RWL: K = 32 access devices, each carrying a bit cell's read
+* current (access W=0.42 L=1.5 in series with a 0.55/0.15 pull-down whose gate is high, as in a
+* cell storing 0). A binary 1-2-4 load of MOS capacitors hangs on RBL through transmission gates
+* (DR14). TRIM code 0 is the fastest, 7 the slowest. A detector (four inverters) raises RDONE
+* when RBL crosses its trip.
+*
+* Replica equation (architecture, replica timing):
+*   split(code) = Vsw*C_RBL(code)/(K*C_col) + Icell*t_res/C_col,  C_RBL(code) = C_RBL0 + code*dC
+* The first cut had K=5 and about 40 fF of fixed load (C_RBL0/K about 8 fF): 281-657 mV of split
+* at code 0 (DR16). Here K=32 and the fixed load is the two wires, the 32 access junctions, the
+* detector's gate, a small precharge device and the switches' RBL-side junctions, about 36 fF:
+* C_RBL0/K about 1.1 fF, split(0) about 60-75 mV at Vsw 1.1-1.2 V and C_col about 18-28 fF
+* (benches/col.sp prints C_RBL0, dC, Vsw, Cbit and C_DL at each corner).
+* A first version with K=16 (one side of each place) measured C_RBL0 = 29 fF, dC = 31 fF, a step
+* of 110-118 mV at tt (benches/col.sp): twice what the trim needs, and split(0) about 110 mV at
+* RBL's trip.
+* The step: dC*Vsw/(K*C_col); with K=32 the same 31 fF unit gives about 55-60 mV at tt.
+*
+* The swing of RBL is bounded (DR17): the replica pull-downs take their gate from RDONEB (the
+* detector's fourth stage), so once RBL has tripped the cells stop pulling and RBL stays near the
+* trip instead of falling to 0 V (and below, kicked by RWL's fall) for the rest of the access.
+* Before the trip RDONEB sits at VDD, as the gate of a cell storing 0 does.
 .subckt rt_replica RWL TRIM2 TRIM1 TRIM0 PREB RDONE VDD VSS
-* replica cells: access nfet as in rt_cell (W=0.42 L=1.5); the pull-down, its gate tied to VDD,
-* holds the node at 0 like a cell storing 0; the BLB-side access device loads RWL like a cell
+* replica cells: access nfet as in rt_cell (W=0.42 L=1.5); the pull-down (as in rt_cell, 0.55/0.15)
+* holds RQ low while RDONEB is high; the BLB-side access device loads RWL like a cell's
 XRA0 RBL RWL RQ0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XRD0 RQ0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XRB0 VDD RWL RQB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD0 RQ0 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB0 RBL RWL RQB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE0 RQB0 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XRA1 RBL RWL RQ1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XRD1 RQ1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XRB1 VDD RWL RQB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD1 RQ1 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB1 RBL RWL RQB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE1 RQB1 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XRA2 RBL RWL RQ2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XRD2 RQ2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XRB2 VDD RWL RQB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD2 RQ2 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB2 RBL RWL RQB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE2 RQB2 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XRA3 RBL RWL RQ3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XRD3 RQ3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XRB3 VDD RWL RQB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD3 RQ3 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB3 RBL RWL RQB3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE3 RQB3 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XRA4 RBL RWL RQ4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XRD4 RQ4 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XRB4 VDD RWL RQB4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-* load cells: only the access device on RBL, gate at VSS; its junction loads RBL as a cell's does
-XLA0 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA1 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA2 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA3 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA4 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA5 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA6 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA7 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA8 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA9 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-XLA10 RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
-* RBL wire: the same met1 line as a bitline, 16 cell heights of 0.3 fF (dropped once drawn)
-CWRBL RBL VSS 4.8f
-* precharge to VDD on PREB low, a PMOS as in rt_pre (DR5). Unlike a bitline, RBL falls the
-* whole way (RWL stays high until the access ends) and carries up to about 80 fF at code 7, so
-* it must come back from 0 V within 10 mV of VDD in about 1.5 ns at ss (architecture step 7):
-* a time constant under 0.29 ns, an on-resistance under 3.6 kOhm. W=2.0 gives about 2.5 kOhm at
-* ss (from the 100 uA that W=0.55 carries at ss, tables/gmid_pfet_01v8_ss.csv); W=0.55 left
-* RBL 120 mV short at code 7 at tt (doc/failures.md). Its junction adds about 1.5 fF to C_RBL0.
-XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* trim switches: transmission gates, nfet and pfet W=0.42 for one unit and scaled with the
-* load (0.84 for two, 1.68 for four), so that every bit's R*C is the same few tens of ps, small
-* against the replica window (a minimum switch on four units made code 4 slower than code 3
-* by 65 mV of split at tt: doc/failures.md); local inverters make the PMOS gate
-* bit 0: 1 unit(s) of load
+XRD4 RQ4 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB4 RBL RWL RQB4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE4 RQB4 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA5 RBL RWL RQ5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD5 RQ5 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB5 RBL RWL RQB5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE5 RQB5 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA6 RBL RWL RQ6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD6 RQ6 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB6 RBL RWL RQB6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE6 RQB6 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA7 RBL RWL RQ7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD7 RQ7 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB7 RBL RWL RQB7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE7 RQB7 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA8 RBL RWL RQ8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD8 RQ8 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB8 RBL RWL RQB8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE8 RQB8 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA9 RBL RWL RQ9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD9 RQ9 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB9 RBL RWL RQB9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE9 RQB9 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA10 RBL RWL RQ10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD10 RQ10 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB10 RBL RWL RQB10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE10 RQB10 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA11 RBL RWL RQ11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD11 RQ11 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB11 RBL RWL RQB11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE11 RQB11 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA12 RBL RWL RQ12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD12 RQ12 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB12 RBL RWL RQB12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE12 RQB12 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA13 RBL RWL RQ13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD13 RQ13 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB13 RBL RWL RQB13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE13 RQB13 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA14 RBL RWL RQ14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD14 RQ14 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB14 RBL RWL RQB14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE14 RQB14 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRA15 RBL RWL RQ15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRD15 RQ15 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+XRB15 RBL RWL RQB15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
+XRE15 RQB15 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
+* RBL wire: the two met1 lines of the replica column, each like a bitline, 16 cell heights of
+* 0.3 fF (dropped once drawn)
+CWRBL RBL VSS 9.6f
+* precharge to VDD on PREB low, a PMOS as in rt_pre (DR5): with the swing bounded RBL comes back
+* from about 0.6-0.9 V, and only C_RBL0 (about 25 fF) hangs on it when no trim load is on; each
+* trim load has its own precharge device below, so this one stays small (its junction is part of
+* C_RBL0).
+XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.080 as=0.160 pd=0.84 ps=1.68
+* detector: four inverters. The first one's trip sets Vsw = VDD - V_trip. Balanced (p 0.84, n
+* 1.0): an NMOS-heavy first stage (p 0.42, n 1.26) has the least spread of Vsw over the corners
+* (1.33-1.4 times against 1.5 here, DC sweeps at the five corners, by hand), but its output rose
+* only once RBL neared the NMOS threshold: 100-200 ps from the trip to RDONE at tt
+* (benches/col.sp), a delay that follows RBL's slope and so cannot be matched in RWL's lead.
+* The first stage drives only the second one's gate; gate on RBL about 2.6 fF.
+XDP RD1 RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDN RD1 RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2P RD2 RD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD2N RD2 RD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* third stage: RDONE, into the SAE path (one nand3 input in rt_ctrl) and the fourth stage
+XOP RDONE RD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XON RDONE RD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* fourth stage: RDONEB falls through a strong NMOS into the 32 pull-down gates (about 28 fF)
+XBP RDONEB RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XBN RDONEB RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim loads. Unit: nfet_01v8 gate W=3 L=1 (about 26 fF in inversion, tables/caps_*.csv: Cox
+* about 8.7 fF/um2), gate on CLn, source, drain and body at VSS; bit n has 2^n units.
+* Switches: transmission gates, nfet and pfet alike, scaled with their load (3, 6, 12 um) so that
+* every bit's R*C is the same, about 20 ps at ss, against the 100 ps window of code 1 (a minimum
+* switch on four units made code 4 slower than code 3 in the first cut, doc/failures.md). Their
+* RBL-side junctions, about 1.1 fF/um for the pair, are the largest part of C_RBL0 after the
+* wire: the reason the units are not smaller nor the switches wider.
+* Each CLn has its own precharge PMOS (scaled with its load), so a load that was switched in is
+* back at VDD with RBL, and a load switched out waits at VDD.
+* bit 0: one unit
 XIN0 TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP0 TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTN0 RBL TRIM0 CL0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTP0 RBL TB0 CL0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC0_0 VSS CL0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 1: 2 unit(s) of load
+XIP0 TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTN0 RBL TRIM0 CL0 VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XTP0 RBL TB0 CL0 VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPC0 CL0 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XC0_0 VSS CL0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+* bit 1: two units
 XIN1 TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP1 TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTN1 RBL TRIM1 CL1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTP1 RBL TB1 CL1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XC1_0 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1_1 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 2: 4 unit(s) of load
+XIP1 TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTN1 RBL TRIM1 CL1 VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=4 ad=1.276 as=1.276 pd=9.96 ps=9.96
+XTP1 RBL TB1 CL1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=4 ad=1.276 as=1.276 pd=9.96 ps=9.96
+XPC1 CL1 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XC1_0 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XC1_1 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+* bit 2: four units
 XIN2 TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIP2 TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTN2 RBL TRIM2 CL2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XTP2 RBL TB2 CL2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XC2_0 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2_1 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2_2 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2_3 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* detector: one inverter; its trip sets Vsw = VDD - V_trip (least at sf, DR5). Small input
-* (pfet W=0.55, nfet W=0.42) so that it adds little to C_RBL0.
-XDP RDONE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XDN RDONE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP2 TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTN2 RBL TRIM2 CL2 VSS sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 nf=8 ad=2.552 as=2.552 pd=19.92 ps=19.92
+XTP2 RBL TB2 CL2 VDD sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 nf=8 ad=2.552 as=2.552 pd=19.92 ps=19.92
+XPC2 CL2 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.38 ps=7.38
+XC2_0 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XC2_1 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XC2_2 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XC2_3 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
 .ends rt_replica

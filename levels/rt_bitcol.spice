@@ -18,25 +18,4 @@ XC12 BL BLB WL12 VDD VSS rt_cell
 XC13 BL BLB WL13 VDD VSS rt_cell
 XC14 BL BLB WL14 VDD VSS rt_cell
 XC15 BL BLB WL15 VDD VSS rt_cell
-* wire loads of the sixteen cells' lines (the cell is drawn without them): bitlines on met1
-* over a 2.2 um cell height, wordline on met2 strapping the poly over a 4.0 um cell width, about
-* 0.14 fF/um each with the neighbours: 0.3 fF of BL and of BLB, 0.56 fF of WL a cell
-CWBL BL VSS 4.8f
-CWBLB BLB VSS 4.8f
-CWWL0 WL0 VSS 0.56f
-CWWL1 WL1 VSS 0.56f
-CWWL2 WL2 VSS 0.56f
-CWWL3 WL3 VSS 0.56f
-CWWL4 WL4 VSS 0.56f
-CWWL5 WL5 VSS 0.56f
-CWWL6 WL6 VSS 0.56f
-CWWL7 WL7 VSS 0.56f
-CWWL8 WL8 VSS 0.56f
-CWWL9 WL9 VSS 0.56f
-CWWL10 WL10 VSS 0.56f
-CWWL11 WL11 VSS 0.56f
-CWWL12 WL12 VSS 0.56f
-CWWL13 WL13 VSS 0.56f
-CWWL14 WL14 VSS 0.56f
-CWWL15 WL15 VSS 0.56f
 .ends rt_bitcol
