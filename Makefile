@@ -6,7 +6,7 @@ CORNERS := tt ss ff sf fs
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= ss
 
-.PHONY: all tables typ corners mc trim layout model datasheet test
+.PHONY: all tables typ corners mc trim gds layout model datasheet test
 
 all: typ
 
@@ -15,33 +15,47 @@ all: typ
 tables:
 	@for c in $(CORNERS); do $(SIM) tables --corner $$c || exit 1; done
 
+# the drawn blocks' GDS (never committed): the bit cell, the sense amplifier, the read column
+gds:
+	@mkdir -p build/layout
+	@python3 layout/rt_cell.py && python3 layout/rt_sa.py && python3 layout/rt_col.py
+
 # the main job: the pattern on the whole macro at typical; prints pattern.bits_ok
-typ:
+typ: gds
 	@mkdir -p build
 	@$(SIM) pattern --corner tt | tee build/typ.log
 	@python3 scripts/figure.py build/typ.log pattern tt bits_ok q_hold_ok --want bits_ok=128
 
 # pattern and ripple at every corner
-corners:
+corners: gds
 	@for c in $(CORNERS); do $(SIM) pattern --corner $$c && $(SIM) ripple --corner $$c || exit 1; done
 
-# fixed-seed mismatch runs: sense amplifier offset and cell read SNM, 30 samples at tt
-mc:
+# fixed-seed mismatch runs: sense amplifier offset and cell read SNM, 30 samples at tt, and the
+# trim bench, 4 samples at tt (trim.first of each sample in its log)
+mc: gds
 	@$(SIM) offset --corner tt --samples 30
 	@$(SIM) snm --corner tt --samples 30
+	@$(SIM) trim --corner tt --samples 4
 
 # the trim search at one corner (make trim CORNER=ss); prints the chosen code
-trim:
+trim: gds
 	@mkdir -p build
 	@$(SIM) trim --corner $(CORNER) | tee build/trim.$(CORNER).log
 	@python3 scripts/figure.py build/trim.$(CORNER).log trim $(CORNER) first code sat fail
 
-layout model datasheet:
+# each drawn block's own sign-off (signoff help drawn): DRC in KLayout and Magic, LVS, the
+# extraction and the block's own row; any SIGNOFF FAIL or ERROR stops it
+DRAWN := rt_cell rt_sa rt_col
+layout: gds
+	@for b in $(DRAWN); do signoff run signoff/$$b.toml | tee build/layout/$$b.log || exit 1; \
+	  tail -n 1 build/layout/$$b.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
+
+model datasheet:
 	@echo "make $@: not built yet; it comes in a later issue (see signoff/pending)"; exit 1
 
-# what CI runs: the whole sign-off, then the pending list; SIGNOFF FAIL or ERROR fails
-test:
-	@mkdir -p build
+# what CI runs: the drawn blocks' own sign-off, the whole sign-off of the macro, then the
+# pending list; SIGNOFF FAIL or ERROR fails
+test: layout
 	@signoff run $(CONFIG) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	  echo "== signoff/pending (items not met or not built yet)"; cat signoff/pending; \
 	  exit $$status

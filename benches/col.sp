@@ -1,12 +1,15 @@
 * col: the read column rt_col alone with ideal drivers: the terms of the replica equation
 * (architecture, replica timing; DR3, DR16) and the split at the replica's trip for every code.
 * 1. Capacitances, charge over swing: with every wordline and RWL low and the precharge off, a
-*    10 uA source draws charge from one line at a time; C = I * t / dV over the line's own swing.
-*    C_RBL(code) over RBL's swing from VDD to the detector's trip, for codes 0..7 (c_rbl0_ff =
-*    C_RBL(0), dc_ff = (C_RBL(7) - C_RBL(0)) / 7); Cbit on BL15 with column 15 not selected, C_col
-*    = Cbit + C_DL with it selected, both over a 100 mV swing. The same slow ramp of RBL (about
-*    0.1 mV/ps) crosses the detector almost statically: its RBL level when RDONE crosses VDD/2 is
-*    the trip, and vsw_v = VDD - trip.
+*    constant current draws charge from one line at a time; C = I * dt / dV between two levels
+*    that the line crosses after the source has turned on, never from VDD: once PREB rises the
+*    floating lines sit above VDD by its kick (on the extraction BL15 and DL started 40-50 mV
+*    above VDD, and a swing counted from VDD made C_DL negative: build/h-col, tt, first cut).
+*    C_RBL(code) between VDD - 50 mV and the detector's trip, for codes 0..7 (c_rbl0_ff =
+*    C_RBL(0), dc_ff = (C_RBL(7) - C_RBL(0)) / 7); Cbit on BL15 with column 15 not selected,
+*    C_col = Cbit + C_DL with it selected, both between VDD - 20 mV and VDD - 120 mV. The slow
+*    ramp of RBL (10 uA a code step, about 0.1 mV/ps) crosses the detector almost statically: its
+*    RBL level when RDONE crosses VDD/2 is the trip, and vsw_v = VDD - trip.
 * 2. Split at the replica's trip: from precharge, WL15 and RWL rise together (ideal 50 ps edges,
 *    so t_res = 0 here); the cell in row 15 holds 0 (BL15 falls). The split BLB15 - BL15 (and
 *    DLB - DL) when RBL falls through the trip, for each code; min_step_mv the least increase
@@ -64,16 +67,19 @@ let v0 = v(vdd)[0]
 let half = v0 / 2
 set v0 = "$&v0"
 set half = "$&half"
-* 1. C_RBL(code): 10 uA from RBL, RBL from VDD to the trip
+* 1. C_RBL(code): 10 uA a code step from RBL, RBL from VDD - 50 mV to the trip
+let vst = $v0 - 0.05
+set vst = "$&vst"
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   alterparam irbl = {10u*(1+$c)}
   alterparam ibl = 0
   reset
-  tran 5p 12n
+  tran 5p 16n
+  meas tran tst when v(xdut.xrep.rbl)=$vst fall=1
   meas tran td when v(rdone)=$half rise=1
   meas tran vtrip find v(xdut.xrep.rbl) at=$&td
-  let cr = 10e-6 * (1 + $c) * (td - 0.31e-9) / ($v0 - vtrip) * 1e15
+  let cr = 10e-6 * (1 + $c) * (td - tst) / ($vst - vtrip) * 1e15
   set crbl$c = "$&cr"
   if $c = 0
     let vs = $v0 - vtrip
@@ -86,22 +92,29 @@ let c_rbl0_ff = $crbl0
 let dc_ff = ($crbl7 - $crbl0) / 7
 print vsw_v c_rbl0_ff dc_ff
 echo "C_RBL(code) fF: $crbl0 $crbl1 $crbl2 $crbl3 $crbl4 $crbl5 $crbl6 $crbl7"
-* Cbit (column 15 not selected) and C_col (selected): 10 uA from BL15 over its first 0.2 ns
+* Cbit (sel = 0: column 15 not selected) and C_col (sel = 1): 10 uA from BL15, between
+* VDD - 20 mV and VDD - 120 mV
+let vb1 = $v0 - 0.02
+let vb2 = $v0 - 0.12
+set vb1 = "$&vb1"
+set vb2 = "$&vb2"
 alterparam code = 0
 alterparam irbl = 0
 alterparam ibl = 10u
-alterparam sel = 0
-reset
-tran 5p 0.6n
-meas tran vb1 find v(xdut.bl15) at=0.51n
-let cb = 10e-6 * 0.2e-9 / ($v0 - vb1) * 1e15
-set cbit = "$&cb"
-alterparam sel = 1
-reset
-tran 5p 0.6n
-meas tran vb2 find v(xdut.bl15) at=0.51n
-let cbit_ff = $cbit
-let ccol_ff = 10e-6 * 0.2e-9 / ($v0 - vb2) * 1e15
+foreach sv 0 1
+  alterparam sel = $sv
+  reset
+  tran 5p 3n
+  meas tran vbst find v(xdut.bl15) at=0.3n
+  meas tran tb1 when v(xdut.bl15)=$vb1 fall=1
+  meas tran tb2 when v(xdut.bl15)=$vb2 fall=1
+  let kick = (vbst - $v0) * 1000
+  let cb = 10e-6 * (tb2 - tb1) / ($vb1 - $vb2) * 1e15
+  set cb$sv = "$&cb"
+  echo "sel $sv: BL15 $&kick mV above VDD when the source turns on, $&cb fF"
+end
+let cbit_ff = $cb0
+let ccol_ff = $cb1
 let cdl_ff = ccol_ff - cbit_ff
 print cbit_ff cdl_ff ccol_ff
 * 2. a read of row 15 at every code; the split when RDONE crosses VDD/2

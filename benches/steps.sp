@@ -11,8 +11,8 @@
 * The macro starts from the supply ramp (benches/ramp.inc, uic; DR20).
 * Prints, for every code: the split |V(BL15) - V(BLB15)| when SAE crosses VDD/2 rising
 * (split0_mv .. split7_mv, min_step_mv) and t_res = (far WL to SAE) - (RWL to RBL's trip), all
-* at 50 % but RBL's trip, which is RBL crossing the detector's DC trip (a copy of rt_replica on
-* its own supply, its RBL swept: vsw_v = VDD - trip); tres_max_ps is the largest |t_res|.
+* at 50 % but RBL's trip, which is RBL crossing the detector's trip (a copy of rt_replica on its
+* own supply, its RBL swept slowly: vsw_v = VDD - trip); tres_max_ps is the largest |t_res|.
 * The timing of every code (CLK to RWL, far WL, trip, SAE) is echoed.
 * DR17: shortfall_mv, the largest shortfall below VDD of BL15, BLB15, DL, DLB and RBL at the
 * CLK edge of each read; rbl_min_v, RBL's least level through the run.
@@ -23,7 +23,7 @@
 .param per=5n tr=50p
 .param vdd=1.8
 .csparam per={per}
-.csparam vdd={vdd}
+.csparam vsup={vdd}
 .include ramp.inc
 .include macro.inc
 VCLK clk 0 PULSE(0 {vdd} {per} {tr} {tr} {per/2-tr} {per})
@@ -46,10 +46,11 @@ VT0 t0 0 PWL(0 0 {7.9*per} 0 {7.91*per} {vdd} {8.9*per} {vdd} {8.91*per} 0 {9.9*
 + {13.9*per} 0 {13.91*per} {vdd})
 VT1 t1 0 PWL(0 0 {8.9*per} 0 {8.91*per} {vdd} {10.9*per} {vdd} {10.91*per} 0 {12.9*per} 0 {12.91*per} {vdd})
 VT2 t2 0 PWL(0 0 {10.9*per} 0 {10.91*per} {vdd} {14.9*per} {vdd} {14.91*per} 0)
-* the detector's DC trip: a copy of rt_replica on its own supply, RBL forced by VRB
+* the detector's trip: a copy of rt_replica on its own supply, its RBL forced from VDD to 0 V
+* over the first 10 ns (0.18 mV/ps: slow against its first stage, about 10 ps into its load)
 VDDD vddd 0 {vdd}
 XDET 0 0 0 0 vddd rdd vddd 0 rt_replica
-VRB xdet.rbl 0 {vdd}
+VRB xdet.rbl 0 PWL(0 {vdd} 10n 0)
 * the cell's flip time: a lone rt_cell holding Q = 1, written to 0 by ideal lines
 VDDF vddf 0 {vdd}
 VFBL fbl 0 0
@@ -58,18 +59,16 @@ XFL fbl vddf fwl vddf 0 rt_cell
 .ic v(xfl.q)={vdd} v(xfl.qb)=0
 .control
 set num_threads=1
-let half = vdd / 2
-* the trip first (the macro's supply is 0 V at every point of this sweep)
-dc vrb 0 $&vdd 0.002
-meas dc vtrip when v(xdet.rd1)=$&half
-let vsw_v = vdd - vtrip
-print vsw_v
-set vtrip = "$&vtrip"
-save v(clk) v(xdut.sae) v(xdut.rwl) v(xdut.wl15) v(xdut.wl14) v(xdut.xcol.xrep.rbl)
+let half = vsup / 2
+save v(xdet.rbl) v(xdet.rd1) v(clk) v(xdut.sae) v(xdut.rwl) v(xdut.wl15) v(xdut.wl14) v(xdut.xcol.xrep.rbl)
 + v(xdut.xcol.bl15) v(xdut.xcol.blb15) v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xfl.q) v(xfl.qb) v(fwl)
-tran 20p {20.5*per} uic
-let half = vdd / 2
-let vtrip = $vtrip
+let tstop = 20.5 * per
+tran 20p $&tstop uic
+let half = vsup / 2
+meas tran ttrip when v(xdet.rd1)=$&half rise=1
+meas tran vtrip find v(xdet.rbl) at=$&ttrip
+let vsw_v = vsup - vtrip
+print vsw_v
 * reads: j = 4..13 and 16 are the SAE rises 1..11
 let jr = vector(11)
 let i = 0
@@ -98,11 +97,17 @@ while n < 11
   meas tran e3 find v(xdut.xcol.dl) at=$&te
   meas tran e4 find v(xdut.xcol.dlb) at=$&te
   meas tran e5 find v(xdut.xcol.xrep.rbl) at=$&te
-  let short[5*n] = (vdd - e1) * 1000
-  let short[5*n+1] = (vdd - e2) * 1000
-  let short[5*n+2] = (vdd - e3) * 1000
-  let short[5*n+3] = (vdd - e4) * 1000
-  let short[5*n+4] = (vdd - e5) * 1000
+  let short[5*n] = (vsup - e1) * 1000
+  let short[5*n+1] = (vsup - e2) * 1000
+  let short[5*n+2] = (vsup - e3) * 1000
+  let short[5*n+3] = (vsup - e4) * 1000
+  let short[5*n+4] = (vsup - e5) * 1000
+  let s1 = short[5*n]
+  let s2 = short[5*n+1]
+  let s3 = short[5*n+2]
+  let s4 = short[5*n+3]
+  let s5 = short[5*n+4]
+  echo "read $&j at its edge, mV below VDD: BL15 $&s1, BLB15 $&s2, DL $&s3, DLB $&s4, RBL $&s5"
   if n < 8
     meas tran trw when v(xdut.rwl)=$&half rise=1 td=$&te
     meas tran ttr when v(xdut.xcol.xrep.rbl)=$&vtrip fall=1 td=$&te

@@ -79,6 +79,9 @@ XACW2 ACTWN VSS VSS VDD VDD ACTW0 sky130_fd_sc_hd__inv_2
 * SAE's load (four rt_sa SAE inputs and the wire, about 25 fF, a stand-in capacitor)
 XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the detector's first stage is slower on RBL's ramp than on ACTWN's sharp edge: this load on
+* the copy's first stage (an nfet gate, about 20 fF) makes up the difference at mid codes
+XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.0 ad=0.70 as=0.70 pd=5.38 ps=5.38
 XCD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD3P CD3 CD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -102,20 +105,22 @@ XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_1
 XSA1 SSETB SAEN VSS VSS VDD VDD SAEL sky130_fd_sc_hd__nand2_1
 XSA2 PREB SAEL VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
 XSAB SAEL VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
-* write timer (DR7, DR22): RWL's far end (it rises with the far WL) through three long-channel
+* write timer (DR7, DR22): RWL's far end (it rises with the far WL) through two long-channel
 * inverters, in a write only. Each stage is an nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter
 * loading the next one's gate (about 9 fF), about 0.45 ns a stage at tt (benches/ctrl.sp);
 * counted from the wordline's own rise, the wordline stays high for the timer plus the end of
 * the access, at least three flip times of the cell at every corner (benches/steps.sp prints
-* both). The first cut's two stages from ACT held it 1.8-2.1 flip times (DR22).
+* both). The first cut's two stages from ACT held it 1.8-2.1 flip times (DR22); three stages
+* from RWL's far end held it 2.14 ns at tt, 6.6 flip times, and left the bitlines 0.9 V short at
+* the next edge (benches/steps.sp).
 XWN1 ACTD1 RWLF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWP1 ACTD1 RWLF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWN2 ACTD2 ACTD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWP2 ACTD2 ACTD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XWN3 ACTD3 ACTD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XWP3 ACTD3 ACTD2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* WT = not ACTD3 and not WENQ: RWL's far end has been high for the timer, in a write
-XWTN ACTD3 WENQ VSS VSS VDD VDD WT sky130_fd_sc_hd__nor2_1
+* WT = ACTD2 and not WENQ (WTN its complement): RWL's far end has been high for the timer, in a
+* write
+XWTN WENQ ACTD2 VSS VSS VDD VDD WTN sky130_fd_sc_hd__nand2b_1
+XWTI WTN VSS VSS VDD VDD WT sky130_fd_sc_hd__inv_1
 * END = SAE or WT
 XEND SAEL WT VSS VSS VDD VDD END sky130_fd_sc_hd__or2_1
 * write enable: a write access, within PREB's window (DR8)

@@ -7,6 +7,8 @@
 * The PMOS (W=0.84 L=0.15) passes the read split: with BL and DL within 0.4 V of VDD its
 * overdrive is the full VDD-|Vtp|, about 1 kOhm, so DL follows BL within a few ps of Cbit*R.
 * Each leg adds the junction of both devices to DL; four legs cost about 4 fF of C_DL.
+* No wire loads here: the mux is drawn in the read column (layout/rt_col.py), whose extraction
+* carries DL and DLB; rt_slice adds them for the slices that are still schematics.
 .subckt rt_mux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 DL DLB VDD VSS
 * column 0
 XN0 BL0 SEL0 DL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
@@ -28,7 +30,4 @@ XN3 BL3 SEL3 DL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2
 XP3 BL3 SELB3 DL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 XNB3 BLB3 SEL3 DLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 XPB3 BLB3 SELB3 DLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
-* DL/DLB wire across the four columns (met2, about 20 um): to be dropped once drawn
-CWDL DL VSS 2f
-CWDLB DLB VSS 2f
 .ends rt_mux

@@ -91,14 +91,15 @@ XRA15 RBL RWL RQ15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd
 XRD15 RQ15 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XRB15 RBL RWL RQB15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.061 as=0.122 pd=0.71 ps=1.42
 XRE15 RQB15 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd=1.68 ps=1.68
-* RBL wire: the two met1 lines of the replica column, each like a bitline, 16 cell heights of
-* 0.3 fF (dropped once drawn)
-CWRBL RBL VSS 9.6f
-* precharge to VDD on PREB low, a PMOS as in rt_pre (DR5): with the swing bounded RBL comes back
-* from about 0.6-0.9 V, and only C_RBL0 (about 25 fF) hangs on it when no trim load is on; each
-* trim load has its own precharge device below, so this one stays small (its junction is part of
-* C_RBL0).
-XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.080 as=0.160 pd=0.84 ps=1.68
+* No wire load here: the replica is drawn only in the read column (layout/rt_col.py), whose
+* extraction carries RBL's wires (about 40 fF at tt, mostly to VSS and to the trim loads).
+* precharge to VDD on PREB low, a PMOS as in rt_pre (DR5). RBL carries about 80 fF of its own
+* once drawn (wire and junctions), and RWL's fall kicks it below ground after a write (-0.6 V,
+* benches/steps.sp at tt); W=0.55 left RBL 346 mV short at the read after a write and 10-57 mV
+* short after reads (the same run), which also made a read after a write 14 mV weaker than after
+* a read (DR17, DR18). W=2.0, about 2.2 kOhm at tt: 10 mV from -0.6 V in about 1 ns. Each trim
+* load has its own precharge device below. The junction adds about 1.5 fF to C_RBL0.
+XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * detector: four inverters. The first one's trip sets Vsw = VDD - V_trip. Balanced (p 0.84, n
 * 1.0): an NMOS-heavy first stage (p 0.42, n 1.26) has the least spread of Vsw over the corners
 * (1.33-1.4 times against 1.5 here, DC sweeps at the five corners, by hand), but its output rose
@@ -122,31 +123,32 @@ XBN RDONEB RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd
 * switch on four units made code 4 slower than code 3 in the first cut, doc/failures.md). Their
 * RBL-side junctions, about 1.1 fF/um for the pair, are the largest part of C_RBL0 after the
 * wire: the reason the units are not smaller nor the switches wider.
-* Each CLn has its own precharge PMOS (scaled with its load), so a load that was switched in is
-* back at VDD with RBL, and a load switched out waits at VDD.
+* Each CLn has its own precharge PMOS (scaled with its load, 1.6 um a unit: as RBL's own, about
+* 1 ns to 10 mV), so a load that was switched in is back at VDD with RBL, and a load switched out
+* waits at VDD.
 * bit 0: one unit
 XIN0 TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP0 TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTN0 RBL TRIM0 CL0 VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XTP0 RBL TB0 CL0 VDD sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XPC0 CL0 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XC0_0 VSS CL0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XTN0 RBL TRIM0 CL0 VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=4 ad=1.232 as=1.892 pd=9.92 ps=14.92
+XTP0 RBL TB0 CL0 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=4 ad=1.232 as=1.892 pd=9.92 ps=14.92
+XPC0 CL0 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.448 as=0.896 pd=3.76 ps=7.52
+XC0_0 VSS CL0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * bit 1: two units
 XIN1 TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP1 TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTN1 RBL TRIM1 CL1 VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=4 ad=1.276 as=1.276 pd=9.96 ps=9.96
-XTP1 RBL TB1 CL1 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=4 ad=1.276 as=1.276 pd=9.96 ps=9.96
-XPC1 CL1 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XC1_0 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XC1_1 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XTN1 RBL TRIM1 CL1 VSS sky130_fd_pr__nfet_01v8 w=15.4 l=0.15 nf=7 ad=2.486 as=2.486 pd=19.86 ps=19.86
+XTP1 RBL TB1 CL1 VDD sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 nf=7 ad=2.486 as=2.486 pd=19.86 ps=19.86
+XPC1 CL1 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=4 ad=0.896 as=1.344 pd=7.52 ps=11.28
+XC1_0 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC1_1 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * bit 2: four units
 XIN2 TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP2 TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTN2 RBL TRIM2 CL2 VSS sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 nf=8 ad=2.552 as=2.552 pd=19.92 ps=19.92
-XTP2 RBL TB2 CL2 VDD sky130_fd_pr__pfet_01v8 w=17.6 l=0.15 nf=8 ad=2.552 as=2.552 pd=19.92 ps=19.92
-XPC2 CL2 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.38 ps=7.38
-XC2_0 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XC2_1 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XC2_2 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XC2_3 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XTN2 RBL TRIM2 CL2 VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=10 ad=3.08 as=3.74 pd=24.8 ps=29.8
+XTP2 RBL TB2 CL2 VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=10 ad=3.08 as=3.74 pd=24.8 ps=29.8
+XPC2 CL2 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 nf=8 ad=1.792 as=2.24 pd=15.04 ps=18.8
+XC2_0 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC2_1 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC2_2 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC2_3 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends rt_replica

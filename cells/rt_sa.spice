@@ -47,15 +47,15 @@ XM2 X2 DLB T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.
 * overdrive before M3/M4 conduct; it sets the latch nfets' gain to 0.5-0.8 [S1]
 XM0 T SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * strong tail 2/0.15 on SAED: regeneration; with it SAE to ON/OP at VDD/2 is 0.40 ns at ss [S2]
-XM0B T SAED VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0B T SAED VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * SAED: SAE delayed on its rise by the long nfet of XS2 and long pfet of XS3 (0.35 um), about
 * 0.13 ns at tt; the fall is fast (short pfet, short nfet), so the strong tail turns off with SAE.
 * 0.35 um trades gain against speed [S1, S2]: 0.15 um gave latch gain 0.93, 0.5 um gave 0.48
 * but 0.42 ns to ON/OP at ss.
-XS1 SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3 SAED SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS4 SAED SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1 SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 SAED SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4 SAED SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * latch nfets 4/0.3: the second-largest term, gain 0.79 [S1]; 4/0.3 gives sigma(dVt) 5.6 mV of
 * the pair, 4.4 mV at the input (2/0.3: 8.8 mV, 6.9 mV at the input). L 0.3 and not 0.15: the
 * size factor at 0.15 um doubles sigma for the same area.
@@ -70,19 +70,19 @@ XM6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * resets on SAE low, minimum size: SAE falls about 1 ns before the next rise, and the reset then
 * has that time; smaller devices inject less charge at SAE's rise (0.84 um changed nothing in
 * speed and offset, [S1, S2]). T is not reset: it rises to VDD-Vt through the pair.
-XR1 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR2 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR3 X1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XR4 X2 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR1 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3 X1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR4 X2 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * --- SN/RN inverters: equal loads on ON and OP whatever the latch holds. A NAND latch on ON/OP
 * directly loads them by the state of the latch (an inverted or an off channel): +-1.8 mV of
 * offset that follows the previous read, and 60 mV with the NAND's input on its top nfet [S1].
 * 1.68/1.26: gain 0.01-0.04 [S1]; 0.10-0.12 ns at ss [S2].
-XIA1 SN ON VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XIA2 SN ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-XIB1 RN OP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XIB2 RN OP VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XIA1 SN ON VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.72 ps=7.72
+XIA2 SN ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIB1 RN OP VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.72 ps=7.72
+XIB2 RN OP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 *
 * --- NOR SR latch: QL = NOR(RN, QLB), QLB = NOR(SN, QL); SN = RN = 0 holds (SAE low).
 * nfets 1.26 for QLB's fall (the set path, 0.06 ns at ss); series pfets 2.5 for QLB's rise
@@ -101,6 +101,8 @@ XLB4 QLB QL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.183 as=0.365 pd=1
 * rise through the series pfets (Q's fall 0.72 -> 0.58 ns at ss with ideal inputs [S2]). It
 * outdrives the inverter's pfet until QLB turns that off; with SN = RN = 0 the inverter holds Q.
 XD1 Q QLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD2 Q QLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3 Q RN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD2 Q QLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3 Q RN VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XD4 Q ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD5 VDD OP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends rt_sa

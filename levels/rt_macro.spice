@@ -5,17 +5,24 @@
 .include rt_slice.spice
 .include rt_rowdec.spice
 .subckt rt_macro CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 TRIM2 TRIM1 TRIM0 VDD VSS
-XCTRL CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWL RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW ACTWR PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS rt_ctrl
-XROW RA5 RA4 RA3 RA2 ACTW ACTWR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS rt_rowdec
+* ammeters: each group of blocks takes its supply through a 0 V source, so that a bench can read
+* its share of the supply current (the energy bench's breakdown, DR19); i(v.xdut.vam_ctrl) etc.
+VAM_CTRL VDD VDD_CTRL 0
+VAM_ROW VDD VDD_ROW 0
+VAM_SL VDD VDD_SL 0
+VAM_ARR VDD VDD_ARR 0
+VAM_COL VDD VDD_COL 0
+XCTRL CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWL RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW ACTWR PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD_CTRL VSS rt_ctrl
+XROW RA5 RA4 RA3 RA2 ACTW ACTWR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD_ROW VSS rt_rowdec
 * bits 0..2
-XB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ0 Q0 VDD VSS rt_slice
-XB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ1 Q1 VDD VSS rt_slice
-XB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ2 Q2 VDD VSS rt_slice
+XB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ0 Q0 VDD_SL VSS rt_slice
+XB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ1 Q1 VDD_SL VSS rt_slice
+XB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ2 Q2 VDD_SL VSS rt_slice
 * bit 3: columns 12..14 here, column 15 with its periphery and the replica in rt_col
-XC312 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB VDD VSS rt_bitcol
-XC313 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB VDD VSS rt_bitcol
-XC314 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB VDD VSS rt_bitcol
-XCOL BL12 BLB12 BL13 BLB13 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ3 Q3 RWL TRIM2 TRIM1 TRIM0 RDONE VDD VSS rt_col
+XC312 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB VDD_ARR VSS rt_bitcol
+XC313 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB VDD_ARR VSS rt_bitcol
+XC314 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB VDD_ARR VSS rt_bitcol
+XCOL BL12 BLB12 BL13 BLB13 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE DQ3 Q3 RWL TRIM2 TRIM1 TRIM0 RDONE VDD_COL VSS rt_col
 * RWL carries one wordline's load (DR4): the replica column's 32 access gates (as many as a row
 * of 16 cells has) in rt_col, and this: RWL runs from the row decoder across the array to the
 * replica column beside column 15, a wordline's length of met2, 16 cells' share of 1.69 fF each

@@ -9,4 +9,7 @@ XCOL3 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 
 XMUX BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 DL DLB VDD VSS rt_mux
 XWD D WE DL DLB VDD VSS rt_wdrv
 XSA DL DLB PREB SAE Q VDD VSS rt_sa
+* DL/DLB wire across the four columns (met2, about 20 um), drawn only in the read column
+CWDL DL VSS 2f
+CWDLB DLB VSS 2f
 .ends rt_slice
