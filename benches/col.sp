@@ -3,8 +3,8 @@
 * 1. Capacitances, charge over swing: with every wordline and RWL low and the precharge off, a
 *    constant current draws charge from one line at a time; C = I * dt / dV between two levels
 *    that the line crosses after the source has turned on, never from VDD: once PREB rises the
-*    floating lines sit above VDD by its kick (on the extraction BL15 and DL started 40-50 mV
-*    above VDD, and a swing counted from VDD made C_DL negative: build/h-col, tt, first cut).
+*    floating lines sit above VDD by its kick (BL15 64-100 mV on the extraction, 77-158 mV on
+*    the schematic, five corners; a swing counted from VDD made C_DL negative on the extraction).
 *    C_RBL(code) between VDD - 50 mV and the detector's trip, for codes 0..7 (c_rbl0_ff =
 *    C_RBL(0), dc_ff = (C_RBL(7) - C_RBL(0)) / 7); Cbit on BL15 with column 15 not selected,
 *    C_col = Cbit + C_DL with it selected, both between VDD - 20 mV and VDD - 120 mV. The slow

@@ -1,12 +1,15 @@
-* pattern: the whole macro writes and reads a checkerboard and its inverse on sixteen words, one
-* in every row, all four column groups, at trim code 3 (the least code a trimmed part can have),
-* at 200 MHz. Prints bits_ok (of 128) and q_hold_ok (1 when no write moved Q, DR7).
+* pattern: the whole macro, from a supply ramp (DR20), writes a checkerboard on sixteen words, one
+* in every row, all four column groups, reads it, then writes and reads its inverse; an opening
+* pass of the inverse, not checked, sets the array opposite to pass 1, so every write flips the
+* cell that it writes and every read changes each Q (DR21; sequence in pattern_stim.inc). Trim code
+* 3 (the least code a trimmed part can have), 200 MHz. Prints bits_ok (of 128) and q_hold_ok (1
+* when no idle access or write moved Q, DR7).
 .param per=5n code=3
 .param vdd=1.8
-VDD vdd 0 {vdd}
+.include ramp.inc
 .include macro.inc
 .include pattern_stim.inc
 .csparam per={per}
+.csparam vsup={vdd}
 .include pattern_check.inc
-
 .end

@@ -1,24 +1,31 @@
-* The pattern's check, shared by the pattern and ripple benches: runs the transient, counts the
-* bits read right (bits_ok, of 128) and checks that Q holds through writes (q_hold_ok).
-* Needs .csparam per (the CLK period) in the deck.
+* The pattern's check, shared by the pattern and ripple benches (sequence: pattern_stim.inc):
+* runs the transient from the supply ramp (uic, DR20), counts the bits read right in passes 1
+* and 2 (bits_ok, of 128; each miss is echoed into the run's log) and checks that Q holds through
+* idle accesses and writes (q_hold_ok). Needs .csparam per (the CLK period) and vsup (the
+* corner's supply) in the deck.
 .control
 set num_threads=1
-save v(q0) v(q1) v(q2) v(q3) v(vdd)
-* the run ends one cycle after the last read's cycle
-let tstop = 68.1 * per
-tran 100p $&tstop
-* Q is sampled at the clock edge that ends each read's cycle, (k+4)*per
-let half = mean(v(vdd))/2
+save v(q0) v(q1) v(q2) v(q3)
+* the run ends one cycle after the last read's cycle (k = 82)
+let tstop = 86.1 * per
+tran 100p $&tstop uic
+* Q is sampled at the clock edge that ends each read's cycle, (k+4)*per; pass 1 reads k = 34..49
+* and expects (k + i) mod 2, pass 2 reads k = 67..82 and expects (k + i + 1) mod 2
+let half = vsup / 2
 let ok = 0
-let k = 16
-while k < 65
-  if k = 32
-    let k = 49
+let k = 34
+while k < 83
+  if k = 50
+    let k = 67
+  end
+  let inv = 0
+  if k > 66
+    let inv = 1
   end
   let t = (k + 4) * per
   let i = 0
   while i < 4
-    let want = (k + i) - 2 * floor((k + i) / 2)
+    let want = (k + i + inv) - 2 * floor((k + i + inv) / 2)
     if i = 0
       meas tran qs find v(q0) at=$&t
     end
@@ -43,31 +50,44 @@ while k < 65
 end
 let bits_ok = ok
 print bits_ok
-* Q must hold the last read (k = 31) through the idle access and the writes k = 32..48:
-* from edge 35 to edge 52 each Q stays on its rail
-let ta = 35 * per
-let tb = 52 * per
-meas tran q0max max v(q0) from=$&ta to=$&tb
-meas tran q0min min v(q0) from=$&ta to=$&tb
-meas tran q1max max v(q1) from=$&ta to=$&tb
-meas tran q1min min v(q1) from=$&ta to=$&tb
-meas tran q2max max v(q2) from=$&ta to=$&tb
-meas tran q2min min v(q2) from=$&ta to=$&tb
-meas tran q3max max v(q3) from=$&ta to=$&tb
-meas tran q3min min v(q3) from=$&ta to=$&tb
-let lim = 0.1 * half
+* Q must hold the last read through the idle access and the writes after it: from edge 20
+* (k = 16's read) to edge 37 (k = 34), and from edge 53 (k = 49's read) to edge 70 (k = 67),
+* each Q's swing stays under 10 % of half the supply
 let q_hold_ok = 1
-if q0max - q0min > lim
-  let q_hold_ok = 0
-end
-if q1max - q1min > lim
-  let q_hold_ok = 0
-end
-if q2max - q2min > lim
-  let q_hold_ok = 0
-end
-if q3max - q3min > lim
-  let q_hold_ok = 0
+let lim = 0.1 * half
+let w = 0
+while w < 2
+  let ta = 20 * per
+  let tb = 37 * per
+  if w = 1
+    let ta = 53 * per
+    let tb = 70 * per
+  end
+  meas tran q0max max v(q0) from=$&ta to=$&tb
+  meas tran q0min min v(q0) from=$&ta to=$&tb
+  meas tran q1max max v(q1) from=$&ta to=$&tb
+  meas tran q1min min v(q1) from=$&ta to=$&tb
+  meas tran q2max max v(q2) from=$&ta to=$&tb
+  meas tran q2min min v(q2) from=$&ta to=$&tb
+  meas tran q3max max v(q3) from=$&ta to=$&tb
+  meas tran q3min min v(q3) from=$&ta to=$&tb
+  if q0max - q0min > lim
+    let q_hold_ok = 0
+    echo "q0 moved between $&ta s and $&tb s"
+  end
+  if q1max - q1min > lim
+    let q_hold_ok = 0
+    echo "q1 moved between $&ta s and $&tb s"
+  end
+  if q2max - q2min > lim
+    let q_hold_ok = 0
+    echo "q2 moved between $&ta s and $&tb s"
+  end
+  if q3max - q3min > lim
+    let q_hold_ok = 0
+    echo "q3 moved between $&ta s and $&tb s"
+  end
+  let w = w + 1
 end
 print q_hold_ok
 .endc

@@ -13,14 +13,12 @@
 * - PREB = ACT or RWLF: precharge turns off with ACT, and turns back on only after the far end
 *   of RWL has fallen (DR8). SEL, SELB and WE are gated by PREB, so they follow the same edges.
 * - ACTW (to the gated predecoder) and ACTWR (to the replica wordline's copy of it, in
-*   rt_rowdec) both come from ACTW0 = ACT and PREB (interlock: no wordline before the precharge
-*   is off), each through an or2 and an and2 of the same kind, so RWL and the far WL are built
-*   alike gate for gate (DR4). In a read, ACTW's rise also waits for a copy of the detector and
-*   SAE path (the replica's detector stages, the nand3, the SAE latch's nand2, the buf_4 with
-*   SAE's load): RWL leads the far WL by that path's own delay, which cancels it, so that
-*   t_res = (far WL to SAE) - (RWL to RBL's trip) stays small at every corner (DR4, DR16). Both
-*   fall together with ACTW0, so RWL's far end still marks the end of the wordline (DR8). In a
-*   write the copy is bypassed (WR holds the or2 high): the write needs no sense timing.
+*   rt_rowdec) both come from ACTW0 = ACT and PREB and not SAE, each through an and2 of the
+*   same kind, so RWL and the far WL are built alike gate for gate (DR4). ACTW's rise also waits
+*   for a copy of the detector and SAE path (the replica's detector stages, the nand3, the SAE
+*   latch's nand2): RWL leads the far WL by that path's own delay, which cancels it, so that
+*   t_res = (far WL to SAE) - (RWL to RBL's trip) stays small (DR4, DR16). Both fall together
+*   with ACTW0, so RWL's far end still marks the end of the wordline (DR8).
 * - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. SAE is held until precharge
 *   turns back on (PREB low resets the latch): after the wordline has fallen, long after the
 *   StrongARM has decided (DR6), and early enough that its reset kick on DL is taken by the DL
@@ -43,10 +41,15 @@ XFA3 CLKB A3 VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dfxtp_1
 XFA2 CLKB A2 VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dfxtp_1
 XFA1 CLKB A1 VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
 XFA0 CLKB A0 VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1
-XFD3 CLKB D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
-XFD2 CLKB D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
-XFD1 CLKB D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
-XFD0 CLKB D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
+* the four D flops are clocked only at a write's edge (read energy, DR19: in a read they only
+* burned clock power): an integrated clock gate latches WRQ = not WEN and not CEN while CLK is
+* low; DQ is needed only when WE rises, more than a nanosecond after the edge
+XWRQ WEN CEN VSS VSS VDD VDD WRQ sky130_fd_sc_hd__nor2_1
+XCKG CLKB WRQ VSS VSS VDD VDD GCLKD sky130_fd_sc_hd__dlclkp_1
+XFD3 GCLKD D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
+XFD2 GCLKD D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
+XFD1 GCLKD D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
+XFD0 GCLKD D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
 * SET: a toggle flop of the same kind as the input flops changes state at their clock-to-Q at
 * every edge; the XNOR of its output and the same output four delay cells later is low for a
 * pulse that starts when the flops have settled (DR10, DR15) and tracks them over corners.
@@ -64,24 +67,38 @@ XSET TXN CENQ VSS VSS VDD VDD SET sky130_fd_sc_hd__nor2_1
 XACT1 END ACTN VSS VSS VDD VDD ACTL sky130_fd_sc_hd__nor2_1
 XACT2 SET ACTL VSS VSS VDD VDD ACTN sky130_fd_sc_hd__nor2_1
 XACTB ACTL VSS VSS VDD VDD ACT sky130_fd_sc_hd__buf_4
+* power-up: a supply ramp left this latch set (RWL at 74 % of VDD at tt, power_up bench); a small
+* MOS capacitor holds ACTL to VSS and one holds ACTN to VDD while the supply rises, so it comes
+* up reset (about 6 fF each: small against the set pulse's drive)
+XACTC1 VSS ACTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XACTC2 VDD ACTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
 * precharge off from ACT until RWL's far end has fallen (DR8); buf_8 drives 16 columns, the
 * SA precharge and the replica (about 80 fF)
 XPRO ACT RWLF VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
 XPRB PREO VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_8
 XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
-* wordline enables. ACTW0 = ACT and PREB (nand2_2, inv_2). ACTW drives the gated predecoder
-* (about 28 fF, benches/rowdec.sp), ACTWR the replica wordline's predecoder copy (the same
-* load): and2_4 each, rising through pin A, falling through pin B with ACTW0.
-XACW1 ACT PREB VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_2
+* wordline enables. ACTW0 = ACT and PREB and not SAE (nand3_2, inv_2): the wordline and RWL end
+* as soon as the SAE latch is set, about 0.3 ns before ACT's own fall would end them, so the
+* bitlines of all sixteen columns stop falling at the decision (read energy, DR19) and the
+* restore starts from a smaller swing (DR17); both fall together with ACTW0, so RWL's far end
+* still marks the wordline's end (DR8). ACTW drives the gated predecoder (about 28 fF,
+* benches/rowdec.sp), ACTWR the replica wordline's predecoder copy (the same load): an and2_4
+* each, rising through pin A. ACTW's rise waits for ACTWD, the copy of the detector and SAE path
+* below; its fall follows ACTW0 at once.
+XACW1 ACT PREB SAEN VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand3_2
 XACW2 ACTWN VSS VSS VDD VDD ACTW0 sky130_fd_sc_hd__inv_2
+XAG2 ACTWD ACTW0 VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
+XAR2 ACTW0 VDD VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__and2_4
 * the copy of the detector and SAE path, driven by ACTWN's fall as the detector is by RBL's:
-* detector stages 1-3 as in rt_replica (with its stage 4 as load), nand3_1, nand2_1, buf_4 into
-* SAE's load (four rt_sa SAE inputs and the wire, about 25 fF, a stand-in capacitor)
-XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector stages 1-3 as in rt_replica (with its stage 4 as load), the nand3_1 and the SAE
+* latch's nand2_4 into SAE's load (four rt_sa SAE inputs and the wire, about 25 fF, a stand-in
+* capacitor). The write uses the same path: the first version bypassed it in a write through an
+* or2 in each path, two more stages that the read paid for at ss (benches/steps.sp at ss).
+XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the detector's first stage is slower on RBL's ramp than on ACTWN's sharp edge: this load on
-* the copy's first stage (an nfet gate, about 20 fF) makes up the difference at mid codes
-XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.0 ad=0.70 as=0.70 pd=5.38 ps=5.38
+* the copy's first stage (an nfet gate, about 35 fF) makes up the difference at mid codes
+XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.28 as=1.28 pd=9.38 ps=9.38
 XCD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD3P CD3 CD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -89,22 +106,18 @@ XCD3N CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XCD4P CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XCD4N CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_1
-XCS2 CS1 VDD VSS VSS VDD VDD CS2 sky130_fd_sc_hd__nand2_1
-XCS3 CS2 VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__buf_4
-CCS3 ACTWD VSS 25f
-* WR: this access writes; it holds the copy's or2 high (no sense timing in a write)
-XWRI WENQ VSS VSS VDD VDD WR sky130_fd_sc_hd__inv_1
-XAG1 ACTWD WR VSS VSS VDD VDD ACTWG sky130_fd_sc_hd__or2_1
-XAG2 ACTWG ACTW0 VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
-XAR1 ACTW0 VSS VSS VSS VDD VDD ACTWRG sky130_fd_sc_hd__or2_1
-XAR2 ACTWRG ACTW0 VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__and2_4
+XCS2 CS1 VDD VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__nand2_4
+CCS2 ACTWD VSS 25f
 * SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low; RDONE on
-* the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18); buf_4
-* drives the four SA tails
+* the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18). Its
+* nand2_4 drives the four SA tails itself: a buf_4 after it added two stages to the path that
+* RWL's lead must cancel, and to the access at ss.
 XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_1
-XSA1 SSETB SAEN VSS VSS VDD VDD SAEL sky130_fd_sc_hd__nand2_1
-XSA2 PREB SAEL VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
-XSAB SAEL VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+XSA1 SSETB SAEN VSS VSS VDD VDD SAE sky130_fd_sc_hd__nand2_4
+XSA2 PREB SAE VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
+* power-up: the same skew as the ACT latch, so SAE comes up low
+XSAC1 VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XSAC2 VDD SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
 * write timer (DR7, DR22): RWL's far end (it rises with the far WL) through two long-channel
 * inverters, in a write only. Each stage is an nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter
 * loading the next one's gate (about 9 fF), about 0.45 ns a stage at tt (benches/ctrl.sp);
@@ -117,12 +130,12 @@ XWN1 ACTD1 RWLF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 p
 XWP1 ACTD1 RWLF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWN2 ACTD2 ACTD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWP2 ACTD2 ACTD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* WT = ACTD2 and not WENQ (WTN its complement): RWL's far end has been high for the timer, in a
-* write
-XWTN WENQ ACTD2 VSS VSS VDD VDD WTN sky130_fd_sc_hd__nand2b_1
-XWTI WTN VSS VSS VDD VDD WT sky130_fd_sc_hd__inv_1
+* WT = not WENQ and ACTD2 and RWLF: RWL's far end has been high for the timer, in a write. RWLF
+* in the gate ends WT as soon as RWL falls: ACTD2 alone stayed high about 2.5 ns after RWL fell
+* at ss and held END over the next write's set pulse, which was lost (pattern at ss)
+XWTN WENQ ACTD2 RWLF VSS VSS VDD VDD WT sky130_fd_sc_hd__and3b_1
 * END = SAE or WT
-XEND SAEL WT VSS VSS VDD VDD END sky130_fd_sc_hd__or2_1
+XEND SAE WT VSS VSS VDD VDD END sky130_fd_sc_hd__or2_1
 * write enable: a write access, within PREB's window (DR8)
 XWE WENQ PREBN VSS VSS VDD VDD WEI sky130_fd_sc_hd__nor2_1
 XWEB WEI VSS VSS VDD VDD WE sky130_fd_sc_hd__buf_2

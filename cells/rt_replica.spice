@@ -100,14 +100,16 @@ XRE15 RQB15 RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.1
 * a read (DR17, DR18). W=2.0, about 2.2 kOhm at tt: 10 mV from -0.6 V in about 1 ns. Each trim
 * load has its own precharge device below. The junction adds about 1.5 fF to C_RBL0.
 XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-* detector: four inverters. The first one's trip sets Vsw = VDD - V_trip. Balanced (p 0.84, n
-* 1.0): an NMOS-heavy first stage (p 0.42, n 1.26) has the least spread of Vsw over the corners
+* detector: four inverters. The first one's trip sets Vsw = VDD - V_trip. Balanced (p 1.68, n
+* 2.0): an NMOS-heavy first stage (p 0.42, n 1.26) has the least spread of Vsw over the corners
 * (1.33-1.4 times against 1.5 here, DC sweeps at the five corners, by hand), but its output rose
 * only once RBL neared the NMOS threshold: 100-200 ps from the trip to RDONE at tt
 * (benches/col.sp), a delay that follows RBL's slope and so cannot be matched in RWL's lead.
-* The first stage drives only the second one's gate; gate on RBL about 2.6 fF.
-XDP RD1 RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDN RD1 RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The first stage drives only the second one's gate. Twice the first size (p 0.84, n 1.0): the
+* delay from RBL's trip to SAE then varied 34 ps over the eight codes instead of 44 (steps at
+* tt), the part of t_res that the matched path cannot cancel. Gate on RBL about 5 fF.
+XDP RD1 RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XDN RD1 RBL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2P RD2 RD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD2N RD2 RD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * third stage: RDONE, into the SAE path (one nand3 input in rt_ctrl) and the fourth stage
@@ -116,39 +118,61 @@ XON RDONE RD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * fourth stage: RDONEB falls through a strong NMOS into the 32 pull-down gates (about 28 fF)
 XBP RDONEB RDONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XBN RDONEB RDONE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* trim loads. Unit: nfet_01v8 gate W=3 L=1 (about 26 fF in inversion, tables/caps_*.csv: Cox
-* about 8.7 fF/um2), gate on CLn, source, drain and body at VSS; bit n has 2^n units.
-* Switches: transmission gates, nfet and pfet alike, scaled with their load (3, 6, 12 um) so that
-* every bit's R*C is the same, about 20 ps at ss, against the 100 ps window of code 1 (a minimum
-* switch on four units made code 4 slower than code 3 in the first cut, doc/failures.md). Their
-* RBL-side junctions, about 1.1 fF/um for the pair, are the largest part of C_RBL0 after the
-* wire: the reason the units are not smaller nor the switches wider.
-* Each CLn has its own precharge PMOS (scaled with its load, 1.6 um a unit: as RBL's own, about
-* 1 ns to 10 mV), so a load that was switched in is back at VDD with RBL, and a load switched out
-* waits at VDD.
+* trim loads, sized on the drawn column's extraction (signoff/rt_col.toml, benches/col.sp, five
+* corners; "run r5" below is `python3 layout/rt_col.py; signoff run signoff/rt_col.toml` of
+* 2026-12-25 08:36 UTC with these sizes). The extracted column carries C_col = 37.7-40.3 fF
+* against the schematic's 14.3-16.3 fF (the same bench with --schematic), so the first unit
+* (W=4.4 L=1, dC 46 fF) gave steps of 25-34 mV there (DR3).
+* Unit: nfet_01v8, one finger W=8.6 L=1.05 (about 80 fF in inversion, Cox about 8.7 fF/um2),
+* gate on CLn, source, drain and body at VSS; bit n has 2^n units. dC = 89-95 fF (run r5): a
+* least step of 48-82 mV over the corners against the 45 mV budget (ss 47.8, fs 50.3). Larger
+* units raise split(7), already 480-905 mV in run r5, over the 600 mV target except at fs.
+* Bit 2's units are 10 % longer (L=1.16): with equal units the step from code 3 to 4, where bit 2
+* replaces bits 0 and 1, was the least (44.1 mV at tt, 32.1 at fs, W=8.0 L=1.0 run r1, with the
+* detector's first stage still at p 0.84, n 1.0), as the
+* small bits carry more switch and wire parasitics a unit; L=1.1 lifted it to 66.8 mV at tt
+* and 48.4 at fs (run r2, units W=8.6 L=1.0); L=1.16 with L=1.05 for bits 0, 1 is run r5.
+* Switches: transmission gates, nfet and pfet alike, fingers of 2.2 um with CL at the chain's
+* ends (layout/rt_col.py), so RBL takes only inner diffusions. Their RBL-side junctions and the
+* strap-to-strap coupling to CL are the largest part of C_RBL0 after the wire: about 3 fF a
+* finger of the pair on the extraction, so C_RBL0 = 97-108 fF (run r5, 82 fF with the first
+* 14 fingers) and split(0) = 91-163 mV: over the 80 mV target, the price of the wider switches.
+* Widths follow each bit's R*C against the window of the code that first switches it in, not
+* its load alone: 4, 7, 10 fingers (8.8, 15.4, 22 um) for 1, 2, 4 units. The lag cost of a bit
+* is R*C over that window, and bit 0's window (code 1, 161-394 ps in run r5) is the shortest.
+* Measure of the lag: the step from code 0 to 1 over the step that the static C_RBL(1)-C_RBL(0)
+* predicts, 0.75/0.49/0.81/0.57/0.87 at tt/ss/ff/sf/fs in run r5 against 0.68/0.51/0.66/0.60/
+* 0.87 with the first sizes (same bench, detector's first stage p 0.84, n 1.0): about the same
+* fraction. The pfet, weak in RBL's upper
+* half at -40 C and 1.62 V, sets it at ss and sf. More fingers on bit 0 (6, 8, 10, run r3) made
+* bits 0 and 1 stronger at code 3 than bit 2 at code 4: a step of 16.7 mV at ss.
+* Each CLn has its own precharge PMOS, scaled with its load: 3.2 um (two fingers of 1.6) a unit,
+* as RBL's own XPRE (about 1 ns to 10 mV) for a unit twice the first one, so a load that was
+* switched in is back at VDD with RBL, and a load switched out waits at VDD. Not yet checked
+* in the macro's restore bench (steps).
 * bit 0: one unit
 XIN0 TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP0 TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTN0 RBL TRIM0 CL0 VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=4 ad=1.232 as=1.892 pd=9.92 ps=14.92
 XTP0 RBL TB0 CL0 VDD sky130_fd_pr__pfet_01v8 w=8.8 l=0.15 nf=4 ad=1.232 as=1.892 pd=9.92 ps=14.92
 XPC0 CL0 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 ad=0.448 as=0.896 pd=3.76 ps=7.52
-XC0_0 VSS CL0 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC0_0 VSS CL0 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.05 ad=2.494 as=2.494 pd=17.78 ps=17.78
 * bit 1: two units
 XIN1 TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP1 TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTN1 RBL TRIM1 CL1 VSS sky130_fd_pr__nfet_01v8 w=15.4 l=0.15 nf=7 ad=2.486 as=2.486 pd=19.86 ps=19.86
 XTP1 RBL TB1 CL1 VDD sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 nf=7 ad=2.486 as=2.486 pd=19.86 ps=19.86
 XPC1 CL1 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=4 ad=0.896 as=1.344 pd=7.52 ps=11.28
-XC1_0 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC1_1 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC1_0 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.05 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XC1_1 VSS CL1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.05 ad=2.494 as=2.494 pd=17.78 ps=17.78
 * bit 2: four units
 XIN2 TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIP2 TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTN2 RBL TRIM2 CL2 VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=10 ad=3.08 as=3.74 pd=24.8 ps=29.8
 XTP2 RBL TB2 CL2 VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=10 ad=3.08 as=3.74 pd=24.8 ps=29.8
 XPC2 CL2 PREB VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 nf=8 ad=1.792 as=2.24 pd=15.04 ps=18.8
-XC2_0 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC2_1 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC2_2 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC2_3 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC2_0 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.16 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XC2_1 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.16 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XC2_2 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.16 ad=2.494 as=2.494 pd=17.78 ps=17.78
+XC2_3 VSS CL2 VSS VSS sky130_fd_pr__nfet_01v8 w=8.6 l=1.16 ad=2.494 as=2.494 pd=17.78 ps=17.78
 .ends rt_replica

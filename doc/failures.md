@@ -157,3 +157,69 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   stepping failed at tt, ff and fs in the first make test, on commit 5e8361c, and source stepping then found it),
   so the matched path waits until that operating point is made robust (signoff/pending).
   rt_ctrl is back to the first cut.
+
+## The replica with K=5 and 40 fF of fixed load did not time the read (DR16)
+- **What failed:** the first cut gave 281-657 mV of split at code 0, every code passed at every
+  corner, and the high codes saturated the bitline (least step 8-24 mV; make test on 4779e22).
+- **Cause:** C_RBL0/K about 8 fF (six times the replica equation's need), and a detector and SAE
+  path that RWL's lead did not cancel (t_res of 150-280 ps).
+- **Fix:** every one of the 16 replica places is a replica cell with both access devices on RBL
+  (K = 32); the fixed load cut to the wires, junctions, detector and switches; the trim load
+  re-sized from the equation (benches/col.sp prints its terms). A first version with K = 16
+  (one side of each place) measured C_RBL0 = 29 fF and a step of 110-118 mV at tt on the
+  schematic column, twice the need, with split(0) about 110 mV at RBL's trip (col at tt).
+
+## An NMOS-heavy detector was slow and followed RBL's slope
+- **What failed:** with the detector's first stage p 0.42 / n 1.26 (chosen for the least spread
+  of Vsw over the corners, 1.33-1.4 against 1.5-1.6), RDONE rose 100-200 ps after RBL crossed
+  the trip at tt (col at tt).
+- **Cause:** the output rises through the weak PMOS only once RBL nears the NMOS threshold, so
+  the delay grows as RBL's slope falls; a delay that follows the code cannot be cancelled by a
+  fixed lead of RWL.
+- **Fix:** a balanced first stage (p 0.84 / n 1.0, then 1.68 / 2.0) driving only the second
+  stage's gate; RDONEB for the replica pull-downs from a fourth stage (about 125-180 ps from
+  the trip to RDONE at tt/fs, col).
+
+## RWL's edge kicks RBL far above VDD
+- **What seen:** with ideal 50 ps RWL edges RBL rose to 2.34 V (K = 16) and 2.65 V (K = 32)
+  before falling (col at tt, waveform by hand).
+- **Cause:** the access gates' coupling into RBL as RWL rises.
+- **Why it stays:** the bitline is kicked the same way by its one cell, and both lose the same
+  time (about 30 ps) to remove the kick's charge, so it cancels in the split (measured: RBL
+  0.5 V on 31 fF against BL 0.07 V on 15 fF, both about 29-31 ps of their cell current).
+
+## The first matched wordline path left t_res at 112-155 ps
+- **What failed:** steps at tt with the copy of the detector and SAE path in ACTW's rise:
+  RWL led the far WL by 267 ps while the real path from RBL's trip to SAE took 380-421 ps.
+- **Cause:** the copy is driven by a sharp logic edge, the detector by RBL's ramp.
+- **Fix (partial):** a load on the copy's first stage; t_res then -16..+30 ps at tt. The copy's
+  delay is steep in that load (0.2 um of its gate moved t_res by 38 ps), and the real path's
+  delay still varies 34-44 ps over the eight codes; a first stage twice as wide cut that to
+  34 ps (steps at tt, three variants run side by side). |t_res| <= 15 ps is not met
+  (signoff/pending).
+
+## A write timer of three long-channel stages from RWL's far end left the lines low
+- **What failed:** WL high 2.14 ns in a write at tt (6.6 flip times) and BL 0.9 V short of VDD
+  at the next edge (steps at tt).
+- **Cause:** three stages of about 0.45 ns, counted from the wordline's own rise.
+- **Fix:** two stages: 1.6 ns at tt, 5.0 flip times (steps at tt).
+
+## RBL's precharge device was too small once RBL carried the trim loads
+- **What failed:** RBL 346 mV short of VDD at the read after a write, 10-57 mV after reads
+  (steps at tt), and a read after a write 14 mV weaker than after a read (DR18).
+- **Cause:** W = 0.55 um for RBL's own load (about 80 fF once drawn), from -0.6 V after RWL's
+  fall.
+- **Fix:** W = 2.0 um, and each trim load its own precharge device scaled with it: every line
+  within 5.2 mV of VDD at every read's edge at tt (steps at tt).
+
+## The write timer held END over the next write's set pulse at ss
+- **What failed:** pattern at ss lost every second write (the benches helper's trace).
+- **Cause:** WT (RWL's far end through two long stages) stayed high about 2.5 ns after RWL fell.
+- **Fix:** WT also needs RWLF (and3b): it falls as soon as RWL does.
+
+## The bench's vdd was the node, not the parameter
+- **What failed:** trim's timed read printed no figure ("let: too many args") and energy printed
+  a vector for read_pj.
+- **Cause:** in .control, `vdd` named the saved node vector v(vdd) of the new plot, not the
+  deck's parameter.
+- **Fix:** the benches read the supply as the .csparam vsup.
