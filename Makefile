@@ -6,7 +6,7 @@ CORNERS := tt ss ff sf fs
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= ss
 
-.PHONY: all tables typ corners mc trim gds layout model datasheet test
+.PHONY: all tables typ corners mc trim gds plots layout model datasheet test
 
 all: typ
 
@@ -19,6 +19,10 @@ tables:
 gds:
 	@mkdir -p build/layout
 	@python3 layout/rt_cell.py && python3 layout/rt_sa.py && python3 layout/rt_col.py
+
+# the small pictures of the drawn column and cell in doc/ (layout/plot.py, KLayout in batch)
+plots: gds
+	@klayout -zz -r layout/plot.py
 
 # the main job: the pattern on the whole macro at typical; prints pattern.bits_ok
 typ: gds
