@@ -3,12 +3,15 @@
 * A in row 15 (the row farthest from the sense amplifier) and B in row 14. X = 1010 (D3 = 1:
 * BLB15 falls in its read), Y = 0101 (BL15 falls). Access j starts at CLK edge j+3:
 *   0 A <- Y, 1 B <- X (the start), 2 A <- X, 3 B <- Y (each flips its word),
-*   4..11 read A, B, A, B, ... at codes 0..7 (each read's Q the inverse of the one before),
-*   12 read A and 13 read B at code 3 (after a read), 14 A <- Y, 15 A <- X (each flips A),
-*   16 read A at code 3 (after a write).
+*   4..19 read A, B, A, B, ...: A at code k in access 4+2k, B at the same code in 5+2k, so each
+*   read's Q is the inverse of the one before, and every code's split is taken on A alone, with
+*   the same cell and the same bitline falling (a first version alternated A and B between
+*   codes, and the two words' difference, 70-80 mV on the drawn column, came out as a step);
+*   20 A <- Y, 21 A <- X (each flips A), 22 read A at code 3 (after a write).
 * TRIM changes only between accesses: 0.9 of a period after the edge of the access before,
 * when that access has ended and precharge is on.
 * The macro starts from the supply ramp (benches/ramp.inc, uic; DR20).
+* RBL is probed as the drawn column labels it (xrep_rbl in the extraction of rt_col).
 * Prints, for every code: the split |V(BL15) - V(BLB15)| when SAE crosses VDD/2 rising
 * (split0_mv .. split7_mv, min_step_mv) and t_res = (far WL to SAE) - (RWL to RBL's trip), all
 * at 50 % but RBL's trip, which is RBL crossing the detector's trip (a copy of rt_replica on its
@@ -16,9 +19,11 @@
 * The timing of every code (CLK to RWL, far WL, trip, SAE) is echoed.
 * DR17: shortfall_mv, the largest shortfall below VDD of BL15, BLB15, DL, DLB and RBL at the
 * CLK edge of each read; rbl_min_v, RBL's least level through the run.
-* DR18: dr18_mv = |split of read 12 (after a read) - split of read 16 (after a write)|.
+* DR18: dr18_mv = |split of read 10 (A at code 3, after a read) - split of read 22 (A at code 3,
+* after a write)|. ab_mv: the largest |split of A - split of B| at one code (BLB15 against BL15
+* falling), printed for the column's symmetry.
 * DR6: sae_high_ns, the least time SAE stays high in a read.
-* DR22: wl_write_ns, how long WL15 stays high (50 %) in write 14; flip_ps, the flip time of a
+* DR22: wl_write_ns, how long WL15 stays high (50 %) in write 20; flip_ps, the flip time of a
 * lone rt_cell written by ideal lines on its own supply (WL 50 % to Q = QB), and write_ratio.
 .param per=5n tr=50p
 .param vdd=1.8
@@ -33,19 +38,35 @@ VA4 a4 0 PWL(0 0 {tramp} {vdd})
 VA3 a3 0 PWL(0 0 {tramp} {vdd})
 VA1 a1 0 PWL(0 0 {tramp} {vdd})
 VA0 a0 0 PWL(0 0 {tramp} {vdd})
-VA2 a2 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {4.5*per} {vdd*0} {4.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {6.5*per} {vdd*0} {6.5*per+tr} {vdd*1} {7.5*per} {vdd*1} {7.5*per+tr} {vdd*0} {8.5*per} {vdd*0} {8.5*per+tr} {vdd*1} {9.5*per} {vdd*1} {9.5*per+tr} {vdd*0} {10.5*per} {vdd*0} {10.5*per+tr} {vdd*1} {11.5*per} {vdd*1} {11.5*per+tr} {vdd*0} {12.5*per} {vdd*0} {12.5*per+tr} {vdd*1} {13.5*per} {vdd*1} {13.5*per+tr} {vdd*0} {14.5*per} {vdd*0} {14.5*per+tr} {vdd*1} {15.5*per} {vdd*1} {15.5*per+tr} {vdd*0} {16.5*per} {vdd*0} {16.5*per+tr} {vdd*1})
-VWEN wen 0 PWL(0 0 {tramp} {vdd*1} {2.5*per} {vdd*1} {2.5*per+tr} {vdd*0} {6.5*per} {vdd*0} {6.5*per+tr} {vdd*1} {16.5*per} {vdd*1} {16.5*per+tr} {vdd*0} {18.5*per} {vdd*0} {18.5*per+tr} {vdd*1})
-VCEN cen 0 PWL(0 0 {tramp} {vdd*1} {2.5*per} {vdd*1} {2.5*per+tr} {vdd*0} {19.5*per} {vdd*0} {19.5*per+tr} {vdd*1})
-VD3 d3 0 PWL(0 0 {tramp} {vdd*0} {3.5*per} {vdd*0} {3.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {17.5*per} {vdd*0} {17.5*per+tr} {vdd*1})
-VD1 d1 0 PWL(0 0 {tramp} {vdd*0} {3.5*per} {vdd*0} {3.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {17.5*per} {vdd*0} {17.5*per+tr} {vdd*1})
-VD2 d2 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {5.5*per} {vdd*0} {5.5*per+tr} {vdd*1} {17.5*per} {vdd*1} {17.5*per+tr} {vdd*0})
-VD0 d0 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {5.5*per} {vdd*0} {5.5*per+tr} {vdd*1} {17.5*per} {vdd*1} {17.5*per+tr} {vdd*0})
-* code for read j (j = 4..11: j-4; after: 3), set 0.9 of a period after edge j+2
-VT0 t0 0 PWL(0 0 {7.9*per} 0 {7.91*per} {vdd} {8.9*per} {vdd} {8.91*per} 0 {9.9*per} 0 {9.91*per} {vdd}
-+ {10.9*per} {vdd} {10.91*per} 0 {11.9*per} 0 {11.91*per} {vdd} {12.9*per} {vdd} {12.91*per} 0
-+ {13.9*per} 0 {13.91*per} {vdd})
-VT1 t1 0 PWL(0 0 {8.9*per} 0 {8.91*per} {vdd} {10.9*per} {vdd} {10.91*per} 0 {12.9*per} 0 {12.91*per} {vdd})
-VT2 t2 0 PWL(0 0 {10.9*per} 0 {10.91*per} {vdd} {14.9*per} {vdd} {14.91*per} 0)
+VA2 a2 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {4.5*per} {vdd*0} {4.5*per+tr}
++ {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr} {vdd*0} {6.5*per} {vdd*0} {6.5*per+tr} {vdd*1}
++ {7.5*per} {vdd*1} {7.5*per+tr} {vdd*0} {8.5*per} {vdd*0} {8.5*per+tr} {vdd*1} {9.5*per}
++ {vdd*1} {9.5*per+tr} {vdd*0} {10.5*per} {vdd*0} {10.5*per+tr} {vdd*1} {11.5*per} {vdd*1}
++ {11.5*per+tr} {vdd*0} {12.5*per} {vdd*0} {12.5*per+tr} {vdd*1} {13.5*per} {vdd*1}
++ {13.5*per+tr} {vdd*0} {14.5*per} {vdd*0} {14.5*per+tr} {vdd*1} {15.5*per} {vdd*1}
++ {15.5*per+tr} {vdd*0} {16.5*per} {vdd*0} {16.5*per+tr} {vdd*1} {17.5*per} {vdd*1}
++ {17.5*per+tr} {vdd*0} {18.5*per} {vdd*0} {18.5*per+tr} {vdd*1} {19.5*per} {vdd*1}
++ {19.5*per+tr} {vdd*0} {20.5*per} {vdd*0} {20.5*per+tr} {vdd*1} {21.5*per} {vdd*1}
++ {21.5*per+tr} {vdd*0} {22.5*per} {vdd*0} {22.5*per+tr} {vdd*1})
+VWEN wen 0 PWL(0 0 {tramp} {vdd*1} {2.5*per} {vdd*1} {2.5*per+tr} {vdd*0} {6.5*per} {vdd*0} {6.5*per+tr}
++ {vdd*1} {22.5*per} {vdd*1} {22.5*per+tr} {vdd*0} {24.5*per} {vdd*0} {24.5*per+tr} {vdd*1})
+VCEN cen 0 PWL(0 0 {tramp} {vdd*1} {2.5*per} {vdd*1} {2.5*per+tr} {vdd*0} {25.5*per} {vdd*0} {25.5*per+tr}
++ {vdd*1})
+VD3 d3 0 PWL(0 0 {tramp} {vdd*0} {3.5*per} {vdd*0} {3.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr}
++ {vdd*0} {23.5*per} {vdd*0} {23.5*per+tr} {vdd*1})
+VD1 d1 0 PWL(0 0 {tramp} {vdd*0} {3.5*per} {vdd*0} {3.5*per+tr} {vdd*1} {5.5*per} {vdd*1} {5.5*per+tr}
++ {vdd*0} {23.5*per} {vdd*0} {23.5*per+tr} {vdd*1})
+VD2 d2 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {5.5*per} {vdd*0} {5.5*per+tr}
++ {vdd*1} {23.5*per} {vdd*1} {23.5*per+tr} {vdd*0})
+VD0 d0 0 PWL(0 0 {tramp} {vdd*1} {3.5*per} {vdd*1} {3.5*per+tr} {vdd*0} {5.5*per} {vdd*0} {5.5*per+tr}
++ {vdd*1} {23.5*per} {vdd*1} {23.5*per+tr} {vdd*0})
+VT0 t0 0 PWL(0 0 {8.9*per} {vdd*0} {8.91*per} {vdd*1} {10.9*per} {vdd*1} {10.91*per} {vdd*0} {12.9*per}
++ {vdd*0} {12.91*per} {vdd*1} {14.9*per} {vdd*1} {14.91*per} {vdd*0} {16.9*per} {vdd*0}
++ {16.91*per} {vdd*1} {18.9*per} {vdd*1} {18.91*per} {vdd*0} {20.9*per} {vdd*0} {20.91*per}
++ {vdd*1})
+VT1 t1 0 PWL(0 0 {10.9*per} {vdd*0} {10.91*per} {vdd*1} {14.9*per} {vdd*1} {14.91*per} {vdd*0}
++ {18.9*per} {vdd*0} {18.91*per} {vdd*1})
+VT2 t2 0 PWL(0 0 {14.9*per} {vdd*0} {14.91*per} {vdd*1} {24.9*per} {vdd*1} {24.91*per} {vdd*0})
 * the detector's trip: a copy of rt_replica on its own supply, its RBL forced from VDD to 0 V
 * over the first 10 ns (0.18 mV/ps: slow against its first stage, about 10 ps into its load)
 VDDD vddd 0 {vdd}
@@ -60,29 +81,29 @@ XFL fbl vddf fwl vddf 0 rt_cell
 .control
 set num_threads=1
 let half = vsup / 2
-save v(xdet.rbl) v(xdet.rd1) v(clk) v(xdut.sae) v(xdut.rwl) v(xdut.wl15) v(xdut.wl14) v(xdut.xcol.xrep.rbl)
+save v(xdet.rbl) v(xdet.rd1) v(clk) v(xdut.sae) v(xdut.rwl) v(xdut.wl15) v(xdut.xcol.xrep_rbl)
 + v(xdut.xcol.bl15) v(xdut.xcol.blb15) v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xfl.q) v(xfl.qb) v(fwl)
-let tstop = 20.5 * per
+let tstop = 26.5 * per
 tran 20p $&tstop uic
 let half = vsup / 2
 meas tran ttrip when v(xdet.rd1)=$&half rise=1
 meas tran vtrip find v(xdet.rbl) at=$&ttrip
 let vsw_v = vsup - vtrip
 print vsw_v
-* reads: j = 4..13 and 16 are the SAE rises 1..11
-let jr = vector(11)
+* reads: j = 4..19 and 22 are the SAE rises 1..17
+let jr = vector(17)
 let i = 0
-while i < 10
+while i < 16
   let jr[i] = i + 4
   let i = i + 1
 end
-let jr[10] = 16
-let split = vector(11)
+let jr[16] = 22
+let sp = vector(17)
 let tres = vector(8)
-let saeh = vector(11)
-let short = vector(55)
+let saeh = vector(17)
+let short = vector(85)
 let n = 0
-while n < 11
+while n < 17
   let j = jr[n]
   let nn = n + 1
   let te = (j + 3) * per
@@ -90,13 +111,13 @@ while n < 11
   meas tran tsf when v(xdut.sae)=$&half fall=1 td=$&ts
   meas tran b find v(xdut.xcol.bl15) at=$&ts
   meas tran bb find v(xdut.xcol.blb15) at=$&ts
-  let split[n] = abs(b - bb) * 1000
+  let sp[n] = abs(b - bb) * 1000
   let saeh[n] = (tsf - ts) * 1e9
   meas tran e1 find v(xdut.xcol.bl15) at=$&te
   meas tran e2 find v(xdut.xcol.blb15) at=$&te
   meas tran e3 find v(xdut.xcol.dl) at=$&te
   meas tran e4 find v(xdut.xcol.dlb) at=$&te
-  meas tran e5 find v(xdut.xcol.xrep.rbl) at=$&te
+  meas tran e5 find v(xdut.xcol.xrep_rbl) at=$&te
   let short[5*n] = (vsup - e1) * 1000
   let short[5*n+1] = (vsup - e2) * 1000
   let short[5*n+2] = (vsup - e3) * 1000
@@ -108,52 +129,60 @@ while n < 11
   let s4 = short[5*n+3]
   let s5 = short[5*n+4]
   echo "read $&j at its edge, mV below VDD: BL15 $&s1, BLB15 $&s2, DL $&s3, DLB $&s4, RBL $&s5"
-  if n < 8
+  let even = 0
+  if n < 16
+    let even = 1 - (j - 2 * floor(j / 2))
+  end
+  if even = 1
+    let k = (j - 4) / 2
     meas tran trw when v(xdut.rwl)=$&half rise=1 td=$&te
-    meas tran ttr when v(xdut.xcol.xrep.rbl)=$&vtrip fall=1 td=$&te
-    if (j - 2 * floor(j / 2)) = 0
-      meas tran twl when v(xdut.wl15)=$&half rise=1 td=$&te
-    else
-      meas tran twl when v(xdut.wl14)=$&half rise=1 td=$&te
-    end
-    let tres[n] = ((ts - twl) - (ttr - trw)) * 1e12
+    meas tran ttr when v(xdut.xcol.xrep_rbl)=$&vtrip fall=1 td=$&te
+    meas tran twl when v(xdut.wl15)=$&half rise=1 td=$&te
+    let tres[k] = ((ts - twl) - (ttr - trw)) * 1e12
     let a1 = (trw - te) * 1e9
     let a2 = (twl - te) * 1e9
     let a3 = (ttr - te) * 1e9
     let a4 = (ts - te) * 1e9
-    let sp = split[n]
-    let tr1 = tres[n]
-    echo "code $&n: CLK to RWL $&a1 ns, far WL $&a2 ns, RBL trip $&a3 ns, SAE $&a4 ns; split $&sp mV, t_res $&tr1 ps"
+    let spn = sp[n]
+    let tr1 = tres[k]
+    echo "code $&k: CLK to RWL $&a1 ns, far WL $&a2 ns, RBL trip $&a3 ns, SAE $&a4 ns; split $&spn mV, t_res $&tr1 ps"
   end
   let n = n + 1
 end
-let split0_mv = split[0]
-let split1_mv = split[1]
-let split2_mv = split[2]
-let split3_mv = split[3]
-let split4_mv = split[4]
-let split5_mv = split[5]
-let split6_mv = split[6]
-let split7_mv = split[7]
+let split0_mv = sp[0]
+let split1_mv = sp[2]
+let split2_mv = sp[4]
+let split3_mv = sp[6]
+let split4_mv = sp[8]
+let split5_mv = sp[10]
+let split6_mv = sp[12]
+let split7_mv = sp[14]
 print split0_mv split1_mv split2_mv split3_mv split4_mv split5_mv split6_mv split7_mv
 let steps = vector(7)
+let ab = vector(8)
 let i = 0
 while i < 7
-  let steps[i] = split[i+1] - split[i]
+  let steps[i] = sp[2*i+2] - sp[2*i]
+  let i = i + 1
+end
+let i = 0
+while i < 8
+  let ab[i] = abs(sp[2*i] - sp[2*i+1])
   let i = i + 1
 end
 let min_step_mv = vecmin(steps)
 let tres_max_ps = vecmax(abs(tres))
-print min_step_mv tres_max_ps
+let ab_mv = vecmax(ab)
+print min_step_mv tres_max_ps ab_mv
 let shortfall_mv = vecmax(short)
 let t0 = 2.5 * per
-meas tran rmin min v(xdut.xcol.xrep.rbl) from=$&t0
+meas tran rmin min v(xdut.xcol.xrep_rbl) from=$&t0
 let rbl_min_v = rmin
-let dr18_mv = abs(split[8] - split[10])
+let dr18_mv = abs(sp[6] - sp[16])
 let sae_high_ns = vecmin(saeh)
 print shortfall_mv rbl_min_v dr18_mv sae_high_ns
-* write 14 writes A (WL15) at edge 17
-let tw = 17 * per
+* write 20 writes A (WL15) at edge 23
+let tw = 23 * per
 meas tran wr when v(xdut.wl15)=$&half rise=1 td=$&tw
 meas tran wf when v(xdut.wl15)=$&half fall=1 td=$&tw
 let wl_write_ns = (wf - wr) * 1e9

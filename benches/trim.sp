@@ -60,7 +60,7 @@ VTT2 tt2 0 PWL(0 0 {tramp} {vdd*mode*floor(code/4)})
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.xcol.bl15) v(xdut.xcol.blb15)
-+ v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xdut.xcol.xrep.rbl)
++ v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xdut.xcol.xrep_rbl)
 * 1. search: one try a code, each from the ramp to the end of that code's reads
 set first = -1
 foreach c 0 1 2 3 4 5 6 7
@@ -177,7 +177,7 @@ else
     meas tran l2 find v(xdut.xcol.blb15) at=$&te
     meas tran l3 find v(xdut.xcol.dl) at=$&te
     meas tran l4 find v(xdut.xcol.dlb) at=$&te
-    meas tran l5 find v(xdut.xcol.xrep.rbl) at=$&te
+    meas tran l5 find v(xdut.xcol.xrep_rbl) at=$&te
     let k = 5 * (e - 4)
     let short[k] = (vsup - l1) * 1000
     let short[k+1] = (vsup - l2) * 1000
@@ -188,7 +188,7 @@ else
   end
   let shortfall_mv = vecmax(short)
   let t0 = 2.5 * per
-  meas tran rmin min v(xdut.xcol.xrep.rbl) from=$&t0
+  meas tran rmin min v(xdut.xcol.xrep_rbl) from=$&t0
   let rbl_min_v = rmin
   print shortfall_mv rbl_min_v
 end
