@@ -223,3 +223,59 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **Cause:** in .control, `vdd` named the saved node vector v(vdd) of the new plot, not the
   deck's parameter.
 - **Fix:** the benches read the supply as the .csparam vsup.
+
+## The steps bench read two words at alternate codes
+- **What failed:** on the drawn column the splits came in equal pairs (405, 413, 581, 576, 758,
+  752 mV for codes 0..5 at tt) and the least step was negative.
+- **Cause:** codes alternated between word A (BLB15 falls) and word B in the next row (BL15
+  falls); the two differ by 70-110 mV on the drawn column (ab_mv), which the bench took as a step.
+- **Fix:** every code is read on A, with a read of B between them so that each read's Q still
+  changes; ab_mv prints the difference. Least step 61 mV at tt on the drawn column.
+
+## ACT set by a CLK pulse did not close the cycle at ss
+- **What was tried:** CEN held by a latch transparent while CLK is low, and a four-delay-cell
+  pulse at CLK's rise setting ACT, instead of the toggle flop's clock-to-Q; WE held off until the
+  wordline enable had risen (the address and WEN flops settle later than ACT then).
+- **Result:** CLK to RWL 1.51 ns instead of 1.76 at tt and 2.38 instead of 2.8 at ss (steps, a
+  copy of the tree); at ss the reads still overlapped the next access. Not kept: its margin for
+  the address against the wordline enable at ff (DR15) was not shown.
+
+## Power-up left the control latches at mid-rail
+- **What failed:** power_up at tt: SAE at 33 % and RWL at 74 % of VDD during a 20 ns ramp; at ss
+  all wordlines rose to about 1 V together (the benches helper's runs).
+- **Cause:** below about 1.2 V the flops and latches sit near VDD/2 for longer than the ramp.
+- **Tried:** MOS capacitors that skew the ACT and SAE latches to come up reset: RWL 66 %, SAE
+  37 % at tt. A power-on reset is not built (signoff/pending).
+
+## The drawn cell (the cell helper's DRC lessons)
+- poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
+  between the gates, cell height 2.21 -> 2.26 um.
+- diff/tap.3 and psd.5b/nsd.5b: taps beside the source contacts and butted taps: free-standing
+  taps 0.27 um from each diffusion.
+- psdm.1: the pull-ups' p+ implants 0.22 um apart: one p+ bridge.
+
+## The drawn sense amplifier (the SA helper's runs)
+- A one-row common-centroid core gave +26 mV of offset without mismatch on the extraction
+  (0.19 mV on the schematic): ON held the chain's end regions and dummies, and SAE coupled
+  0.53 fF more to one output. Fix: a core mirror-symmetric with the A and B nets exchanged, built
+  from cross-quads (0.43 mV at tt).
+- The first drawn SA was 2.3 times slower than the schematic (SAE to Q 1.02 ns at tt) and
+  decided wrong after a read at ss and sf: 148 fF of wiring, the 0.42 um resets and SAE delay
+  chain could not reset ON/OP in time. Fix: resets 1.0 um, a faster delay chain, tails 3/0.5 and
+  4/0.15, larger SN/RN and Q driver: SAE to Q 0.70 ns at ss, every read right at five corners,
+  offset 7.31 mV over 30 samples (8.64 over 300) at tt on the extraction.
+- PREB's track across the core coupled 0.19 fF into DLB against 0.04 into DL: 10.6 mV of
+  split before each read. Fix: the track runs only from the gate contact to its jumper.
+- Contacts snapped one by one to the grid came out 0.165 um apart (licon.2, mcon.2); short
+  metal stubs between pads left notches (m1.2, m2.2).
+
+## The drawn read column (the column helper's runs)
+- On the extraction C_col is about 2.5 times the schematic's (39 against 15 fF at tt) and RBL
+  carries about 40 fF of wire: the trim step fell to 25-34 mV. Fix: the trim load re-sized on the
+  extraction (units 8.6/1.05 and 8.6/1.16 um, transmission gates 8.8/15.4/22 um): least step
+  47.8-82.3 mV at five corners (signoff run signoff/rt_col.toml).
+- PREB ran 0.9 um beside DL: 1.39 fF into DL against 0.18 into DLB, about 90 mV of split before
+  each read. Fix: PREB moved 2 um away.
+- BLB15 beside RBL took 0.89 fF from it: a VSS shield between the columns (0.23 fF).
+- col.sp measured capacitance from VDD while PREB's kick held the lines 64-158 mV above it, so
+  C_DL came out negative: it now takes the slope between two crossings after the source starts.
