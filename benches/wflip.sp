@@ -7,8 +7,8 @@
 *   j = 2 write W (flips every bit), j = 3 read, expects W (Q was ~W)
 *   j = 4 write ~W (flips every bit), j = 5 read, expects ~W (Q was W)
 * Prints bits_ok (of 8); a write path that cannot pull one side of a bit fails one of the reads.
-* The [[fault]] wdrv_bit3_dl_cut in signoff/sram.toml runs it at tt on a copy of the project with
-* tests/faults/wdrv_bit3_dl_cut.patch applied, where it must fall below 8.
+* The [[fault]] wdrv_bit0_we_cut in signoff/sram.toml runs it at tt on a copy of the project with
+* tests/faults/wdrv_bit0_we_cut.patch applied (bit 0 never written), where it must fall below 8.
 .param per=5n code=3 tr=50p
 .param vdd=1.8
 .include ramp.inc
