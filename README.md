@@ -9,16 +9,26 @@ wordline drivers, PMOS precharge, a 4:1 column mux (NMOS legs with a PMOS beside
 write drivers, StrongARM sense amplifiers and the replica bitline, all hand-written SPICE
 subcircuits in `cells/`, one block a file, sized from the tables in `tables/`.
 
-This is the first cut of the whole macro (every block as a first cut, the control logic it needs,
-a bench for every row of the specification). Corners, mismatch, the drawn column, the model, the
-trim state machine and the datasheet come next; `signoff/pending` lists what is not met or not
-built yet.
+The read column is drawn (`layout/`, gdstk): the bit cell, the sense amplifier and the column
+around them (sixteen cells, precharge, bit 3's mux slice, write driver, sense amplifier and the
+replica column beside column 15). Each drawn block is signed off on its own extraction (DRC in
+KLayout and Magic, LVS, the capacitance extraction and its own row), and every macro bench
+simulates the extractions of the three with the rest of the macro as schematics. The replica
+is re-sized from its equation (32 replica devices, a bounded RBL swing, a four-inverter
+detector), RWL is built gate for gate like a wordline, and the benches start from a supply ramp
+and write the inverse of what they read. What is not met or not built yet is on
+`signoff/pending`, with its figure and reason: above all, the access at the slow corner does not
+fit the 5 ns cycle since the re-timing, t_res and the split at code 0 are far over the review's
+targets on the drawn column, and the read energy is over its limit. The model, the trim state
+machine and the datasheet come in the next issue.
+
+![The drawn read column](doc/rt_col.png)
 
 ## Block diagram
 
 ```
  A[5:2] -> flops -> rt_predec x2 -> rt_wldrv x16 -> WL[15:0] ---------------------------------+
- CLK CEN WEN -> rt_ctrl: ACT, PREB, SEL/SELB, WE, SAE latch -> RWL (copy of a WL driver) --+  |
+ CLK CEN WEN -> rt_ctrl: ACT, PREB, SEL/SELB, WE, SAE latch -> RWL (copy of the WL path) --+  |
  A[1:0] -'                                                                                 v  v
  D[3:0] -> rt_wdrv x4 -> DL/DLB <- rt_mux x4 (4:1 legs) <- 16 x rt_bitcol (rt_pre + 16 rt_cell)
                           |                                  rt_replica: RBL -> detector -> RDONE
@@ -33,87 +43,107 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 | level | file | what it holds |
 |---|---|---|
 | blocks | `cells/rt_cell, rt_pre, rt_mux, rt_wdrv, rt_sa, rt_replica, rt_predec, rt_wldrv, rt_ctrl` | one subcircuit a file, the reason for each size beside the device |
-| read column | `cells/rt_col.spice` | bit 3's column 15: 16 cells, its precharge, bit 3's mux slice, write driver, SA and the replica (to be drawn) |
+| read column | `cells/rt_col.spice`, drawn by `layout/rt_col.py` | bit 3's column 15: 16 cells, its precharge, bit 3's mux slice, write driver, SA and the replica |
+| layout | `layout/sky130.py, rt_cell.py, rt_sa.py, rt_col.py, plot.py` | the kit's layers and device helpers, the three drawn blocks (GDS under build/, never committed), the pictures in doc/ |
+| sign-off | `signoff/sram.toml`, `rt_cell.toml`, `rt_sa.toml`, `rt_col.toml` | the macro's rows; each drawn block's own configuration of kind analog |
 | levels | `levels/rt_bitcol, rt_slice, rt_rowdec, rt_macro` | the array, slices, row decoder and the whole macro |
-| benches | `benches/*.sp` | plain ngspice decks, one for each row and figure of the specification |
+| benches | `benches/*.sp` | plain ngspice decks, one for each row and figure of the specification, and the project's own (col, steps, power_up, wflip) |
+| faults | `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy (a write path cut in bit 3) |
 
 ## Results
 
-All figures below are from one run: `make test` (`signoff run signoff/sram.toml`) by `.ci/run`
-on a clean clone of commit 4779e22, on 2026-12-25 (8 cores, 31 min 30 s wall clock for the whole
-of CI). Its verdict was **SIGNOFF OPEN**: what failed is on `signoff/pending`. Every run is on the
-schematic; nothing is drawn or extracted yet. Corners as the specification's: tt 1.80 V 25 C;
-ss 1.62 V -40 C; ff 1.98 V -40 C; sf 1.62 V -40 C; fs 1.62 V 105 C (in this kit's models sf is
-the fast-NMOS, slow-PMOS corner and fs the reverse; fs gives the smallest split here). Pattern and
-ripple run at code 3, the least code the trim can choose; trim at the code it chose.
+Every figure below is from one run unless another is named: `.ci/run` (which calls `make test`:
+the three drawn blocks' own sign-off, then `signoff run signoff/sram.toml`) on a clean clone of
+commit 989f8ce with ../shared beside it, on 2026-12-25, 8 cores; called "the CI run". Its
+verdict was **SIGNOFF FAIL**, for two reasons: rows that failed and were not yet on
+`signoff/pending` (written before the run from the tt runs), and the planted write fault of that
+commit, a cut in cells/rt_col.spice, which the macro no longer reaches because it simulates the
+drawn column's extraction (both mended in the commits after it: pending rows with these figures,
+and a fault on bit 0's write enable, whose own command gives wflip.bits_ok 7 and exit 1 on a
+patched copy, 8 and exit 0 on the clean tree, and `signoff run signoff/sram.toml --only faults`
+PASS). Not signed off: only SIGNOFF PASS is. The three drawn blocks each ended in **SIGNOFF
+PASS** on their own configuration in the same run.
+
+Corners as the specification's: tt 1.80 V 25 C; ss 1.62 V -40 C; ff 1.98 V -40 C; sf 1.62 V
+-40 C; fs 1.62 V 105 C (in this kit's models sf is fast NMOS, slow PMOS). The macro benches
+simulate the extracted bit cell, sense amplifier and read column, the rest as schematics.
 
 | figure | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
-| pattern.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met at every corner |
-| pattern.q_hold_ok | 1 (Q holds through writes) | 1 | 1 | 1 | 1 | 1 | holds at every corner |
-| ripple.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met at every corner |
-| trim.first | - | 0 | 0 | 0 | 0 | 0 | - |
-| trim.code (trim.sat = 0, trim.fail = 0 at every corner) | - | 3 | 3 | 3 | 3 | 3 | - |
-| trim.access_ns | <= 4.0 ns | 2.345 | 3.587 | 1.682 | 3.183 | 2.935 | met at every corner |
-| trim.split_mv on BL15/BLB15 | >= 110 mV | 641.1 | 802.9 | 828.5 | 987.0 | 419.8 | met at every corner |
-| trim.split_mv on DL/DLB | >= 110 mV | 510.3 | 485.2 | 619.7 | 552.6 | 360.1 | met at every corner |
-| trim.sae_high_ns | - | 3.49 | 2.66 | 3.91 | 2.91 | 3.14 | - |
-| steps.split0_mv | - | 438.8 | 515.9 | 568.0 | 657.4 | 281.0 | - |
-| steps.split1_mv | - | 459.5 | 557.5 | 592.0 | 722.2 | 301.6 | - |
-| steps.split2_mv | - | 528.1 | 676.3 | 673.1 | 846.1 | 345.8 | - |
-| steps.split3_mv | - | 605.5 | 783.8 | 778.7 | 965.0 | 395.2 | - |
-| steps.split4_mv | - | 692.8 | 939.2 | 880.3 | 1104.5 | 445.5 | - |
-| steps.split5_mv | - | 778.6 | 1033.5 | 999.4 | 1112.6 | 498.6 | - |
-| steps.split6_mv | - | 864.2 | 1104.8 | 1098.6 | 1148.8 | 552.6 | - |
-| steps.split7_mv | - | 954.7 | 1118.4 | 1170.4 | 1164.6 | 608.3 | - |
-| steps.min_step_mv | >= 35 mV | 20.7 | 13.6 | 24.0 | 8.1 | 20.6 | **not met** at any corner (pending) |
-| snm.snm_mv | >= 140 mV | 499.6 | 446.8 | 527.5 | 397.8 | 485.0 | met at every corner |
-| standby.bits_ok (10 us stopped) | >= 64 bits (own row) | 64 | 64 | 64 | 64 | 64 | met at every corner |
-| standby.standby_ua (at the corner's own temperature) | - | 0.0090 | 0.0033 | 0.0068 | 0.0033 | 0.6731 | - |
+| pattern.bits_ok | >= 128 bits | 128 | 60 | 128 | 64 | 68 | **not met** at 1.62 V (pending) |
+| ripple.bits_ok | >= 128 bits | 128 | 60 | 128 | (a) | 64 | **not met** at 1.62 V (pending) |
+| trim.first / trim.code | - | 0 / 3 | fail | 0 / 3 | fail | 0 / 3 | the search fails at ss and sf |
+| trim.access_ns | <= 4.0 ns | 3.487 | - | 2.498 | - | 4.396 | **not met** at ss, sf, fs (pending) |
+| trim.split_mv BL / DL | >= 110 mV | 586 / 427 | - | 845 / 571 | - | 369 / 297 | not printed where the search fails (DR9) |
+| steps.min_step_mv | >= 35 mV | 60.95 | (b) | 33.16 | (b) | (b) | **not met** but at tt (pending) |
+| steps.split0_mv / split7_mv | <= 80 / <= 600 mV (review) | 411.5 / 1009 | (b) | 534.9 / 1070 | (b) | (b) | **not met** (pending) |
+| steps.tres_max_ps | <= 15 ps (review) | 304.5 | (b) | 223.8 | (b) | (b) | **not met** (pending) |
+| steps.shortfall_mv | <= 10 mV (DR17) | 216.9 | (b) | 2.8 | (b) | (b) | **not met** but at ff (pending) |
+| steps.dr18_mv | <= 10 mV (DR18) | 7.9 | 226.7 | 7.2 | 29.8 | 72.2 | met at tt, ff |
+| steps.write_ratio (WL high over flip) | >= 3 (DR22) | 3.57 | 0.35 | 4.36 | 6.29 | 2.71 | **not met** at ss, fs |
+| steps.vsw_v | - | 1.016 | 0.998 | 1.155 | 1.022 | 0.810 | - |
+| snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met at every corner |
+| standby.bits_ok (10 us stopped) | >= 64 bits (project) | (c) | 28 | (c) | 32 | 36 | **not met** at 1.62 V (pending) |
+| power_up.bits_ok | >= 12 (project) | 12 | 4 | 12 | 4 | (c) | **not met** at ss, sf (pending) |
+| power_up.lines_max_pct | <= 10 % (project) | 64.2 | 49.5 | 44.5 | 44.0 | (c) | **not met** (pending) |
+
+(a) not in the CI run's logs when this table was written; (b) the reads overlap at the 1.62 V
+corners, so the figure is not a split (min_step negative, t_res in the tens of ns); (c) the
+run's figure is in its report, build/signoff/sram/report.json, and on signoff/pending.
 
 | figure | limit | value | status |
 |---|---|---|---|
-| offset.offset_mv, 30 fixed-seed mismatch samples at tt (rt_sa alone) | sigma <= 15 mV | sigma 6.11 mV, samples -12.46 .. +14.14 mV | met |
-| snm.snm_mv, 30 fixed-seed mismatch samples at tt (rt_cell alone; the project's own row) | >= 140 mV | least 429.2 mV, most 508.1 mV | met |
-| energy.read_pj at tt, code 3, one CLK period with the restore, all four Q rising | <= 3.0 pJ | 5.37 pJ | **not met** (pending) |
-| leakage.standby_ua at ff 105 C, clock stopped 10 us after the pattern (stretch) | <= 1.0 uA | 2.53 uA, with standby.bits_ok = 64 | stretch, **not met** (pending, not gating) |
-| model.split_err_mv, model.pfail_ppm | <= 15 mV, <= 1 ppm | not built (model bench, later issue) | pending |
+| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 7.19 mV, samples -13.2 .. +22.5 mV | met |
+| snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
+| trim, 4 fixed-seed mismatch samples at tt (DR9; a run of the trim bench at tt by hand with the same circuit, signoff sim trim --corner tt) | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0; access 3.493-3.523 ns; split (BL, DL) 591-645, 440-485 mV | met |
+| energy.read_pj at tt, code 3 | <= 3.0 pJ | 8.83 pJ: control 2.33, row decoder and RWL 1.42, bits 0-2 2.66, bit 3's columns 12-14 0.17, the read column 2.24 (the energy bench's ammeters) | **not met** (pending) |
+| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 5.95 uA, standby.bits_ok 64 | stretch, **not met** |
+| rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
+| rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | 7.31 mV over 30 samples; 760.6 um2 | SIGNOFF PASS |
+| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 47.8-82.3 mV at the five corners (the column helper's run before the CI run); 3403.7 um2 | SIGNOFF PASS |
 
-Time of one macro transient at tt: the pattern bench (340 ns of the whole macro, about 3,000
-devices) took 9 min 26 s in the run above (from its run folder's file times), with the run's other
-simulations sharing the 8 cores;
-`make typ` on a clean clone of commit 5e8361c took 8 min 47 s (its own /usr/bin/time), with four
-other simulations running beside it. Other figures of that run: trim.access_ns is the slowest
-of eight CLK-to-Q edges at 50 %; trim.split_mv is the smaller of two reads at SAE's 50 % rise.
-What the failures taught, and the attempts on trim_step, are in `doc/failures.md`.
+The drawn column against the schematic (DR3; col, the column helper's runs): Cbit 15.5 fF
+extracted at tt against 5.1 fF on the schematic, C_DL 23.6 against 10.0, C_col 39.1 against
+15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt.
+
+CI's time: see the closing note of this issue and signoff/pending (ci-cpu): the CI run took
+CI_WALL of wall clock and CI_CPU CPU-minutes (user + sys, /usr/bin/time), over the 200
+CPU-minute budget; the macro benches at five corners (pattern, ripple, standby, trim, steps)
+dominate, and the trim search retries every code from the ramp at the corners where it fails.
 
 ## Use
 
 Two commands set the project up and check it:
 
-    make typ     # the main job: the pattern on the whole macro at tt; prints pattern.bits_ok
-    make test    # what CI runs: signoff run signoff/sram.toml, then signoff/pending
+    make typ     # the main job: draws the blocks, then the pattern on the whole macro at tt
+    make test    # what CI runs: make layout, then signoff run signoff/sram.toml, then signoff/pending
 
-Other targets: `make tables` (gm/ID, FO4, capacitance and cell read-current tables at the five
-corners, into `tables/`), `make corners` (pattern and ripple at every corner), `make mc` (offset
-and SNM, 30 fixed-seed samples at tt), `make trim CORNER=ss` (the trim search; prints the chosen
-code). `make layout`, `make model` and `make datasheet` fail plainly until a later issue builds
-them.
+Other targets: `make gds` (draws rt_cell, rt_sa and rt_col into build/layout/), `make layout`
+(each drawn block's own sign-off: `signoff run signoff/rt_cell.toml`, `rt_sa.toml`,
+`rt_col.toml`, which run DRC in KLayout and Magic, LVS, the extraction and the block's own row,
+and stop on SIGNOFF FAIL or ERROR), `make plots` (the pictures in doc/), `make tables` (gm/ID,
+FO4, capacitance and cell read-current tables at the five corners, into `tables/`), `make
+corners` (pattern and ripple at every corner), `make mc` (offset and SNM, 30 fixed-seed samples
+at tt, and the trim bench, 4 samples at tt), `make trim CORNER=ss` (the trim search; prints the
+chosen code). `make model` and `make datasheet` fail plainly until the next issue builds them.
 
 ## Tools
 
 The project needs `signoff`, this machine's sign-off command: every simulation goes through it
 (`signoff sim signoff/sram.toml BENCH --corner C` for one bench at one corner, `signoff run` for
-the whole sign-off), and it supplies the kit's models for each corner. It also needs ngspice and
-the SKY130 kit under `$PDK_ROOT`, make and python3. `.ci/run` installs make and python3 and
-checks for the rest.
+the whole sign-off), it supplies the kit's models for each corner, and it runs DRC, LVS and the
+extraction of the drawn blocks (KLayout, Magic and netgen). It also needs ngspice, KLayout, Magic,
+netgen and the SKY130 kit under `$PDK_ROOT`, make, python3 and gdstk. `.ci/run` installs make,
+python3 and gdstk and checks for the rest.
 
 Only a last line of SIGNOFF PASS is signed off. Until every row is met and every part is built,
-`make test` ends in SIGNOFF OPEN: all that failed is on `signoff/pending`, which CI prints.
+`make test` ends in SIGNOFF OPEN at best: all that failed is on `signoff/pending`, which CI
+prints.
 
 ## Documents
 
-- `doc/review.md`: each finding of the design review (DR1..DR15), the run that shows it and its
+- `doc/review.md`: each finding of the design review (DR1..DR22), the run that shows it and its
   status.
 - `doc/failures.md`: each design failure met on the way, its cause and its fix.
+- `doc/rt_col.png`, `doc/rt_cell.png`: the drawn read column and bit cell (`make plots`).
 - `signoff/sram.limits.toml`: an equal copy of the locked limits of the specification.

@@ -33,5 +33,5 @@ README's table says which rows hold now.
 | DR18 a read depended on the access before it | SAE held until precharge turns back on, so the StrongARM's reset kick falls inside the precharge window; RBL restored before each edge | steps: dr18_mv, the split of one code after a read and after a write | 14-16 mV at tt on the schematic column before RBL's restore was fixed; the latest figures in the README table |
 | DR19 read energy 5.37 pJ | D flops clock-gated, the SAE reset pulse chain removed, wordlines ended by SAE; rt_macro takes each block group's supply through an ammeter | energy prints read_pj and its breakdown by block group | not met: 6.17-7.04 pJ at tt in this issue's runs (the trim load sized for the drawn column is the largest new term); signoff/pending |
 | DR20 benches started from an operating-point search | every macro bench starts from a supply ramp with uic (benches/ramp.inc); a power-up bench | power_up at every corner; the macro benches in CI | the macro benches start from the ramp; during the ramp RWL and SAE still rise (power_up_lines, signoff/pending) |
-| DR21 the pattern never wrote the inverse | the pattern writes the inverse of pass 1 first, then pass 1 and its inverse, each read expecting a change; a planted write fault (tests/faults/wdrv_bit3_dl_cut.patch) | pattern; the [[fault]] wdrv_bit3_dl_cut (wflip bench) | the planted fault drops pattern.bits_ok from 128 to 112 at tt and wflip.bits_ok from 8 to 7 (the benches helper's runs); pattern at every corner: README table |
+| DR21 the pattern never wrote the inverse | the pattern writes the inverse of pass 1 first, then pass 1 and its inverse, each read expecting a change; a planted write fault (tests/faults/wdrv_bit0_we_cut.patch: bit 0's write enable tied to VSS in rt_macro) | pattern; the [[fault]] wdrv_bit0_we_cut (wflip bench at tt) | the fault's command by hand on a patched copy: wflip.bits_ok 7, exit 1 (clean tree: 8, exit 0); a first patch that cut bit 3's driver in cells/rt_col.spice dropped pattern.bits_ok from 128 to 112 at tt (the benches helper's run) but no longer reaches the macro, which simulates the drawn column's extraction; pattern at every corner: README table |
 | DR22 the write wordline was under three flip times | write timer counted from RWL's far end, two long-channel stages | steps: wl_write_ns, flip_ps and write_ratio | 5.0 at tt (1.6 ns against 322 ps, steps at tt); every corner in the README table |
