@@ -8,9 +8,8 @@
 *    first, accesses 8+4c .. 11+4c read the four words with TRIM = c (consecutive reads alternate
 *    between the checkerboard's two words, so every read expects each Q to change). The code
 *    changes only between accesses: 0.9 of a period after the edge of the access before.
-*    The search stops at the first code whose sixteen bits all read right: each try simulates
-*    from the ramp up to the end of its code's reads, and no code after the first that passes is
-*    simulated. trim.first is that code; trim.code = first + 3, saturating at 7 (trim.sat = 1);
+*    Code 0 is tried in a run of its own; only if it fails does one longer run carry the search
+*    through code 7. trim.first is the first code whose sixteen bits all read right; trim.code = first + 3, saturating at 7 (trim.sat = 1);
 *    no passing code is trim.fail = 1, and then no split or access is printed, so the rows that
 *    need them fail (DR9).
 * 2. Timed read (mode=1, code = trim.code): the sequence of benches/timed_stim.inc on row 15,
@@ -61,41 +60,58 @@ VTT2 tt2 0 PWL(0 0 {tramp} {vdd*mode*floor(code/4)})
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.xcol.bl15) v(xdut.xcol.blb15)
 + v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xdut.xcol.xrep_rbl)
-* 1. search: one try a code, each from the ramp to the end of that code's reads
+* 1. search: first code 0 alone, from the ramp to the end of its reads; if it fails, one run
+*    from the ramp to the end of code 7's reads, whose codes 1..7 are then checked in order.
+*    (A first version re-ran from the ramp for each code: at a corner where every code failed it
+*    ran eight transients and did not finish within signoff's time-out, CI run of 989f8ce.)
 set first = -1
-foreach c 0 1 2 3 4 5 6 7
+foreach pass 0 1
   if $first < 0
     alterparam mode = 0
     alterparam code = 0
     reset
-    let tstop = (15.1 + 4 * $c) * per
+    if $pass = 0
+      let tstop = 15.1 * per
+      set cfrom = 0
+      set cto = 0
+    else
+      let tstop = 43.1 * per
+      set cfrom = 1
+      set cto = 7
+    end
     tran 50p $&tstop uic
     let half = vsup / 2
-    let good = 1
-    let j = 8 + 4 * $c
-    while j < 12 + 4 * $c
-      let t = (j + 4) * per
-      meas tran qs0 find v(q0) at=$&t
-      meas tran qs1 find v(q1) at=$&t
-      meas tran qs2 find v(q2) at=$&t
-      meas tran qs3 find v(q3) at=$&t
-      if (qs0 gt half) ne (j - 2 * floor(j / 2))
-        let good = 0
+    let c = $cfrom
+    while c le $cto
+      let good = 1
+      let j = 8 + 4 * c
+      while j < 12 + 4 * c
+        let t = (j + 4) * per
+        meas tran qs0 find v(q0) at=$&t
+        meas tran qs1 find v(q1) at=$&t
+        meas tran qs2 find v(q2) at=$&t
+        meas tran qs3 find v(q3) at=$&t
+        if (qs0 gt half) ne (j - 2 * floor(j / 2))
+          let good = 0
+        end
+        if (qs1 gt half) ne (j + 1 - 2 * floor((j + 1) / 2))
+          let good = 0
+        end
+        if (qs2 gt half) ne (j - 2 * floor(j / 2))
+          let good = 0
+        end
+        if (qs3 gt half) ne (j + 1 - 2 * floor((j + 1) / 2))
+          let good = 0
+        end
+        let j = j + 1
       end
-      if (qs1 gt half) ne (j + 1 - 2 * floor((j + 1) / 2))
-        let good = 0
+      echo "code $&c reads right: $&good"
+      if good = 1
+        if $first < 0
+          set first = "$&c"
+        end
       end
-      if (qs2 gt half) ne (j - 2 * floor(j / 2))
-        let good = 0
-      end
-      if (qs3 gt half) ne (j + 1 - 2 * floor((j + 1) / 2))
-        let good = 0
-      end
-      let j = j + 1
-    end
-    echo "code $c reads right: $&good"
-    if good = 1
-      set first = $c
+      let c = c + 1
     end
   end
 end

@@ -71,8 +71,8 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | figure | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
 | pattern.bits_ok | >= 128 bits | 128 | 60 | 128 | 64 | 68 | **not met** at 1.62 V (pending) |
-| ripple.bits_ok | >= 128 bits | 128 | 60 | 128 | (a) | 64 | **not met** at 1.62 V (pending) |
-| trim.first / trim.code | - | 0 / 3 | fail | 0 / 3 | fail | 0 / 3 | the search fails at ss and sf |
+| ripple.bits_ok | >= 128 bits | 128 | 60 | 128 | 60 | 64 | **not met** at 1.62 V (pending) |
+| trim.first / trim.code | - | 0 / 3 | (d) | 0 / 3 | (d) | 0 / 3 | every code failed at ss and sf |
 | trim.access_ns | <= 4.0 ns | 3.487 | - | 2.498 | - | 4.396 | **not met** at ss, sf, fs (pending) |
 | trim.split_mv BL / DL | >= 110 mV | 586 / 427 | - | 845 / 571 | - | 369 / 297 | not printed where the search fails (DR9) |
 | steps.min_step_mv | >= 35 mV | 60.95 | (b) | 33.16 | (b) | (b) | **not met** but at tt (pending) |
@@ -83,13 +83,13 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | steps.write_ratio (WL high over flip) | >= 3 (DR22) | 3.57 | 0.35 | 4.36 | 6.29 | 2.71 | **not met** at ss, fs |
 | steps.vsw_v | - | 1.016 | 0.998 | 1.155 | 1.022 | 0.810 | - |
 | snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met at every corner |
-| standby.bits_ok (10 us stopped) | >= 64 bits (project) | (c) | 28 | (c) | 32 | 36 | **not met** at 1.62 V (pending) |
-| power_up.bits_ok | >= 12 (project) | 12 | 4 | 12 | 4 | (c) | **not met** at ss, sf (pending) |
-| power_up.lines_max_pct | <= 10 % (project) | 64.2 | 49.5 | 44.5 | 44.0 | (c) | **not met** (pending) |
+| standby.bits_ok (10 us stopped) | >= 64 bits (project) | (d) | 28 | (d) | 32 | 36 | **not met** at 1.62 V (pending) |
+| power_up.bits_ok | >= 12 (project) | 12 | 4 | 12 | 4 | 4 | **not met** at 1.62 V (pending) |
+| power_up.lines_max_pct | <= 10 % (project) | 64.2 | 49.5 | 44.5 | 44.0 | 65.3 | **not met** (pending) |
 
-(a) not in the CI run's logs when this table was written; (b) the reads overlap at the 1.62 V
-corners, so the figure is not a split (min_step negative, t_res in the tens of ns); (c) the
-run's figure is in its report, build/signoff/sram/report.json, and on signoff/pending.
+(b) the reads overlap at the 1.62 V
+corners, so the figure is not a split (min_step negative, t_res in the tens of ns); (d) the bench did not finish
+within signoff's time-out.
 
 | figure | limit | value | status |
 |---|---|---|---|
@@ -106,10 +106,11 @@ The drawn column against the schematic (DR3; col, the column helper's runs): Cbi
 extracted at tt against 5.1 fF on the schematic, C_DL 23.6 against 10.0, C_col 39.1 against
 15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt.
 
-CI's time: see the closing note of this issue and signoff/pending (ci-cpu): the CI run took
-CI_WALL of wall clock and CI_CPU CPU-minutes (user + sys, /usr/bin/time), over the 200
-CPU-minute budget; the macro benches at five corners (pattern, ripple, standby, trim, steps)
-dominate, and the trim search retries every code from the ramp at the corners where it fails.
+CI's time: the CI run took 1 h 18 min 44 s of wall clock on 8 cores and 486 CPU-minutes (user
+29,040 s + sys 124 s, /usr/bin/time), far over the 200 CPU-minute budget (signoff/pending,
+ci-cpu): the trim search then re-ran every code from the ramp at ss and sf, where every code
+failed, until signoff's time-out (mended after the run: one run for code 0, one for the rest),
+standby did not finish at tt and ff, and the macro benches at five corners make up the rest.
 
 ## Use
 
