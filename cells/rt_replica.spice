@@ -12,17 +12,20 @@
 *   split(code) = Vsw*C_RBL(code)/(K*C_col) + Icell*t_res/C_col,  C_RBL(code) = C_RBL0 + code*dC
 * The first cut had K=5 and about 40 fF of fixed load (C_RBL0/K about 8 fF): 281-657 mV of split
 * at code 0 (DR16). Here K=32 and the fixed load is the two wires, the 32 access junctions, the
-* detector's gate, a small precharge device and the switches' RBL-side junctions, about 36 fF:
-* C_RBL0/K about 1.1 fF, split(0) about 60-75 mV at Vsw 1.1-1.2 V and C_col about 18-28 fF
-* (benches/col.sp prints C_RBL0, dC, Vsw, Cbit and C_DL at each corner).
+* detector's gate, the precharge device and the switches' RBL-side junctions: C_RBL0 = 97-108 fF
+* on the drawn column (col on the extraction at the five corners; about 36 fF was planned on the
+* schematic), C_RBL0/K about 3.2 fF against C_col = 38-40 fF: split(0) at RBL's trip 91-163 mV,
+* over the review's 20-80 mV (signoff/pending). benches/col.sp prints C_RBL0, dC, Vsw, Cbit and
+* C_DL at each corner.
 * A first version with K=16 (one side of each place) measured C_RBL0 = 29 fF, dC = 31 fF, a step
-* of 110-118 mV at tt (benches/col.sp): twice what the trim needs, and split(0) about 110 mV at
+* of 110-118 mV at tt on the schematic column (benches/col.sp), and split(0) about 110 mV at
 * RBL's trip.
-* The step: dC*Vsw/(K*C_col); with K=32 the same 31 fF unit gives about 55-60 mV at tt.
+* The step: dC*Vsw/(K*C_col); the trim load below is sized on the drawn column (dC 89-95 fF).
 *
 * The swing of RBL is bounded (DR17): the replica pull-downs take their gate from RDONEB (the
-* detector's fourth stage), so once RBL has tripped the cells stop pulling and RBL stays near the
-* trip instead of falling to 0 V (and below, kicked by RWL's fall) for the rest of the access.
+* detector's fourth stage), so once RBL has tripped the cells stop pulling. At the low codes RBL
+* still reaches 0 V before the feedback arrives, and RWL's fall kicks it to about -0.57 V
+* (steps, rbl_min_v at tt on the drawn column).
 * Before the trip RDONEB sits at VDD, as the gate of a cell storing 0 does.
 .subckt rt_replica RWL TRIM2 TRIM1 TRIM0 PREB RDONE VDD VSS
 * replica cells: access nfet as in rt_cell (W=0.42 L=1.5); the pull-down (as in rt_cell, 0.55/0.15)
