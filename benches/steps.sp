@@ -12,10 +12,11 @@
 * when that access has ended and precharge is on.
 * The macro starts from the supply ramp (benches/ramp.inc, uic; DR20).
 * RBL is probed as the drawn column labels it (xrep_rbl in the extraction of rt_col).
-* Prints, for every code: the split |V(BL15) - V(BLB15)| when SAE crosses VDD/2 rising
-* (split0_mv .. split7_mv, min_step_mv) and t_res = (far WL to SAE) - (RWL to RBL's trip), all
-* at 50 % but RBL's trip, which is RBL crossing the detector's trip (a copy of rt_replica on its
-* own supply, its RBL swept slowly: vsw_v = VDD - trip); tres_max_ps is the largest |t_res|.
+* Prints, for every code: the split |V(BL15) - V(BLB15)| when SAE first crosses VDD/2 rising
+* after the read's own CLK edge (split0_mv .. split7_mv, min_step_mv) and t_res = (far WL to
+* SAE) - (RWL to RBL's trip), all at 50 % but RBL's trip, which is RBL crossing the detector's
+* trip (a copy of rt_replica on its own supply, its RBL swept slowly: vsw_v = VDD - trip);
+* tres_max_ps is the largest |t_res|.
 * The timing of every code (CLK to RWL, far WL, trip, SAE) is echoed.
 * DR17: shortfall_mv, the largest shortfall below VDD of BL15, BLB15, DL, DLB and RBL at the
 * CLK edge of each read; rbl_min_v, RBL's least level through the run.
@@ -107,7 +108,7 @@ while n < 17
   let j = jr[n]
   let nn = n + 1
   let te = (j + 3) * per
-  meas tran ts when v(xdut.sae)=$&half rise=$&nn
+  meas tran ts when v(xdut.sae)=$&half rise=1 td=$&te
   meas tran tsf when v(xdut.sae)=$&half fall=1 td=$&ts
   meas tran b find v(xdut.xcol.bl15) at=$&ts
   meas tran bb find v(xdut.xcol.blb15) at=$&ts

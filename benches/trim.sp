@@ -157,9 +157,11 @@ else
   let acc[7] = a_f3
   let access_ns = vecmax(acc) * 1e9
   print access_ns
-* SAE rises once in each read access (1, 3, 5): the second and third are the timed reads
-  meas tran tsae3 when v(xdut.sae)=$&half rise=2
-  meas tran tsae5 when v(xdut.sae)=$&half rise=3
+* SAE's first rise after the edges of accesses 3 and 5 (edges 6 and 8), the timed reads
+  let te3 = 6 * per
+  let te5 = 8 * per
+  meas tran tsae3 when v(xdut.sae)=$&half rise=1 td=$&te3
+  meas tran tsae5 when v(xdut.sae)=$&half rise=1 td=$&te5
   meas tran tsae3f when v(xdut.sae)=$&half fall=1 td=$&tsae3
   meas tran bl3 find v(xdut.xcol.bl15) at=$&tsae3
   meas tran blb3 find v(xdut.xcol.blb15) at=$&tsae3

@@ -6,34 +6,40 @@
 *        SEL3..SEL0 / SELB3..SELB0 (column select, true and complement), WE (write enable),
 *        SAE (sense enable)
 * Sequence (architecture, access sequence):
-* - CLK is buffered into 13 flops (CEN, WEN, A5..A0, D3..D0).
-* - When a toggle flop clocked with the input flops changes (DR10, DR15: after their
-*   clock-to-Q, so the address is settled), the pulse SET raises ACT through a NOR latch if
-*   CEN was low.
-* - PREB = ACT or RWLF: precharge turns off with ACT, and turns back on only after the far end
-*   of RWL has fallen (DR8). SEL, SELB and WE are gated by PREB, so they follow the same edges.
-* - ACTW (to the gated predecoder) and ACTWR (to the replica wordline's copy of it, in
-*   rt_rowdec) both come from ACTW0 = ACT and PREB and not SAE, each through an and2 of the
-*   same kind, so RWL and the far WL are built alike gate for gate (DR4). ACTW's rise also waits
-*   for a copy of the detector and SAE path (the replica's detector stages, the nand3, the SAE
-*   latch's nand2): RWL leads the far WL by that path's own delay, which cancels it, so that
-*   t_res = (far WL to SAE) - (RWL to RBL's trip) stays small (DR4, DR16). Both fall together
-*   with ACTW0, so RWL's far end still marks the end of the wordline (DR8).
+* - CLK is buffered into 12 flops (WEN, A5..A0, D3..D0, and the toggle flop below).
+* - A toggle flop clocked with the input flops changes state at an edge with CEN low (its D is
+*   XNOR(TQ, CEN)); the XNOR of TQ and TQ six delay cells later is then low for a pulse, TXN,
+*   that starts at the flops' clock-to-Q (DR10, DR15: the address is settled) and tracks them
+*   over the corners. TXN sets the ACT latch directly. (The first version toggled at every edge
+*   and gated a NOR latch's set with a CEN flop: two stages more. With four delay cells the pulse
+*   was too short for the NAND latch to hold itself in a run with a looser tolerance; six hold it.)
+* - PREB = ACT or RWLF, as NAND(not ACT, not RWLF) into the precharge gates: precharge turns off
+*   with ACT, and turns back on only after the far end of RWL has fallen (DR8). SEL, SELB and WE
+*   are gated by PREB, so they follow the same edges.
+* - ACTWN = NAND(ACT, SAEN): the wordlines rise with ACT and end when the SAE latch is set. ACTWR
+*   (to the replica wordline's copy of the gated predecoder, in rt_rowdec) is its inverse; ACTW
+*   (to the gated predecoder) waits in addition for a copy of the detector and SAE path driven
+*   by ACTWN's fall: RWL leads the far WL by that path's delay, which cancels it, so that
+*   t_res = (far WL to SAE) - (RWL to RBL's trip) stays small (DR4, DR16). Both fall with
+*   ACTWN, so RWL's far end still marks the end of the wordline (DR8).
 * - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. SAE is held until precharge
 *   turns back on (PREB low resets the latch): after the wordline has fallen, long after the
 *   StrongARM has decided (DR6), and early enough that its reset kick on DL is taken by the DL
-*   precharge before the next access (DR18; the first cut held SAE until the next CLK edge, and
-*   the reset then lifted DL 0.1-0.3 V above VDD into the next read). Write: a write timer (RWL's
-*   far end through three long-channel inverters, so it counts from the wordline's own rise)
-*   ends ACT; RDONE is ignored and SAE stays low, so Q holds (DR7, DR22).
+*   precharge before the next access (DR18). Write: a write timer (RWL's far end through two
+*   long-channel inverters, so it counts from the wordline's own rise) ends ACT; RDONE is
+*   ignored and SAE stays low, so Q holds (DR7, DR22).
+* Stage count from CLK to RWL: clkbuf, flop, XNOR, NAND latch, NAND, inverter, predecoder, three
+* driver stages. The version before had a CEN flop's NOR, a NOR latch and its buffer, and waited
+* for PREB in ACTW's NAND3 (0.35 ns at tt): CLK to RWL 1.76 ns at tt and about 2.75 ns at ss, so
+* the access at 1.62 V overran the 5 ns cycle; this one 1.05 ns at tt and 1.63 ns at ss (the
+* lead's timing deck, signoff sim at tt and ss, doc/failures.md).
 * Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
 * a bin that fails BSIM4's check at ss, doc/failures.md); the write timer's long delay is own
 * long-channel inverters, since the kit's delay cells are 50-80 ps each at tt.
 .subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWLF RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW ACTWR PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS
-* clock buffer into the 13 flops (about 30 fF of clock pins and wire)
+* clock buffer into the 12 flops and the clock gate (about 30 fF of clock pins and wire)
 XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
 * input flops
-XFCEN CLKB CEN VSS VSS VDD VDD CENQ sky130_fd_sc_hd__dfxtp_1
 XFWEN CLKB WEN VSS VSS VDD VDD WENQ sky130_fd_sc_hd__dfxtp_1
 XFA5 CLKB A5 VSS VSS VDD VDD RA5 sky130_fd_sc_hd__dfxtp_1
 XFA4 CLKB A4 VSS VSS VDD VDD RA4 sky130_fd_sc_hd__dfxtp_1
@@ -50,45 +56,44 @@ XFD3 GCLKD D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
 XFD2 GCLKD D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
 XFD1 GCLKD D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
 XFD0 GCLKD D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
-* SET: a toggle flop of the same kind as the input flops changes state at their clock-to-Q at
-* every edge; the XNOR of its output and the same output four delay cells later is low for a
-* pulse that starts when the flops have settled (DR10, DR15) and tracks them over corners.
-XTF CLKB TQN VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_1
-XTFI TQ VSS VSS VDD VDD TQN sky130_fd_sc_hd__inv_1
+* TXN: the toggle flop, of the same kind as the input flops, changes state at their clock-to-Q
+* when CEN was low at the edge; the XNOR of its output and the same output six delay cells later
+* is low for a pulse (about 0.6 ns at tt) that starts when the flops have settled (DR10, DR15)
+XTF CLKB TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_1
+XTFD TQ CEN VSS VSS VDD VDD TD sky130_fd_sc_hd__xnor2_1
 XTD1 TQ VSS VSS VDD VDD TQD1 sky130_fd_sc_hd__dlymetal6s2s_1
 XTD2 TQD1 VSS VSS VDD VDD TQD2 sky130_fd_sc_hd__dlymetal6s2s_1
 XTD3 TQD2 VSS VSS VDD VDD TQD3 sky130_fd_sc_hd__dlymetal6s2s_1
 XTD4 TQD3 VSS VSS VDD VDD TQD4 sky130_fd_sc_hd__dlymetal6s2s_1
-XTX TQ TQD4 VSS VSS VDD VDD TXN sky130_fd_sc_hd__xnor2_1
-* SET = not TXN and not CENQ (an access was asked for at this edge)
-XSET TXN CENQ VSS VSS VDD VDD SET sky130_fd_sc_hd__nor2_1
-* ACT latch (NOR pair): set by SET, reset by END; kept small and light so that it flips
-* within the SET pulse, and buffered (ACT feeds five gates and the write timer)
-XACT1 END ACTN VSS VSS VDD VDD ACTL sky130_fd_sc_hd__nor2_1
-XACT2 SET ACTL VSS VSS VDD VDD ACTN sky130_fd_sc_hd__nor2_1
-XACTB ACTL VSS VSS VDD VDD ACT sky130_fd_sc_hd__buf_4
+XTD5 TQD4 VSS VSS VDD VDD TQD5 sky130_fd_sc_hd__dlymetal6s2s_1
+XTD6 TQD5 VSS VSS VDD VDD TQD6 sky130_fd_sc_hd__dlymetal6s2s_1
+XTX TQ TQD6 VSS VSS VDD VDD TXN sky130_fd_sc_hd__xnor2_1
+* ACT latch (NAND pair): set by TXN low, reset by ENDN low. ACT's nand2_4 drives ACTWN's
+* nand2_4, the precharge inverter, the SAE set nand3 and the latch's own nand2_2 (about 25 fF)
+XACT1 TXN ACTB VSS VSS VDD VDD ACT sky130_fd_sc_hd__nand2_4
+XACT2 ACT ENDN VSS VSS VDD VDD ACTB sky130_fd_sc_hd__nand2_2
 * power-up: a supply ramp left this latch set (RWL at 74 % of VDD at tt, power_up bench); a small
-* MOS capacitor holds ACTL to VSS and one holds ACTN to VDD while the supply rises, so it comes
+* MOS capacitor holds ACT to VSS and one holds ACTB to VDD while the supply rises, so it comes
 * up reset (about 6 fF each: small against the set pulse's drive)
-XACTC1 VSS ACTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XACTC2 VDD ACTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* precharge off from ACT until RWL's far end has fallen (DR8); buf_8 drives 16 columns, the
-* SA precharge and the replica (about 80 fF)
-XPRO ACT RWLF VSS VSS VDD VDD PREO sky130_fd_sc_hd__or2_2
-XPRB PREO VSS VSS VDD VDD PREB sky130_fd_sc_hd__buf_8
+XACTC1 VSS ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XACTC2 VDD ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* precharge off from ACT until RWL's far end has fallen (DR8): PREB = NAND(not ACT, not RWLF).
+* nand2_8 drives the 16 columns' precharge, the SA precharges and the replica's (RBL and the
+* trim loads' 24 um): about 0.2 pF. Its fall, which starts the restore, runs through its NMOS
+* stack: the or2_2 and buf_8 before it took 0.76 ns from RWL's fall to PREB's at ss, this 0.38 ns
+XPRA ACT VSS VSS VDD VDD ACTN sky130_fd_sc_hd__inv_2
+XPRR RWLF VSS VSS VDD VDD RWLFB sky130_fd_sc_hd__inv_2
+XPRB ACTN RWLFB VSS VSS VDD VDD PREB sky130_fd_sc_hd__nand2_8
 XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
-* wordline enables. ACTW0 = ACT and PREB and not SAE (nand3_2, inv_2): the wordline and RWL end
-* as soon as the SAE latch is set, about 0.3 ns before ACT's own fall would end them, so the
-* bitlines of all sixteen columns stop falling at the decision (read energy, DR19) and the
-* restore starts from a smaller swing (DR17); both fall together with ACTW0, so RWL's far end
-* still marks the wordline's end (DR8). ACTW drives the gated predecoder (about 28 fF,
-* benches/rowdec.sp), ACTWR the replica wordline's predecoder copy (the same load): an and2_4
-* each, rising through pin A. ACTW's rise waits for ACTWD, the copy of the detector and SAE path
-* below; its fall follows ACTW0 at once.
-XACW1 ACT PREB SAEN VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand3_2
-XACW2 ACTWN VSS VSS VDD VDD ACTW0 sky130_fd_sc_hd__inv_2
-XAG2 ACTWD ACTW0 VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
-XAR2 ACTW0 VDD VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__and2_4
+* wordline enables. ACTWN = NAND(ACT, SAEN): the wordline and RWL end as soon as the SAE latch
+* is set, about 0.3 ns before ACT's own fall would end them, so the bitlines of all sixteen
+* columns stop falling at the decision (read energy, DR19) and the restore starts from a smaller
+* swing (DR17). ACTWR (inv_4) drives the replica wordline's predecoder copy, ACTW (and2_4) the
+* gated predecoder (about 28 fF each, benches/rowdec.sp). ACTW's rise waits for CSD, the end of
+* the copy of the detector and SAE path below; its fall follows ACTWR's at once.
+XACW1 ACT SAEN VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_4
+XAG2 ACTWR CS2 VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
+XAR2 ACTWN VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__inv_4
 * the copy of the detector and SAE path, driven by ACTWN's fall as the detector is by RBL's:
 * detector stages 1-3 as in rt_replica (with its stage 4 as load), the nand3_1 and the SAE
 * latch's nand2_4 into SAE's load (four rt_sa SAE inputs and the wire, about 25 fF, a stand-in
@@ -106,17 +111,18 @@ XCD3N CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XCD4P CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XCD4N CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_1
-XCS2 CS1 VDD VSS VSS VDD VDD ACTWD sky130_fd_sc_hd__nand2_4
-CCS2 ACTWD VSS 25f
+XCS2 CS1 VDD VSS VSS VDD VDD CS2 sky130_fd_sc_hd__nand2_2
+XCS3 VDD CS2 VSS VSS VDD VDD CS3 sky130_fd_sc_hd__nand2_1
 * SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low; RDONE on
 * the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18). Its
 * nand2_4 drives the four SA tails itself: a buf_4 after it added two stages to the path that
 * RWL's lead must cancel, and to the access at ss.
 XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_1
-XSA1 SSETB SAEN VSS VSS VDD VDD SAE sky130_fd_sc_hd__nand2_4
-XSA2 PREB SAE VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_1
+XSA1 SSETB SAEN VSS VSS VDD VDD SAEX sky130_fd_sc_hd__nand2_2
+XSA2 PREB SAEX VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_2
+XSAB SAEX VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_12
 * power-up: the same skew as the ACT latch, so SAE comes up low
-XSAC1 VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XSAC1 VSS SAEX VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XSAC2 VDD SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
 * write timer (DR7, DR22): RWL's far end (it rises with the far WL) through two long-channel
 * inverters, in a write only. Each stage is an nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter
@@ -135,7 +141,7 @@ XWP2 ACTD2 ACTD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 
 * at ss and held END over the next write's set pulse, which was lost (pattern at ss)
 XWTN WENQ ACTD2 RWLF VSS VSS VDD VDD WT sky130_fd_sc_hd__and3b_1
 * END = SAE or WT
-XEND SAE WT VSS VSS VDD VDD END sky130_fd_sc_hd__or2_1
+XEND SAE WT VSS VSS VDD VDD ENDN sky130_fd_sc_hd__nor2_1
 * write enable: a write access, within PREB's window (DR8)
 XWE WENQ PREBN VSS VSS VDD VDD WEI sky130_fd_sc_hd__nor2_1
 XWEB WEI VSS VSS VDD VDD WE sky130_fd_sc_hd__buf_2

@@ -247,6 +247,27 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **Tried:** MOS capacitors that skew the ACT and SAE latches to come up reset: RWL 66 %, SAE
   37 % at tt. A power-on reset is not built (signoff/pending).
 
+## The access at 1.62 V overran the 5 ns cycle: the control's stage count
+- **What failed:** pattern, ripple, the trim search and power_up at ss, sf and fs (60-68 of 128
+  bits, CI run of 989f8ce): CLK to RWL took 1.76 ns at tt and about 2.75 ns at ss, SAE rose 4.5 ns
+  after the edge at ss, and a write's wordline fell 5.0 ns after it, so accesses overlapped.
+- **Cause:** the lead's timing deck (a copy of the tree, 50 % crossings of every control node
+  after a read's edge, signoff sim at tt and ss) showed the stages one by one: a CEN flop's NOR
+  and a NOR latch with a buffer after the toggle flop (0.5 ns at tt); ACTW's NAND3 waiting for
+  PREB, itself ACT through an or2_2 and a buf_8 (0.35 ns at tt, 0.54 ns at ss); an and2 after the
+  NAND3's inverter; SAE driven by the latch's nand2_4 into the four SAs (0.45 ns at ss); and at the
+  end of the access RWL's fall to PREB's through the or2_2 and buf_8 (0.76 ns at ss), with the SAE
+  latch's reset through a nand2_1.
+- **Fix:** the toggle flop toggles only when CEN is low (D = XNOR(TQ, CEN)), its pulse sets a
+  NAND latch directly; ACTWN = NAND(ACT, SAEN) without PREB (PREB leads RWL by 0.3 ns at tt and
+  0.4 ns at ss); ACTWR an inverter; PREB = NAND(not ACT, not RWLF) in a nand2_8; the SAE latch a
+  nand2_2 pair with a buf_12 into the SAs. CLK to RWL 1.05 ns at tt, 1.63 ns at ss; at ss SAE at
+  3.30 ns at code 3, PREB back low 4.28 ns after a read's edge and 4.00 ns after a write's.
+- **Seen on the way:** with four delay cells the set pulse (TXN) was too short for the NAND latch
+  to hold itself in a run with reltol = 3e-3 (ACT rose and fell within 13 ps; the access was
+  lost); six delay cells hold it there too. The same run moved every edge by about 0.1 ns, so the
+  benches keep the default tolerance.
+
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
   between the gates, cell height 2.21 -> 2.26 um.
