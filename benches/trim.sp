@@ -134,7 +134,7 @@ else
   alterparam code = $&code
   reset
   let tstop2 = 9.1 * per
-  tran 10p $&tstop2 uic
+  tran 20p $&tstop2 uic
   let half = vsup / 2
   let ta = 5.9 * per
   let tb = 7.9 * per

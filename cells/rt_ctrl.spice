@@ -31,14 +31,16 @@
 * Stage count from CLK to RWL: clkbuf, flop, XNOR, NAND latch, NAND, inverter, predecoder, three
 * driver stages. The version before had a CEN flop's NOR, a NOR latch and its buffer, and waited
 * for PREB in ACTW's NAND3 (0.35 ns at tt): CLK to RWL 1.76 ns at tt and about 2.75 ns at ss, so
-* the access at 1.62 V overran the 5 ns cycle; this one 1.05 ns at tt and 1.63 ns at ss (the
-* lead's timing deck, signoff sim at tt and ss, doc/failures.md).
+* the access at 1.62 V overran the 5 ns cycle; this one 1.00 ns at tt (steps at tt) and 1.58 ns
+* at ss before the clkbuf_8 (steps at ss), the lead's runs (doc/failures.md).
 * Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
 * a bin that fails BSIM4's check at ss, doc/failures.md); the write timer's long delay is own
 * long-channel inverters, since the kit's delay cells are 50-80 ps each at tt.
 .subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWLF RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW ACTWR PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS
-* clock buffer into the 12 flops and the clock gate (about 30 fF of clock pins and wire)
-XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
+* clock buffer into the 12 flops and the clock gate (about 30 fF of clock pins and wire); a
+* clkbuf_8, and the pulse's xnor2_2 and SSETB's nand3_2 below, took 26 ps off the access at ss
+* (trim at ss, the lead's runs: 4.007 -> 3.981 ns)
+XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_8
 * input flops
 XFWEN CLKB WEN VSS VSS VDD VDD WENQ sky130_fd_sc_hd__dfxtp_1
 XFA5 CLKB A5 VSS VSS VDD VDD RA5 sky130_fd_sc_hd__dfxtp_1
@@ -67,7 +69,7 @@ XTD3 TQD2 VSS VSS VDD VDD TQD3 sky130_fd_sc_hd__dlymetal6s2s_1
 XTD4 TQD3 VSS VSS VDD VDD TQD4 sky130_fd_sc_hd__dlymetal6s2s_1
 XTD5 TQD4 VSS VSS VDD VDD TQD5 sky130_fd_sc_hd__dlymetal6s2s_1
 XTD6 TQD5 VSS VSS VDD VDD TQD6 sky130_fd_sc_hd__dlymetal6s2s_1
-XTX TQ TQD6 VSS VSS VDD VDD TXN sky130_fd_sc_hd__xnor2_1
+XTX TQ TQD6 VSS VSS VDD VDD TXN sky130_fd_sc_hd__xnor2_2
 * ACT latch (NAND pair): set by TXN low, reset by ENDN low. ACT's nand2_4 drives ACTWN's
 * nand2_4, the precharge inverter, the SAE set nand3 and the latch's own nand2_2 (about 25 fF)
 XACT1 TXN ACTB VSS VSS VDD VDD ACT sky130_fd_sc_hd__nand2_4
@@ -92,32 +94,42 @@ XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
 * gated predecoder (about 28 fF each, benches/rowdec.sp). ACTW's rise waits for CSD, the end of
 * the copy of the detector and SAE path below; its fall follows ACTWR's at once.
 XACW1 ACT SAEN VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_4
-XAG2 ACTWR CS2 VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
+XAG2 ACTWR CSD VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
 XAR2 ACTWN VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__inv_4
 * the copy of the detector and SAE path, driven by ACTWN's fall as the detector is by RBL's:
-* detector stages 1-3 as in rt_replica (with its stage 4 as load), the nand3_1 and the SAE
-* latch's nand2_4 into SAE's load (four rt_sa SAE inputs and the wire, about 25 fF, a stand-in
-* capacitor). The write uses the same path: the first version bypassed it in a write through an
-* or2 in each path, two more stages that the read paid for at ss (benches/steps.sp at ss).
+* detector stages 1-3 as in rt_replica (with its stage 4 as load), the nand3_2 (XSS's copy) and
+* the SAE latch's nand2_2 (XSA1's, loaded by a nand2_2 as XSA1 is by XSA2), then an or2_2 into a
+* stand-in capacitor, for the buf_12 into the four SAs' SAE inputs. CSD then lets ACTW's and2_4
+* rise. The or2's second input WRI (a write) lets ACTW rise with ACTWR in a write: the write has
+* no detector to cancel, and the copy's 0.6 ns at tt (1.0 ns at ss) came off the write's
+* wordline, 2.68 flip times at tt (steps at tt, the lead's run); with it 4.35.
 XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the detector's first stage is slower on RBL's ramp than on ACTWN's sharp edge: this load on
-* the copy's first stage (an nfet gate, about 35 fF) makes up the difference at mid codes
-XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=1.0 ad=1.28 as=1.28 pd=9.38 ps=9.38
+* the copy's first stage (an nfet gate, about 60 fF) makes up the difference at the high codes.
+* With 4.4 um and no or2 stage t_res was +230..+305 ps at tt on the drawn column (CI run of
+* 989f8ce); 7.6 um with the or2 and its 20 fF took it to -72..0 ps at tt (code 0 most negative;
+* at ss -134..+187 ps, where the detector's first stage trips near the NMOS threshold)
+XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=1.0 ad=2.2 as=2.2 pd=15.8 ps=15.8
 XCD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD3P CD3 CD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XCD3N CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD4P CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XCD4N CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_1
+XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_2
 XCS2 CS1 VDD VSS VSS VDD VDD CS2 sky130_fd_sc_hd__nand2_2
-XCS3 VDD CS2 VSS VSS VDD VDD CS3 sky130_fd_sc_hd__nand2_1
+XCS3 VDD CS2 VSS VSS VDD VDD CS3 sky130_fd_sc_hd__nand2_2
+XWRI WENQ VSS VSS VDD VDD WRI sky130_fd_sc_hd__inv_1
+XCSB CS2 WRI VSS VSS VDD VDD CSD sky130_fd_sc_hd__or2_2
+CCSD CSD VSS 20f
 * SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low; RDONE on
-* the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18). Its
-* nand2_4 drives the four SA tails itself: a buf_4 after it added two stages to the path that
-* RWL's lead must cancel, and to the access at ss.
-XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_1
+* the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18). A small
+* nand2_2 pair and a buf_12 into SAE: the four SAs' reset PMOS, SAED inverters and weak tails
+* and the wire (about 0.1 pF). SSETB to SAE takes 0.43 ns at ss (the lead's timing deck), as the
+* first version's nand2_4 latch driving SAE itself did (0.45 ns); the pair's own nodes are light,
+* so its set does not wait for SAE's load.
+XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_2
 XSA1 SSETB SAEN VSS VSS VDD VDD SAEX sky130_fd_sc_hd__nand2_2
 XSA2 PREB SAEX VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_2
 XSAB SAEX VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_12

@@ -268,6 +268,23 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   lost); six delay cells hold it there too. The same run moved every edge by about 0.1 ns, so the
   benches keep the default tolerance.
 
+## The 10 us clock stop did not converge at tt and ff
+- **What failed:** the standby bench timed out at tt and ff in the CI run of 989f8ce (30 minutes,
+  signoff's limit), though it took 14-17 minutes at ss, sf and fs.
+- **Cause:** found with a probe deck (three writes, a read, then the clock stopped for 1-2 us;
+  the lead's runs with signoff sim, rusage): in the stop, with the extracted read column, gear
+  integration needed 13-28 Newton iterations a time point at tt (83,570 iterations for 2,972
+  points in a 2 us stop, 848 s) against 4.2 with the column's schematic (57.6 s for a 1 us stop);
+  the same deck at ss took 6.3 a point. No node of the probe moved more than 0.011 mV in the stop,
+  so it is the solver, not an oscillation: currents of leakage size at high-impedance nodes of the
+  extraction that gear, at the default current tolerance of 1 pA, does not settle at tt.
+- **Tried:** rshunt = 1e12 (no change, at ss); steps of at most 1, 2 or 5 ns (2 ns best at ss,
+  none cured tt); trapezoidal integration (69.9 s at tt, 4.5 iterations a point); abstol = 1e-10
+  with gear (81.3 s at tt).
+- **Fix:** abstol = 1e-10 (a 100 pA current tolerance, against the microamperes that the
+  standby current and the cells' holding currents are), gear kept for the falling CLK edge that
+  once stopped the trapezoidal rule.
+
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
   between the gates, cell height 2.21 -> 2.26 um.
