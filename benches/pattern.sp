@@ -1,12 +1,11 @@
 * pattern: the whole macro, from a supply ramp (DR20), writes a checkerboard on sixteen words, one
 * in every row, all four column groups, reads it, then writes and reads its inverse; an opening
 * pass of the inverse, not checked, sets the array opposite to pass 1, so every write flips the
-* cell that it writes and every read changes each Q (DR21; sequence in pattern_stim.inc). Between
-* pass 1's writes and its reads the clock stops low for 10 us with CEN high (DR1): those reads are
-* the standby read-back (standby_bits_ok, of 64, the row standby_retention), and standby_ua the
-* current over the stop's last microsecond. Trim code 3 (the least code a trimmed part can have),
-* 200 MHz. Prints bits_ok (of 128) and q_hold_ok (1 when no idle access or write moved Q, DR7).
-.param per=5n code=3 gap=10u
+* cell that it writes and every read changes each Q (DR21; sequence in pattern_stim.inc). Trim
+* code 3 (the least code a trimmed part can have), 200 MHz, no clock stop (gap = 0; the standby
+* bench has one). Prints bits_ok (of 128) and q_hold_ok (1 when no idle access or write moved Q,
+* DR7).
+.param per=5n code=3 gap=0
 .param vdd=1.8
 .include ramp.inc
 .include macro.inc

@@ -1,24 +1,21 @@
 * The pattern's check, shared by the pattern and ripple benches (sequence: pattern_stim.inc):
 * runs the transient from the supply ramp (uic, DR20), counts the bits read right in passes 1
 * and 2 (bits_ok, of 128; each miss is echoed into the run's log) and checks that Q holds through
-* idle accesses and writes (q_hold_ok). Pass 1's reads follow the stop (gap, 10 us in the pattern
-* bench, none in ripple): standby_bits_ok counts their 64 bits (DR1), and standby_ua is the
-* supply current averaged over the stop's last microsecond. Needs .csparam per (the CLK period),
-* gap and vsup (the corner's supply) in the deck.
+* idle accesses and writes (q_hold_ok). Needs .csparam per (the CLK period), gap (the clock stop
+* before pass 1's reads, 0 in both benches; benches/standby.sp has one) and vsup (the corner's
+* supply) in the deck.
 .control
 set num_threads=1
-save v(q0) v(q1) v(q2) v(q3) i(vdd)
-* the run ends one cycle after the last read's cycle (k = 82). Steps of at most 5 ns: through the
-* accesses the truncation-error control keeps them to tens of picoseconds (about 1,300 steps in
-* 46 ns of accesses at tt with a 100 ps bound, signoff sim steps in the lead's run); the stop,
-* where nothing switches, then takes about 2,000 steps instead of the 100,000 of a 100 ps bound
+save v(q0) v(q1) v(q2) v(q3)
+* the run ends one cycle after the last read's cycle (k = 82). Steps of at most 5 ns: the
+* truncation-error control keeps them to tens of picoseconds through the accesses (12,359 time
+* points in 430 ns at tt, 768 s, the lead's run of signoff sim pattern with rusage)
 let tstop = 86.1 * per + gap
 tran 100p $&tstop 0 5n uic
 * Q is sampled at the clock edge that ends each read's cycle, (k+4)*per; pass 1 reads k = 34..49
 * and expects (k + i) mod 2, pass 2 reads k = 67..82 and expects (k + i + 1) mod 2
 let half = vsup / 2
 let ok = 0
-let okst = 0
 let k = 34
 while k < 83
   if k = 50
@@ -47,9 +44,6 @@ while k < 83
     let got = qs gt half
     if got = want
       let ok = ok + 1
-      if k < 50
-        let okst = okst + 1
-      end
     else
       echo "miss: read $&k bit $&i"
     end
@@ -58,18 +52,10 @@ while k < 83
   let k = k + 1
 end
 let bits_ok = ok
-let standby_bits_ok = okst
-print bits_ok standby_bits_ok
-if gap > 0
-  let ta = 36.5 * per + gap - 1.1e-6
-  let tb = 36.5 * per + gap - 0.1e-6
-  meas tran ileak avg i(vdd) from=$&ta to=$&tb
-  let standby_ua = -ileak * 1e6
-  print standby_ua
-end
+print bits_ok
 * Q must hold the last read through the idle access and the writes after it: from edge 20
 * (k = 16's read) to edge 37 (k = 34), and from edge 53 (k = 49's read) to edge 70 (k = 67),
-* each Q's swing stays under 10 % of half the supply (the first window spans the stop)
+* each Q's swing stays under 10 % of half the supply
 let q_hold_ok = 1
 let lim = 0.1 * half
 let w = 0

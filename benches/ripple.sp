@@ -3,7 +3,7 @@
 * peak-to-peak sine at 200 MHz in series with the ramped supply, centred on the corner's supply.
 * The clock is 4.6875 ns (213 MHz, DR13): faster than the specification's 200 MHz, and the
 * ripple's phase moves by 1/16 of its period from one access to the next, so the sixteen reads of
-* a pass meet sixteen phases. No stop between the passes (gap = 0; the pattern bench has it).
+* a pass meet sixteen phases. No clock stop between the passes (gap = 0).
 * Prints bits_ok (of 128) and q_hold_ok.
 .param per=4.6875n code=3 gap=0
 .param vdd=1.8

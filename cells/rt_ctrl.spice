@@ -98,11 +98,15 @@ XAG2 ACTWR CSD VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
 XAR2 ACTWN VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__inv_4
 * the copy of the detector and SAE path, driven by ACTWN's fall as the detector is by RBL's:
 * detector stages 1-3 as in rt_replica (with its stage 4 as load), the nand3_2 (XSS's copy) and
-* the SAE latch's nand2_2 (XSA1's, loaded by a nand2_2 as XSA1 is by XSA2), then an or2_2 into a
-* stand-in capacitor, for the buf_12 into the four SAs' SAE inputs. CSD then lets ACTW's and2_4
-* rise. The or2's second input WRI (a write) lets ACTW rise with ACTWR in a write: the write has
-* no detector to cancel, and the copy's 0.6 ns at tt (1.0 ns at ss) came off the write's
-* wordline, 2.68 flip times at tt (steps at tt, the lead's run); with it 4.35.
+* the SAE latch's nand2_2 (XSA1's, loaded by a nand2_2 as XSA1 is by XSA2), then an inverter and
+* a nand2 into a stand-in capacitor, two stages for the buf_12 into the four SAs' SAE inputs. CSD
+* then lets ACTW's and2_4 rise. CSD = NAND(not CS2, WENQ) is high at once in a write, so ACTW
+* rises with ACTWR: the write has no detector to cancel, and the copy's 0.6 ns at tt (1.0 ns at
+* ss) came off the write's wordline, 2.68 flip times at tt (steps at tt, the lead's run); with
+* the bypass 4.32. WENQ enters at the last gate, through its NMOS: after a write, CSD must fall
+* before ACTWR rises. A first version, an or2_2 of CS2 and not WENQ, fell through the or2's
+* series PMOS and was late at sf: ACTW rose with ACTWR in the read after a write and WL15 with
+* RWL, t_res +619 ps at code 0 (steps at sf, CI run of dc90831).
 XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the detector's first stage is slower on RBL's ramp than on ACTWN's sharp edge: this load on
@@ -120,8 +124,8 @@ XCD4N CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.
 XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_2
 XCS2 CS1 VDD VSS VSS VDD VDD CS2 sky130_fd_sc_hd__nand2_2
 XCS3 VDD CS2 VSS VSS VDD VDD CS3 sky130_fd_sc_hd__nand2_2
-XWRI WENQ VSS VSS VDD VDD WRI sky130_fd_sc_hd__inv_1
-XCSB CS2 WRI VSS VSS VDD VDD CSD sky130_fd_sc_hd__or2_2
+XCSN CS2 VSS VSS VDD VDD CS2N sky130_fd_sc_hd__inv_2
+XCSB CS2N WENQ VSS VSS VDD VDD CSD sky130_fd_sc_hd__nand2_2
 CCSD CSD VSS 20f
 * SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low; RDONE on
 * the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18). A small

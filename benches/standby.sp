@@ -1,0 +1,58 @@
+* standby: the sixteen words read back after 10 us with the clock stopped (DR1; the project's row
+* standby_retention, every corner). The pattern's sequence (pattern_stim.inc) up to the end of
+* pass 1: from a supply ramp (DR20), the opening writes of the inverse of pass 1, a read of row 0
+* (Q known), pass 1's writes, each flipping its cell; then CLK stops low with CEN high for 10 us
+* (gap) and every input holds still; then pass 1's sixteen reads, each expecting on every Q the
+* value other than the one before. Trim code 3, 200 MHz. Prints bits_ok (of 64).
+.param per=5n code=3 gap=10u
+.param vdd=1.8
+.include ramp.inc
+.include macro.inc
+.include pattern_stim.inc
+.csparam per={per}
+.csparam gap={gap}
+.csparam vsup={vdd}
+.control
+set num_threads=1
+save v(q0) v(q1) v(q2) v(q3)
+* the run ends one cycle after pass 1's last read (k = 49). Steps of at most 2 ns: the
+* truncation-error control sets them through the accesses; in the stop a 2 ns bound took the
+* fewest Newton iterations of 1, 2 and 5 ns (a 2 us stop at ss, the lead's runs)
+let tstop = 53.1 * per + gap
+tran 100p $&tstop 0 2n uic
+* Q is sampled at the clock edge that ends each read's cycle, (k+4)*per + gap; pass 1 reads
+* k = 34..49 and expects (k + i) mod 2
+let half = vsup / 2
+let ok = 0
+let k = 34
+while k < 50
+  let t = (k + 4) * per + gap
+  let i = 0
+  while i < 4
+    let want = (k + i) - 2 * floor((k + i) / 2)
+    if i = 0
+      meas tran qs find v(q0) at=$&t
+    end
+    if i = 1
+      meas tran qs find v(q1) at=$&t
+    end
+    if i = 2
+      meas tran qs find v(q2) at=$&t
+    end
+    if i = 3
+      meas tran qs find v(q3) at=$&t
+    end
+    let got = qs gt half
+    if got = want
+      let ok = ok + 1
+    else
+      echo "miss: read $&k bit $&i"
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+let bits_ok = ok
+print bits_ok
+.endc
+.end

@@ -14,13 +14,15 @@ around them (sixteen cells, precharge, bit 3's mux slice, write driver, sense am
 replica column beside column 15). Each drawn block is signed off on its own extraction (DRC in
 KLayout and Magic, LVS, the capacitance extraction and its own row), and every macro bench
 simulates the extractions of the three with the rest of the macro as schematics. The replica
-is re-sized from its equation (32 replica devices, a bounded RBL swing, a four-inverter
-detector), RWL is built gate for gate like a wordline, and the benches start from a supply ramp
-and write the inverse of what they read. What is not met or not built yet is on
-`signoff/pending`, with its figure and reason: above all, the access at the slow corner does not
-fit the 5 ns cycle since the re-timing, t_res and the split at code 0 are far over the review's
-targets on the drawn column, and the read energy is over its limit. The model, the trim state
-machine and the datasheet come in the next issue.
+is sized from its equation (32 replica devices, a bounded RBL swing, a four-inverter detector),
+RWL is built gate for gate like a wordline and leads the other wordlines by a copy of the
+detector and SAE path, and the benches start from a supply ramp and write the inverse of what
+they read. The control was re-timed in this issue for 1.62 V (fewer stages from CLK to the
+wordline, a faster end of the access), so that the access fits the 5 ns cycle at the slow
+corners. What is not met or not built yet is on `signoff/pending`, with its figure and reason:
+above all the review's targets for the replica (split at codes 0 and 7, t_res), the restore of
+RBL before the next edge at ss, and the read energy. The model, the trim state machine and the
+datasheet come in the next issue.
 
 ![The drawn read column](doc/rt_col.png)
 

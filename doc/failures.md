@@ -268,6 +268,33 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   lost); six delay cells hold it there too. The same run moved every edge by about 0.1 ns, so the
   benches keep the default tolerance.
 
+## On the drawn column the copy of the detector path was 0.25 ns short: t_res +230..+305 ps
+- **What failed:** steps at tt in the CI run of 989f8ce: t_res +233..+305 ps, split(0) 411 mV,
+  split(7) 1009 mV; at ff the splits passed 1 V and the least step fell to 33 mV.
+- **Cause:** the lead's timing deck at tt: the copy's stages took 0.51 ns from ACTWN to ACTW,
+  the real path 0.61 ns from RBL's trip to SAE (the detector's first stage on RBL's ramp, and the
+  SAE driver's load, which the copy's 25 fF stand-in did not carry).
+- **Fix:** the copy re-built stage for stage with the re-timed SAE path (the latch's nand2_2 and
+  an or2_2 into 20 fF for SAE's buf_12), and the load on its first stage 4.4 -> 7.6 um: t_res
+  -77..-7 ps at tt, split(0) 130 mV, split(7) 697 mV, least step 71.8 mV (steps at tt, the lead's
+  run). Not met: at ss the detector's first stage trips near the NMOS threshold, its delay from
+  RBL's trip twice the copy's, and t_res runs from -147 ps at code 0 to +161 ps at code 7 (steps at
+  ss); |t_res| <= 15 ps stays pending.
+- **Seen on the way:** with the copy in a write too, the write's wordline lost the copy's delay:
+  2.68 flip times at tt. The or2's second input now lets ACTW rise with ACTWR in a write (4.32).
+
+## RBL was not back at VDD at the next edge at ss
+- **What failed:** steps at ss on the re-timed control: RBL 50-90 mV short of VDD at the reads'
+  edges at codes 0-4, 130-870 mV at the high codes and after a write; BL15 and DL up to 0.5 V
+  short at code 7 (the lead's runs). RWL's fall kicks RBL to -0.59 V, and its W=2 precharge at
+  -40 C and 1.62 V needs more than the 0.7-1 ns that is left after PREB falls at 4.0-4.3 ns.
+- **Tried:** PREB's fall through a nand2_8's NMOS stack instead of an or2_2 and a buf_8 (0.38 ns
+  from RWL's fall instead of 0.76 at ss; kept); ACTWN = NAND3(ACT, SAEN, SSETB), which ends the
+  wordlines two stages earlier after the decision (not kept: its three-high stack made the start
+  of every access 40 ps slower at ss, and the trimmed access 4.007 ns at ss, over 4.0).
+- **Left:** a wider RBL precharge (drawn in rt_col) and a smaller RWL kick; the rows cycle_closes
+  and cycle_closes_timed stay pending.
+
 ## The 10 us clock stop did not converge at tt and ff
 - **What failed:** the standby bench timed out at tt and ff in the CI run of 989f8ce (30 minutes,
   signoff's limit), though it took 14-17 minutes at ss, sf and fs.
