@@ -42,6 +42,10 @@ VWEN wen 0 PWL(0 0 {tramp} {vdd} {2.5*per} {vdd} {2.5*per+tr} 0 {34.5*per} 0 {34
 .csparam per={per}
 .csparam tres={tres}
 .csparam vsup={vdd}
+* trapezoidal integration in this deck, as in benches/standby.sp, whose 10 us stop it took through
+* about twice as fast as gear at fs (doc/failures.md); with gear this deck did not finish at ff
+* 105 C within signoff's 30 minutes in the CI run of dc90831
+.options method=trap
 .control
 set num_threads=1
 save i(vdd)

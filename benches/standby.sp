@@ -12,6 +12,10 @@
 .csparam per={per}
 .csparam gap={gap}
 .csparam vsup={vdd}
+* trapezoidal integration in this deck: through the 10 us stop it took 935 s at fs against more
+* than 30 minutes with gear (signoff sim standby at fs, 64 bits either way where it finished;
+* 594 s at tt, 895 s at ff, the lead's runs on a shared machine; doc/failures.md)
+.options method=trap
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3)

@@ -111,9 +111,10 @@ XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 
 XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the detector's first stage is slower on RBL's ramp than on ACTWN's sharp edge: this load on
 * the copy's first stage (an nfet gate, about 60 fF) makes up the difference at the high codes.
-* With 4.4 um and no or2 stage t_res was +230..+305 ps at tt on the drawn column (CI run of
-* 989f8ce); 7.6 um with the or2 and its 20 fF took it to -72..0 ps at tt (code 0 most negative;
-* at ss -134..+187 ps, where the detector's first stage trips near the NMOS threshold)
+* With 4.4 um and the copy's old end (a nand2_4 into 25 fF) t_res was +230..+305 ps at tt on
+* the drawn column (CI run of 989f8ce); 7.6 um with the two stages and 20 fF after CS2: largest
+* |t_res| 66 ps at tt (code 0, negative), 191 ps at ss, where the detector's first stage trips
+* near the NMOS threshold (steps, CI run of 2a120c7)
 XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=1.0 ad=2.2 as=2.2 pd=15.8 ps=15.8
 XCD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

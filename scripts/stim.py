@@ -12,8 +12,9 @@ inputs changing at the falling edge before, (k+2.5)*per:
     k = 16      read of row 0 (not checked): Q_i = (1 + i) mod 2, a known Q
     k = 17      idle
     k = 18..33  pass 1 writes P: D_i = (k + i) mod 2
-    stop        CLK held low and CEN high for {gap} (the pattern bench: 10 us, DR1), from the
-                falling edge after k = 33's edge; every later time moves by gap
+    stop        CLK held low and CEN high for {gap} (the standby bench: 10 us, DR1; none in
+                the pattern and ripple benches), from the falling edge after k = 33's edge;
+                every later time moves by gap
     k = 34..49  pass 1 reads, expecting (k + i) mod 2; the first, i mod 2, differs from k = 16's
     k = 50      idle
     k = 51..66  pass 2 writes the inverse: D_i = (k + i + 1) mod 2

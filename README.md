@@ -56,15 +56,10 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 
 Every figure below is from one run unless another is named: `.ci/run` (which calls `make test`:
 the three drawn blocks' own sign-off, then `signoff run signoff/sram.toml`) on a clean clone of
-commit 989f8ce with ../shared beside it, on 2026-12-25, 8 cores; called "the CI run". Its
-verdict was **SIGNOFF FAIL**, for two reasons: rows that failed and were not yet on
-`signoff/pending` (written before the run from the tt runs), and the planted write fault of that
-commit, a cut in cells/rt_col.spice, which the macro no longer reaches because it simulates the
-drawn column's extraction (both mended in the commits after it: pending rows with these figures,
-and a fault on bit 0's write enable, whose own command gives wflip.bits_ok 7 and exit 1 on a
-patched copy, 8 and exit 0 on the clean tree, and `signoff run signoff/sram.toml --only faults`
-PASS). Not signed off: only SIGNOFF PASS is. The three drawn blocks each ended in **SIGNOFF
-PASS** on their own configuration in the same run.
+commit 2a120c7 with ../shared beside it, on 2026-12-25, 8 cores; called "the CI run". Its
+verdict was **SIGNOFF OPEN**: every check that failed is on `signoff/pending`, and the planted
+write fault was caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn blocks each ended
+in **SIGNOFF PASS** on their own configuration in the same run.
 
 Corners as the specification's: tt 1.80 V 25 C; ss 1.62 V -40 C; ff 1.98 V -40 C; sf 1.62 V
 -40 C; fs 1.62 V 105 C (in this kit's models sf is fast NMOS, slow PMOS). The macro benches
@@ -72,47 +67,60 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 
 | figure | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
-| pattern.bits_ok | >= 128 bits | 128 | 60 | 128 | 64 | 68 | **not met** at 1.62 V (pending) |
-| ripple.bits_ok | >= 128 bits | 128 | 60 | 128 | 60 | 64 | **not met** at 1.62 V (pending) |
-| trim.first / trim.code | - | 0 / 3 | (d) | 0 / 3 | (d) | 0 / 3 | every code failed at ss and sf |
-| trim.access_ns | <= 4.0 ns | 3.487 | - | 2.498 | - | 4.396 | **not met** at ss, sf, fs (pending) |
-| trim.split_mv BL / DL | >= 110 mV | 586 / 427 | - | 845 / 571 | - | 369 / 297 | not printed where the search fails (DR9) |
-| steps.min_step_mv | >= 35 mV | 60.95 | (b) | 33.16 | (b) | (b) | **not met** but at tt (pending) |
-| steps.split0_mv / split7_mv | <= 80 / <= 600 mV (review) | 411.5 / 1009 | (b) | 534.9 / 1070 | (b) | (b) | **not met** (pending) |
-| steps.tres_max_ps | <= 15 ps (review) | 304.5 | (b) | 223.8 | (b) | (b) | **not met** (pending) |
-| steps.shortfall_mv | <= 10 mV (DR17) | 216.9 | (b) | 2.8 | (b) | (b) | **not met** but at ff (pending) |
-| steps.dr18_mv | <= 10 mV (DR18) | 7.9 | 226.7 | 7.2 | 29.8 | 72.2 | met at tt, ff |
-| steps.write_ratio (WL high over flip) | >= 3 (DR22) | 3.57 | 0.35 | 4.36 | 6.29 | 2.71 | **not met** at ss, fs |
+| pattern.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
+| ripple.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
+| trim.first / trim.code | - | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | - |
+| trim.access_ns | <= 4.0 ns | 2.666 | 3.977 | 1.908 | 3.480 | 3.373 | met (ss by 23 ps) |
+| trim.split_mv BL / DL | >= 110 mV | 373 / 263 | 354 / 214 | 473 / 292 | 441 / 221 | 253 / 190 | met |
+| trim.shortfall_mv (DR17, timed read) | <= 10 mV (project) | 0.016 | 179.1 | 0.003 | 7.34 | 0.413 | **not met** at ss (pending) |
+| steps.min_step_mv | >= 35 mV; >= 45 (review) | 69.31 | 92.60 | 88.97 | 58.47 | 45.88 | met |
+| steps.split0_mv / split7_mv | <= 80 / <= 600 mV (review) | 139 / 685 | 106 / 856 | 165 / 849 | 153 / 984 | 95 / 465 | **not met** (pending) |
+| steps.tres_max_ps | <= 15 ps (review) | 66.4 | 190.9 | 46.5 | 86.6 | 97.3 | **not met** (pending) |
+| steps.shortfall_mv (DR17) | <= 10 mV (project) | 8.93 | 743.7 | 3.13 | 158.5 | 16.9 | **not met** at ss, sf, fs (pending) |
+| steps.rbl_min_v | - | -0.568 | -0.591 | -0.600 | -0.557 | -0.519 | - |
+| steps.dr18_mv (DR18) | <= 10 mV (project) | 3.27 | 4.29 | 4.48 | 4.57 | 2.48 | met |
+| steps.write_ratio (WL high over flip, DR22) | >= 3 (project) | 4.32 | 6.54 | 5.24 | 7.46 | 3.31 | met |
+| steps.wl_write_ns / flip_ps | - | 1.39 / 322 | 2.03 / 311 | 1.00 / 191 | 1.82 / 244 | 1.80 / 544 | - |
 | steps.vsw_v | - | 1.016 | 0.998 | 1.155 | 1.022 | 0.810 | - |
-| snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met at every corner |
-| standby.bits_ok (10 us stopped) | >= 64 bits (project) | (d) | 28 | (d) | 32 | 36 | **not met** at 1.62 V (pending) |
-| power_up.bits_ok | >= 12 (project) | 12 | 4 | 12 | 4 | 4 | **not met** at 1.62 V (pending) |
-| power_up.lines_max_pct | <= 10 % (project) | 64.2 | 49.5 | 44.5 | 44.0 | 65.3 | **not met** (pending) |
-
-(b) the reads overlap at the 1.62 V
-corners, so the figure is not a split (min_step negative, t_res in the tens of ns); (d) the bench did not finish
-within signoff's time-out.
+| snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met |
+| standby.bits_ok (10 us stopped, DR1) | >= 64 bits (project) | 64 | 64 | 64 | 64 | 64 | met |
+| power_up.bits_ok | >= 12 (project) | 12 | 12 | 12 | 12 | 12 | met |
+| power_up.lines_max_pct (RWL / SAE / WL) | <= 10 % (project) | 79.7 / 84.2 / 7.9 | 95.9 / 101.2 / 9.9 | 74.4 / 77.9 / 7.5 | 88.8 / 30.5 / 10.5 | 76.6 / 90.6 / 7.8 | **not met** (pending) |
 
 | figure | limit | value | status |
 |---|---|---|---|
-| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 7.19 mV, samples -13.2 .. +22.5 mV | met |
+| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 7.35 mV, samples -13.2 .. +22.6 mV | met |
 | snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
-| trim, 4 fixed-seed mismatch samples at tt (DR9; a run of the trim bench at tt by hand with the same circuit, signoff sim trim --corner tt) | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0; access 3.493-3.523 ns; split (BL, DL) 591-645, 440-485 mV | met |
-| energy.read_pj at tt, code 3 | <= 3.0 pJ | 8.83 pJ: control 2.33, row decoder and RWL 1.42, bits 0-2 2.66, bit 3's columns 12-14 0.17, the read column 2.24 (the energy bench's ammeters) | **not met** (pending) |
-| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 5.95 uA, standby.bits_ok 64 | stretch, **not met** |
+| trim, 4 fixed-seed mismatch samples at tt (DR9) | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3 each); access 2.612-2.682 ns; split (BL, DL) 354-368, 241-256 mV | met |
+| energy.read_pj at tt, code 3 | <= 3.0 pJ | 9.34 pJ: control 2.74, row decoder and RWL 1.41, bits 0-2 2.71, bit 3's columns 12-14 0.15, the read column 2.33 (the energy bench's ammeters) | **not met** (pending) |
+| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | not measured: the bench's 10 us stop did not finish within its 45 minutes (5.95 uA in the CI run of 989f8ce) | stretch, **not met** |
 | rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
 | rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | 7.31 mV over 30 samples; 760.6 um2 | SIGNOFF PASS |
-| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 47.8-82.3 mV at the five corners (the column helper's run before the CI run); 3403.7 um2 | SIGNOFF PASS |
+| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 47.8-82.3 mV at the five corners; 3403.7 um2 | SIGNOFF PASS |
 
 The drawn column against the schematic (DR3; col, the column helper's runs): Cbit 15.5 fF
 extracted at tt against 5.1 fF on the schematic, C_DL 23.6 against 10.0, C_col 39.1 against
 15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt.
 
-CI's time: the CI run took 1 h 18 min 44 s of wall clock on 8 cores and 486 CPU-minutes (user
-29,040 s + sys 124 s, /usr/bin/time), far over the 200 CPU-minute budget (signoff/pending,
-ci-cpu): the trim search then re-ran every code from the ramp at ss and sf, where every code
-failed, until signoff's time-out (mended after the run: one run for code 0, one for the rest),
-standby did not finish at tt and ff, and the macro benches at five corners make up the rest.
+What changed in this issue's last part, and what each run showed, is in `doc/failures.md`: the
+control re-timed for 1.62 V (CLK to RWL 1.00 ns at tt, 1.58 ns at ss, from 1.76 and about 2.75),
+the copy of the detector and SAE path re-built (t_res from +230..+305 ps to -77..-7 ps at tt),
+and the clock stop's solver tolerance. The first CI run of this issue, on commit dc90831, ended
+in SIGNOFF ERROR: the pattern bench then held the 10 us stop, and at ff and fs it did not finish
+within signoff's 30 minutes; the stop moved to a standby bench of its own (commit 2a120c7).
+
+Since the CI run the standby and leakage decks integrate trapezoidally through their clock stop
+(doc/failures.md): the standby bench then gave 64 bits at each of the five corners in `signoff sim
+signoff/sram.toml standby --corner C` (the lead's runs, 451-935 s each on a shared machine,
+against 710-2245 s in the CI run with gear). Nothing else that a row depends on changed after
+the CI run but comments (the stimulus generator's description of the stop, a sizing note in
+rt_ctrl).
+
+CI's time: the CI run took 1 h 16 min 13 s of wall clock on 8 cores and 348.9 CPU-minutes (user
+20,796 s + sys 136 s, /usr/bin/time), over the 200 CPU-minute budget (signoff/pending, ci-cpu):
+by the runs' own wall time the standby bench took 23 % (its 10 us stop), pattern 22 %, ripple
+21 %, trim with its four mismatch samples 10 %, steps 9 %, and the leakage bench ran into its
+45-minute limit. On a 2-core machine such a run would overrun CI's 120 minutes.
 
 ## Use
 

@@ -295,6 +295,30 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **Left:** a wider RBL precharge (drawn in rt_col) and a smaller RWL kick; the rows cycle_closes
   and cycle_closes_timed stay pending.
 
+## The pattern with the clock stop inside did not finish at ff and fs
+- **What was tried:** to save the standby bench's 50 accesses at five corners, the pattern bench
+  stopped the clock for 10 us between pass 1's writes and its reads, and the standby row read
+  pass 1's bits from it (a stimulus generator, scripts/stim.py, with the stop as a parameter).
+- **Result:** 128 and 64 bits at tt, ss and sf, but at ff and fs the run did not finish within
+  signoff's 30 minutes in the CI run of dc90831 (8 runs on 8 cores): the stop costs 7-8 Newton
+  iterations a time point at ff even with abstol = 1e-10 (a 1 us stop probe at ff: 100 s; at
+  fs 60 s), on top of the pattern's 83 accesses (768 s at tt alone). The locked row pattern was
+  then not measured at two corners.
+- **Fix:** the pattern runs without the stop again (15 minutes at ff alone, the lead's run), and
+  a standby bench runs the same sequence only to the end of pass 1, with the stop before pass 1's
+  reads (64 bits at ff, about 20 minutes on a shared machine); the longest benches may take 45
+  minutes (signoff's per-bench limit).
+
+## The write bypass of the copy was late at sf
+- **What failed:** steps at sf in the CI run of dc90831: t_res +619 ps at code 0 and the split of
+  a read after a write 43 mV above the one after a read (read_history).
+- **Cause:** the copy's last stage was an or2_2 of the copy's output and not WENQ; after a write
+  WENQ rises at the flops' clock-to-Q, and the or2's output falls through its series PMOS, slow at
+  sf (-40 C, slow PMOS): it was still high when ACTWR rose, so ACTW and the far WL rose with RWL
+  and the cells pulled for the copy's 0.8 ns more.
+- **Fix:** CSD = NAND(not CS2, WENQ), WENQ at the last gate through its NMOS: t_res 87 ps and
+  read_history 4.6 mV at sf (steps at sf, the lead's run).
+
 ## The 10 us clock stop did not converge at tt and ff
 - **What failed:** the standby bench timed out at tt and ff in the CI run of 989f8ce (30 minutes,
   signoff's limit), though it took 14-17 minutes at ss, sf and fs.
@@ -311,6 +335,12 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **Fix:** abstol = 1e-10 (a 100 pA current tolerance, against the microamperes that the
   standby current and the cells' holding currents are), gear kept for the falling CLK edge that
   once stopped the trapezoidal rule.
+- **Not enough at ff and fs:** in the CI run of 2a120c7 the standby bench (the pattern's first pass
+  with the stop) took 710-1102 s at tt, ss, ff and sf but 2245 s at fs, and the leakage bench at
+  ff 105 C did not finish within 45 minutes. Trapezoidal integration in those two decks only:
+  the standby bench at fs 935 s, at ff 895 s, at tt 594 s, at ss and sf 451-499 s, 64 bits at
+  all five corners (signoff sim standby, the lead's runs on a shared machine); the other benches
+  keep gear.
 
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
