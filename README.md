@@ -93,7 +93,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
 | trim, 4 fixed-seed mismatch samples at tt (DR9) | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3 each); access 2.612-2.682 ns; split (BL, DL) 354-368, 241-256 mV | met |
 | energy.read_pj at tt, code 3 | <= 3.0 pJ | 9.34 pJ: control 2.74, row decoder and RWL 1.41, bits 0-2 2.71, bit 3's columns 12-14 0.15, the read column 2.33 (the energy bench's ammeters) | **not met** (pending) |
-| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | not measured: the bench's 10 us stop did not finish within its 45 minutes (5.95 uA in the CI run of 989f8ce) | stretch, **not met** |
+| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | not measured: the bench's 10 us stop did not finish within its 45 minutes (5.95 uA in the CI run of 989f8ce; with trapezoidal integration the lead's run had not finished after 28 minutes either) | stretch, **not met** |
 | rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
 | rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | 7.31 mV over 30 samples; 760.6 um2 | SIGNOFF PASS |
 | rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 47.8-82.3 mV at the five corners; 3403.7 um2 | SIGNOFF PASS |
