@@ -7,7 +7,7 @@
 *   k = 32      read row 0
 * Then CLK stops low and every input holds still for 10 us; the supply current is averaged over
 * the last microsecond of the stop (standby_ua). The words' read-back after such a stop is the
-* pattern bench's (standby_bits_ok, at every corner, DR1).
+* standby bench's (standby.bits_ok, at every corner, DR1).
 .param per=5n code=3
 .param vdd=1.8
 .param tr=50p

@@ -45,10 +45,11 @@ def data(k, i):
     return 0
 
 
-def t(x, k):
-    """A time x periods from 0, moved by the stop for accesses after it."""
+def t(x, k, plus=""):
+    """A time x periods from 0 (plus an offset such as "+tr"), moved by the stop for accesses
+    after it."""
     g = "+gap" if k > STOP_AFTER else ""
-    return f"{{{x}*per{g}}}"
+    return f"{{{x}*per{plus}{g}}}"
 
 
 def pwl(name, node, levels):
@@ -62,7 +63,7 @@ def pwl(name, node, levels):
         if v != cur:
             x = k + 2.5
             pts.append(f"{t(x, k)} {lvl[cur]}")
-            pts.append(f"{{{x}*per+tr{'+gap' if k > STOP_AFTER else ''}}} {lvl[v]}")
+            pts.append(f"{t(x, k, '+tr')} {lvl[v]}")
             cur = v
     lines = []
     line = f"{name} {node} 0 PWL("
@@ -105,7 +106,6 @@ def main():
     out.append(pwl("VWEN", "wen", lv))
     lv = {k: 1 if kind(k) == "idle" else 0 for k in range(N)}
     lv[-1] = 1
-    lv[N] = 1
     out.append("* CEN: high through the ramp, the two idle edges, the idle accesses and the stop")
     # CEN is high after the last access, and during the stop (a second source in series)
     s = pwl("VCEN", "cen", lv)
