@@ -15,6 +15,11 @@
 *    DLB - DL) when RBL falls through the trip, for each code; min_step_mv the least increase
 *    between adjacent codes; window0_ps, window7_ps RWL (50 %) to the trip. The detector's own
 *    delay, trip to RDONE, is printed beside: in the macro the matched wordline path cancels it.
+* 3. Cword (DR3): WL14 ramped from 0 V to VDD by its own source with the lines precharged and
+*    floating; the charge the source gives over VDD is one cell's share of a wordline (its two
+*    access gates, their overlap and the wire across the cell's pitch, extracted). A row of the
+*    macro crosses sixteen cells: cword_ff = 16 x cword_cell_ff, printed beside the
+*    architecture's estimate, 64 fF (about 2 fF a gate).
 * Every line starts from .ic (cells, the SA's latch) and the operating point with the
 * precharge on; no latch is left to the operating-point search (DR20).
 .param vdd=1.8 code=0 mode=0 tw=1n tr=50p
@@ -23,10 +28,11 @@ VDD vdd 0 {vdd}
 VT0 t0 0 {vdd*(code-2*floor(code/2))}
 VT1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 t2 0 {vdd*floor(code/4)}
-* mode 0: capacitances (precharge released at 0.2 ns, no wordline); mode 1: a read of row 15
+* mode 0: capacitances (precharge released at 0.2 ns, no wordline); mode 1: a read of row 15;
+* mode 2: WL14 alone rises (Cword)
 VPREB preb 0 PWL(0 0 0.2n 0 {0.2n+tr} {vdd})
-VWL wl15 0 PWL(0 0 {tw} 0 {tw+tr} {vdd*mode})
-VRWL rwl 0 PWL(0 0 {tw} 0 {tw+tr} {vdd*mode})
+VWL wl15 0 PWL(0 0 {tw} 0 {tw+tr} {mode==1 ? vdd : 0})
+VRWL rwl 0 PWL(0 0 {tw} 0 {tw+tr} {mode==1 ? vdd : 0})
 * column 15 selected (A[1:0] = 3) in mode 1 and in the C_col run of mode 0 (sel = 1)
 .param sel=1
 VSEL3 sel3 0 {vdd*sel}
@@ -40,7 +46,9 @@ VD d 0 0
 VB12 bl12 0 {vdd}
 VB13 bl13 0 {vdd}
 VB14 bl14 0 {vdd}
-XDUT bl12 bl12 bl13 bl13 bl14 bl14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 preb sel3 sel0 sel0
+* WL14 rises in mode 2 only (Cword)
+VWL14 wl14 0 PWL(0 0 {tw} 0 {tw+tr} {mode==2 ? vdd : 0})
+XDUT bl12 bl12 bl13 bl13 bl14 bl14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 preb sel3 sel0 sel0
 + sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd 0 rt_col
 CQ q 0 20f
 * charge-over-swing sources (mode 0 only): on RBL, and on BL15
@@ -60,7 +68,7 @@ IBL xdut.bl15 0 DC 0 PWL(0 0 0.3n 0 0.31n {ibl})
 .ic v(xdut.xsa.ql)=0 v(xdut.xsa.qlb)={vdd}
 .control
 set num_threads=1
-save v(vdd) v(rwl) v(rdone) v(xdut.xrep.rbl) v(xdut.bl15) v(xdut.blb15) v(xdut.dl) v(xdut.dlb)
+save i(vwl14) v(vdd) v(rwl) v(rdone) v(xdut.xrep.rbl) v(xdut.bl15) v(xdut.blb15) v(xdut.dl) v(xdut.dlb)
 * each transient makes a new plot: numbers that outlive one are kept as variables (set)
 tran 5p 0.25n
 let v0 = v(vdd)[0]
@@ -153,5 +161,17 @@ let steps[5] = $split6 - $split5
 let steps[6] = $split7 - $split6
 let min_step_mv = vecmin(steps)
 print split0_mv split7_mv window0_ps window7_ps min_step_mv
+* 3. Cword: the charge VWL14 gives from before its rise until 1 ns after it, over VDD
+alterparam mode = 2
+alterparam code = 0
+reset
+tran 2p 2.2n
+let ta = 0.5e-9
+let tb = 2.2e-9
+meas tran qwl integ i(vwl14) from=$&ta to=$&tb
+let cword_cell_ff = -qwl / $v0 * 1e15
+let cword_ff = 16 * cword_cell_ff
+let cword_arch_ff = 64
+print cword_cell_ff cword_ff cword_arch_ff
 .endc
 .end
