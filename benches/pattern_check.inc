@@ -4,6 +4,12 @@
 * idle accesses and writes (q_hold_ok). Needs .csparam per (the CLK period), gap (the clock stop
 * before pass 1's reads, 0 in both benches; benches/standby.sp has one) and vsup (the corner's
 * supply) in the deck.
+* Trapezoidal integration in both decks (as in the standby and leakage decks): the pattern's
+* first 25 accesses at tt took 151 s and 12,858 Newton iterations against 214 s and 18,817 with
+* gear, the read of k = 16 moving Q 46 ps later (70 ps later than gear at reltol 5e-4), against
+* the check's sampling at the next clock edge, a nanosecond or more after Q settles (a copy of
+* this deck cut at 140 ns, signoff sim at tt, the lead's runs; doc/failures.md)
+.options method=trap
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3)
