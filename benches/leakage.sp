@@ -43,9 +43,17 @@ VWEN wen 0 PWL(0 0 {tramp} {vdd} {2.5*per} {vdd} {2.5*per+tr} 0 {34.5*per} 0 {34
 .csparam tres={tres}
 .csparam vsup={vdd}
 * trapezoidal integration in this deck, as in benches/standby.sp, whose 10 us stop it took through
-* about twice as fast as gear at fs (doc/failures.md); with gear this deck did not finish at ff
-* 105 C within signoff's 30 minutes in the CI run of dc90831
-.options method=trap
+* about twice as fast as gear at fs (doc/failures.md). At ff 105 C this deck did not finish with
+* gear within signoff's 30 minutes (the CI run of dc90831), nor with trapezoidal integration
+* alone within 28 minutes (the lead's run); with the tolerance below as well it took 613 s there
+* (5.96 uA, the lead's run of a copy)
+* vntol=1e-5 (a 10 uV voltage tolerance, from 1 uV): with a stop, where leakage currents set the
+* nodes, Newton took 11.6 iterations a time point over the leakage deck at ff 105 C (about 5 in
+* the pattern's accesses at tt); with it that deck cut to a 1 us stop took 25,056 iterations
+* against 42,028 and 244 s against 344 s, standby_ua within 0.01 % (5.9633 against 5.9629 uA);
+* bypass=0, abstol=1e-9, rshunt and cshunt did not help (the lead's runs of copies,
+* doc/failures.md)
+.options method=trap vntol=1e-5
 .control
 set num_threads=1
 save i(vdd)

@@ -15,7 +15,13 @@
 * trapezoidal integration in this deck: through the 10 us stop it took 935 s at fs against more
 * than 30 minutes with gear (signoff sim standby at fs, 64 bits either way where it finished;
 * 594 s at tt, 895 s at ff, the lead's runs on a shared machine; doc/failures.md)
-.options method=trap
+* vntol=1e-5 (a 10 uV voltage tolerance, from 1 uV): with a stop, where leakage currents set the
+* nodes, Newton took 11.6 iterations a time point over the leakage deck at ff 105 C (about 5 in
+* the pattern's accesses at tt); with it that deck cut to a 1 us stop took 25,056 iterations
+* against 42,028 and 244 s against 344 s, standby_ua within 0.01 % (5.9633 against 5.9629 uA);
+* bypass=0, abstol=1e-9, rshunt and cshunt did not help (the lead's runs of copies,
+* doc/failures.md)
+.options method=trap vntol=1e-5
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3)
