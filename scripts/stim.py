@@ -3,30 +3,35 @@
 
     python3 scripts/stim.py > benches/pattern_stim.inc
 
-The sequence (architecture, benches; DR1, DR20, DR21), access k = 0..82 at CLK edge k+3, its
+The sequence (architecture, benches; DR1, DR20, DR21), access k = 0..66 at CLK edge k+3, its
 inputs changing at the falling edge before, (k+2.5)*per:
     row = k mod 16 (A5..A2), column group = k mod 4 (A1 A0); pass 1's word of row r is
     P(r)_i = (r + i) mod 2, a checkerboard over rows and bits; pass 2's is its inverse.
-    k = 0..15   opening writes of the inverse of P (not checked): every cell of the sixteen
-                words is set, opposite to pass 1
-    k = 16      read of row 0 (not checked): Q_i = (1 + i) mod 2, a known Q
-    k = 17      idle
-    k = 18..33  pass 1 writes P: D_i = (k + i) mod 2
+    start       every cell of the sixteen words is given the inverse of P by an initial
+                condition (.ic, a 0.4 V lead of the node that is to be high, the other at
+                0 V), which the supply ramp resolves: INITOK counts the 64 cells found in that
+                state (1 V each) before the first access, so that every write of pass 1 flips
+                its cell (the opening pass of sixteen writes that set them before cost a fifth
+                of the run)
+    k = 0       read of row 0 (not checked): Q_i = (1 + i) mod 2, a known Q
+    k = 1       idle
+    k = 2..17   pass 1 writes P: D_i = (k + i) mod 2
     stop        CLK held low and CEN high for {gap} (the standby bench: 10 us, DR1; none in
-                the pattern and ripple benches), from the falling edge after k = 33's edge;
+                the pattern and ripple benches), from the falling edge after k = 17's edge;
                 every later time moves by gap
-    k = 34..49  pass 1 reads, expecting (k + i) mod 2; the first, i mod 2, differs from k = 16's
-    k = 50      idle
-    k = 51..66  pass 2 writes the inverse: D_i = (k + i + 1) mod 2
-    k = 67..82  pass 2 reads, expecting (k + i + 1) mod 2; the first differs from k = 49's
+    k = 18..33  pass 1 reads, expecting (k + i) mod 2; the first, i mod 2, differs from k = 0's
+    k = 34      idle
+    k = 35..50  pass 2 writes the inverse: D_i = (k + i + 1) mod 2
+    k = 51..66  pass 2 reads, expecting (k + i + 1) mod 2; the first differs from k = 33's
 Consecutive reads alternate between the checkerboard's two words, so each read expects on every Q
 the value other than the one before.
 """
 
-N = 83
-STOP_AFTER = 33          # the stop follows this access's edge
-IDLE = {17, 50}
-READS = set(range(16, 17)) | set(range(34, 50)) | set(range(67, 83))
+N = 67
+STOP_AFTER = 17          # the stop follows this access's edge
+IDLE = {1, 34}
+READS = {0} | set(range(18, 34)) | set(range(51, 67))
+VLEAD = 0.4              # the initial lead of the cell node that is to be high, V
 
 
 def kind(k):
@@ -38,11 +43,48 @@ def kind(k):
 
 
 def data(k, i):
-    if 0 <= k <= 15 or 51 <= k <= 66:
+    if 35 <= k <= 50:
         return (k + i + 1) % 2
-    if 18 <= k <= 33:
+    if 2 <= k <= 17:
         return (k + i) % 2
     return 0
+
+
+def cell(r, i):
+    """The storage nodes (Q, QB) of bit i's cell in row r, column group r mod 4, in rt_macro
+    (instance xdut): bits 0..2 in the slices' rt_bitcol, bit 3's groups 0..2 in XC312..XC314,
+    its group 3 in the drawn column rt_col, whose flat extraction names them xc<r>_q, xc<r>_qb."""
+    g = r % 4
+    if i < 3:
+        base = f"xdut.xb{i}.xcol{g}.xc{r}"
+        return base + ".q", base + ".qb"
+    if g < 3:
+        base = f"xdut.xc31{2 + g}.xc{r}"
+        return base + ".q", base + ".qb"
+    return f"xdut.xcol.xc{r}_q", f"xdut.xcol.xc{r}_qb"
+
+
+def initial():
+    """.ic lines giving the sixteen words the inverse of P, and INITOK, the count of cells in
+    that state (a behavioural source that loads no node of the macro)."""
+    ics, terms = [], []
+    for r in range(16):
+        for i in range(4):
+            q, qb = cell(r, i)
+            hi, lo = (q, qb) if (r + i + 1) % 2 else (qb, q)
+            ics.append(f".ic v({hi})={VLEAD} v({lo})=0")
+            terms.append(f"u(v({hi})-v({lo}))")
+    lines = ["* the sixteen words start as the inverse of pass 1 (see above)"] + ics
+    lines.append("* INITOK: 1 V for each of the 64 cells whose intended-high node is above the other")
+    b = "BINITOK initok 0 V="
+    for j, t in enumerate(terms):
+        piece = t + ("+" if j < len(terms) - 1 else "")
+        if len(b) + len(piece) > 95:
+            lines.append(b)
+            b = "+ "
+        b += piece
+    lines.append(b)
+    return lines
 
 
 def t(x, k, plus=""):
@@ -86,7 +128,8 @@ def main():
            "VT0 t0 0 PWL(0 0 {tramp} {vdd*(code-2*floor(code/2))})",
            "VT1 t1 0 PWL(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})",
            "VT2 t2 0 PWL(0 0 {tramp} {vdd*floor(code/4)})",
-           "* CLK: edges 1..36 (two idle edges, then accesses 0..33), the stop, then edges 37..86",
+           f"* CLK: edges 1..{STOP_AFTER + 3} (two idle edges, then accesses 0..{STOP_AFTER}), the stop, "
+           f"then edges {STOP_AFTER + 4}..{N + 3}",
            f"VCLKA clk clkb PULSE(0 {{vdd}} {{per}} {{tr}} {{tr}} {{per/2-tr}} {{per}} {STOP_AFTER + 3})",
            f"VCLKB clkb 0 PULSE(0 {{vdd}} {{{STOP_AFTER + 4}*per+gap}} {{tr}} {{tr}} {{per/2-tr}} {{per}} "
            f"{N + 4 - (STOP_AFTER + 4)})"]
@@ -113,6 +156,7 @@ def main():
     out.append("VCENS cen cens PWL(0 0 {%s*per} 0 {%s*per+tr} {vdd*(gap>0)} {%s*per+max(gap,2*tr)} "
                "{vdd*(gap>0)}\n+ {%s*per+max(gap,2*tr)+tr} 0)" % ((STOP_AFTER + 3.5,) * 4))
     out.append(s.replace("VCEN cen 0", "VCEN cens 0", 1))
+    out.extend(initial())
     print("\n".join(out))
 
 

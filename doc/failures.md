@@ -342,6 +342,50 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   all five corners (signoff sim standby, the lead's runs on a shared machine); the other benches
   keep gear.
 
+## CI took 349 CPU-minutes against its budget of 200
+- **What failed:** the CI run of 2a120c7 took 348.9 CPU-minutes (user 20,796 s + sys 136 s) and
+  1 h 16 min on 8 cores; on a 2-core machine it would overrun CI's 120 minutes. By the runs' own
+  wall time: standby 23 %, pattern 22 %, ripple 21 %, trim 10 %, steps 9 %; the leakage bench at
+  ff 105 C ran into its 45-minute limit.
+- **Cause:** the macro decks are bound by device evaluations: about 62 ms a time point and 5
+  Newton iterations a point through the accesses at tt (gear, reltol 1e-3), and in the 10 us
+  clock stop at 105 C far more (11.6 a point over the leakage deck).
+- **Measured** on a copy of the pattern deck cut at 140 ns (its first 25 accesses, signoff sim at
+  tt, the lead's runs): gear 214 s (18,817 iterations, 3,633 points); trapezoidal 151 s (12,858);
+  gear with reltol 2e-3 166 s, with trtol 20 152 s, with vntol 1e-5 200 s; trapezoidal with
+  reltol 2e-3 90 s (8,202); gear at reltol 5e-4, the reference, 260 s. The Q edge of the read at
+  k = 16 against the reference: +24 ps (gear), +70 ps (trapezoidal), +80 ps (gear, reltol 2e-3),
+  +162 ps (trapezoidal, reltol 2e-3). On the leakage deck cut to a 1 us stop at ff 105 C:
+  trapezoidal 344 s (42,028 iterations); with rshunt 1e12 361 s, cshunt 1e-17 361 s, abstol 1e-9
+  341 s, bypass=0 671 s, vntol 1e-5 244 s (25,056), standby_ua the same within 0.05 % in all.
+- **Fix:** trapezoidal integration in the pattern and ripple decks (pattern_check.inc): 128 bits
+  and q_hold_ok at the five corners in both (signoff sim, the lead's runs: pattern 447-790 s,
+  ripple 385-722 s a corner on a shared machine, against 842-1201 s in the CI run). vntol = 1e-5
+  in the standby and leakage decks: standby 64 bits at the five corners, 416-595 s a corner;
+  the whole leakage deck at ff 105 C in 613 s, 5.96 uA (it had not finished in 28 minutes). The
+  benches that measure splits and times (steps, trim, col, energy) keep gear at reltol 1e-3.
+- **Not kept:** reltol 2e-3 with trapezoidal integration in the pattern and ripple decks: whole
+  words read wrong at tt and fs (pattern 96 and 94 bits, ripple 96 and 92; 128 at ss, ff and sf;
+  signoff sim, the lead's runs): at tt the misses were k = 38 and the pass-2 reads of column
+  groups 1 and 3 (k = 67, 69, 71, 73, 75, 77, 81), each with all four bits wrong. A copy that
+  saved the access of k = 67 (row 3, group 3) at tt showed the cell written right at k = 51 and
+  no access at k = 67 at all: CLK rose, but neither WL3, SEL3 nor SAE moved. So the start of an
+  access in rt_ctrl (the toggle flop and its XNOR pulse that set the ACT latch) fails under the
+  looser tolerance; with reltol 1e-3 every access starts at the five corners. Not traced further
+  in this issue (the closing note names it).
+- **Not kept either:** a 100 ps bound on the step of the steps and trim benches (from 20 ps): it
+  moved the figures far more than the tolerances above did (trim.access_ns at ss 4.037 against
+  3.977 ns, over the limit; steps.dr18_mv at tt 13.3 against 3.3 mV; signoff sim steps and trim
+  at the five corners, the lead's runs against the CI run of 2a120c7), so those benches keep
+  20 ps. The access at ss meets its limit by 23 ps, about what gear at reltol 1e-3 and 5e-4
+  differ by on a read's Q edge (24 ps at tt, above).
+- **Fix, second part:** the sixteen opening writes of the pattern's sequence (a fifth of the
+  pattern and ripple runs, a third of the standby run's accesses) give way to an initial
+  condition on the sixteen words' cells, a 0.4 V lead of the node that is to be high, which the
+  supply ramp resolves; the benches count the cells found in that state before the first write
+  (init_ok, 64) and give bits_ok = 0 if any is not, for then a write might not flip its cell.
+  The leakage deck runs the same sequence to the end of the stop.
+
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
   between the gates, cell height 2.21 -> 2.26 um.
