@@ -369,10 +369,14 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   signoff sim, the lead's runs): at tt the misses were k = 38 and the pass-2 reads of column
   groups 1 and 3 (k = 67, 69, 71, 73, 75, 77, 81), each with all four bits wrong. A copy that
   saved the access of k = 67 (row 3, group 3) at tt showed the cell written right at k = 51 and
-  no access at k = 67 at all: CLK rose, but neither WL3, SEL3 nor SAE moved. So the start of an
-  access in rt_ctrl (the toggle flop and its XNOR pulse that set the ACT latch) fails under the
-  looser tolerance; with reltol 1e-3 every access starts at the five corners. Not traced further
-  in this issue (the closing note names it).
+  no access at k = 67 at all: CLK rose, but neither WL3, SEL3 nor SAE moved. A second copy that
+  saved rt_ctrl's nodes: at that edge TQ rose and the end of its six-cell delay chain, TQD6,
+  rose with it (0.37 V 0.2 ns after CLKB's edge, 1.61 V 0.2 ns later), where at the edge before,
+  on TQ's fall, TQD6 followed 0.6 ns later as it should; so TXN's pulse was 0.3 ns wide and
+  reached only 0.61 V, and ACT rose to 0.75 V and fell back. A time step that spans the whole
+  chain lets an implicit integrator settle it in one step: a solver artifact that the looser
+  tolerance allowed, not a delay the cells have. With reltol 1e-3 every access starts at the
+  five corners.
 - **Not kept either:** a 100 ps bound on the step of the steps and trim benches (from 20 ps): it
   moved the figures far more than the tolerances above did (trim.access_ns at ss 4.037 against
   3.977 ns, over the limit; steps.dr18_mv at tt 13.3 against 3.3 mV; signoff sim steps and trim
