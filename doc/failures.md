@@ -244,8 +244,26 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - **What failed:** power_up at tt: SAE at 33 % and RWL at 74 % of VDD during a 20 ns ramp; at ss
   all wordlines rose to about 1 V together (the benches helper's runs).
 - **Cause:** below about 1.2 V the flops and latches sit near VDD/2 for longer than the ramp.
-- **Tried:** MOS capacitors that skew the ACT and SAE latches to come up reset: RWL 66 %, SAE
-  37 % at tt. A power-on reset is not built (signoff/pending).
+- **Tried (1):** MOS capacitors that skew the ACT and SAE latches to come up reset: RWL 66 %, SAE
+  37 % at tt (kept).
+- **Tried (2):** a flop of CEN, clocked with the others, resetting the ACT latch through its END
+  input (ENDN = NOR3(SAE, WT, CENQ)), so that every edge with CEN high clears a latch that came
+  up set: at ss RWL 100 % and SAE 101 % of VDD (power_up at ss on a copy, the lead's run), no
+  better. Not kept.
+- **Tried (3):** the same flop blocking the set as well, ACT = NOT((TXN or CENQ) and ACTB)
+  through an o21ai_4 in place of the set NAND: at ss RWL 95.6 %, SAE 37.7 %, the wordlines
+  9.9 % (power_up at ss on a copy). Not kept: it does not meet the row, and it puts a second
+  PMOS in series on ACT's rise, the start of every access, where the access at ss has 23 ps.
+- **Cause, from the third copy's waveforms at ss:** until the supply passes about 1.3 V (16 ns
+  into the 20 ns ramp at ss, -40 C) every node of the control follows about half the supply
+  (ACT 0.65 V, ACTWR 0.72 V, CENQ 0.65 V, TQ 0.68 V at VDD = 1.26 V): the standard cells' hvt
+  PMOS and the cold NMOS are both near threshold, no stage regenerates, and no flop holds a
+  state, so no gate made of them, a CEN flop included, can hold the access off. The wordline
+  drivers amplify ACTWR's half level: RWL rose to 1.49 V at VDD = 1.50 V, and everything fell to
+  its reset state only at about 1.54 V (19 ns). What holds RWL and SAE down below that supply is
+  a power-on reset built from devices that work there (a supply detector with its own bias,
+  holding the wordline and SAE drivers' inputs), which this issue does not build: the row stays
+  pending with its figure.
 
 ## The access at 1.62 V overran the 5 ns cycle: the control's stage count
 - **What failed:** pattern, ripple, the trim search and power_up at ss, sf and fs (60-68 of 128
