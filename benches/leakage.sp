@@ -1,17 +1,17 @@
 * leakage: standby current with the clock stopped and the data held (row standby_leakage, at
-* ff 105 C; DR12). The pattern's sequence (pattern_stim.inc) to the end of its clock stop: from a
-* supply ramp (DR20) with the sixteen words started as the inverse of pass 1, a read of row 0,
-* pass 1's sixteen writes, each flipping its cell (init_ok, of 64 cells, printed); then CLK stops
-* low with CEN high for 10 us and every input holds still. The supply current is averaged over
-* the last microsecond of the stop (standby_ua). The words' read-back after such a stop is the
-* standby bench's (standby.bits_ok, at every corner, DR1). Code 3.
+* ff 105 C; DR12). The standby bench's sequence (standby_stim.inc) to the end of its clock stop:
+* from a supply ramp (DR20) with the sixteen words started as pass 1 of the pattern (init_ok, of
+* 64 cells, printed), a read of row 1; then CLK stops low with CEN high for 10 us and every input
+* holds still. The supply current is averaged over the last microsecond of the stop
+* (standby_ua). The words' read-back after such a stop is the standby bench's (standby.bits_ok,
+* at every corner, DR1). Code 3.
 .param per=5n code=3 gap=10u
 .param vdd=1.8
-* the end of the stop (pattern_stim.inc: it starts at the falling edge after k = 17's edge)
-.param tres={20.5*per+gap}
+* the end of the stop (standby_stim.inc: it starts at the falling edge after the read's edge)
+.param tres={3.5*per+gap}
 .include ramp.inc
 .include macro.inc
-.include pattern_stim.inc
+.include standby_stim.inc
 .csparam per={per}
 .csparam tres={tres}
 .csparam vsup={vdd}
@@ -38,7 +38,7 @@ let ta = tres - 1.1e-6
 let tb = tres - 0.1e-6
 meas tran ileak avg i(vdd) from=$&ta to=$&tb
 let standby_ua = -ileak * 1e6
-let tinit = 4.9 * per
+let tinit = 2.9 * per
 meas tran initv find v(initok) at=$&tinit
 let init_ok = floor(initv + 0.5)
 print init_ok standby_ua

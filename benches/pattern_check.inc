@@ -3,9 +3,9 @@
 * the inverse of pass 1 (init_ok, of 64 cells, before the first write), counts the bits read
 * right in passes 1 and 2 (bits_ok, of 128; each miss is echoed into the run's log; 0 when
 * init_ok is short of 64, for then a write may not have flipped its cell) and checks that Q
-* holds through idle accesses and writes (q_hold_ok). Needs .csparam per (the CLK period), gap (the clock stop
-* before pass 1's reads, 0 in both benches; benches/standby.sp has one) and vsup (the corner's
-* supply) in the deck.
+* holds through idle accesses and writes (q_hold_ok). Needs .csparam per (the CLK period), gap
+* (the clock stop before pass 1's reads, 0 in both benches) and vsup (the corner's supply) in the
+* deck.
 * Trapezoidal integration in both decks (as in the standby and leakage decks): the pattern's
 * first 25 accesses at tt (its sequence then opened with sixteen writes) took 151 s and 12,858
 * Newton iterations against 214 s and 18,817 with gear, the read of row 0 moving Q 46 ps later
@@ -13,8 +13,9 @@
 * 0.7 ns or more after Q settles (ss: access 3.98 ns in the CI run of 2a120c7, against 5 ns here
 * and 4.6875 ns in ripple) (a copy of this deck cut at 140 ns, signoff sim at tt, the lead's
 * runs). Not looser: with reltol=2e-3 as well whole words were read wrong at tt and fs
-* (doc/failures.md).
-.options method=trap
+* (doc/failures.md). vntol=1e-5, as in the standby and leakage decks: the same copy took 132 s
+* against 151 s, the read's Q edge within 2 ps.
+.options method=trap vntol=1e-5
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(initok)

@@ -51,6 +51,9 @@ VWEN wen 0 PWL(0 {vdd} {5.5*per} {vdd} {5.5*per+tr} 0 {7.5*per} 0 {7.5*per+tr} {
 .csparam per={per}
 .csparam vsup={vdd}
 .csparam tramp={tramp}
+* trapezoidal integration and vntol=1e-5, as in the pattern, standby and leakage decks, whose
+* checks are of logic levels too (doc/failures.md)
+.options method=trap vntol=1e-5
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(xdut.rwl) v(xdut.sae)

@@ -1,15 +1,17 @@
 * standby: the sixteen words read back after 10 us with the clock stopped (DR1; the project's row
-* standby_retention, every corner). The pattern's sequence (pattern_stim.inc) up to the end of
-* pass 1: from a supply ramp (DR20) with the sixteen words started as the inverse of pass 1
-* (init_ok, of 64 cells), a read of row 0 (Q known), pass 1's writes, each flipping its cell;
-* then CLK stops low with CEN high for 10 us (gap) and every input holds still; then pass 1's
-* sixteen reads, each expecting on every Q the value other than the one before. Trim code 3,
-* 200 MHz. Prints init_ok and bits_ok (of 64; 0 when init_ok is short of 64).
+* standby_retention, every corner). The sequence of standby_stim.inc: from a supply ramp (DR20)
+* with the sixteen words started as pass 1 of the pattern (init_ok, of 64 cells, before the
+* first access), a read of row 1 (Q known); then CLK stops low with CEN high for 10 us (gap) and
+* every input holds still; then pass 1's sixteen reads, each expecting on every Q the value other
+* than the one before. The words' data come from the initial condition, not from writes: the
+* pattern bench shows the writes, this one what a stop does to the data (a first version wrote
+* pass 1 after an opening pass of its inverse, 34 accesses against 17). Trim code 3, 200 MHz.
+* Prints init_ok and bits_ok (of 64; 0 when init_ok is short of 64).
 .param per=5n code=3 gap=10u
 .param vdd=1.8
 .include ramp.inc
 .include macro.inc
-.include pattern_stim.inc
+.include standby_stim.inc
 .csparam per={per}
 .csparam gap={gap}
 .csparam vsup={vdd}
@@ -26,23 +28,24 @@
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(initok)
-* the run ends one cycle after pass 1's last read (k = 33). Steps of at most 2 ns: the
+* the run ends one cycle after the last read (position 16). Steps of at most 2 ns: the
 * truncation-error control sets them through the accesses; in the stop a 2 ns bound took the
 * fewest Newton iterations of 1, 2 and 5 ns (a 2 us stop at ss, the lead's runs)
-let tstop = 37.1 * per + gap
+let tstop = 20.1 * per + gap
 tran 100p $&tstop 0 2n uic
-* the cells' start, just before the first write's edge (k = 2, edge 5): 1 V a cell in its state
-let tinit = 4.9 * per
+* the cells' start, just before the first access's edge (position 0, edge 3): 1 V a cell in its
+* state
+let tinit = 2.9 * per
 meas tran initv find v(initok) at=$&tinit
 let init_ok = floor(initv + 0.5)
 print init_ok
-* Q is sampled at the clock edge that ends each read's cycle, (k+4)*per + gap; pass 1 reads
-* k = 18..33 and expects (k + i) mod 2
+* Q is sampled at the clock edge that ends each read's cycle, (n+4)*per + gap; the read at
+* position n = 1..16 is of word k = n + 17 and expects (k + i) mod 2
 let half = vsup / 2
 let ok = 0
 let k = 18
 while k < 34
-  let t = (k + 4) * per + gap
+  let t = (k - 17 + 4) * per + gap
   let i = 0
   while i < 4
     let want = (k + i) - 2 * floor((k + i) / 2)
@@ -70,7 +73,7 @@ while k < 34
 end
 let bits_ok = ok
 if init_ok < 64
-  echo "only $&init_ok of the 64 cells started as the inverse of pass 1: bits_ok set to 0"
+  echo "only $&init_ok of the 64 cells started as pass 1: bits_ok set to 0"
   let bits_ok = 0
 end
 print bits_ok

@@ -1,53 +1,62 @@
 #!/usr/bin/env python3
-"""Writes benches/pattern_stim.inc, the input sequence of the pattern and ripple benches.
+"""Writes the input sequences of the macro benches that read sixteen words:
 
-    python3 scripts/stim.py > benches/pattern_stim.inc
+    python3 scripts/stim.py pattern > benches/pattern_stim.inc   (pattern and ripple)
+    python3 scripts/stim.py standby > benches/standby_stim.inc   (standby and leakage)
 
-The sequence (architecture, benches; DR1, DR20, DR21), access k = 0..66 at CLK edge k+3, its
-inputs changing at the falling edge before, (k+2.5)*per:
-    row = k mod 16 (A5..A2), column group = k mod 4 (A1 A0); pass 1's word of row r is
-    P(r)_i = (r + i) mod 2, a checkerboard over rows and bits; pass 2's is its inverse.
-    start       every cell of the sixteen words is given the inverse of P by an initial
-                condition (.ic, a 0.4 V lead of the node that is to be high, the other at
-                0 V), which the supply ramp resolves: INITOK counts the 64 cells found in that
-                state (1 V each) before the first access, so that every write of pass 1 flips
-                its cell (the opening pass of sixteen writes that set them before cost a fifth
-                of the run)
+Both (architecture, benches; DR1, DR20, DR21) address word k as row = k mod 16 (A5..A2) and
+column group = k mod 4 (A1 A0); pass 1's word of row r is P(r)_i = (r + i) mod 2, a checkerboard
+over rows and bits, and pass 2's is its inverse. The access at position n starts at CLK edge
+n+3, its inputs changing at the falling edge before, (n+2.5)*per. A stop, CLK held low and CEN
+high for {gap}, follows one access's edge from the falling edge after it; every later time moves
+by gap. Each word starts from an initial condition on its cells (.ic, a 0.4 V lead of the node
+that is to be high, the other at 0 V) that the supply ramp resolves; INITOK counts the 64 cells
+found in that state (1 V each), which the benches check before the first access that relies on
+it. Consecutive reads alternate between the checkerboard's two words, so each read expects on
+every Q the value other than the one before.
+
+pattern (n = k, k = 0..66; no stop in the pattern and ripple benches, gap = 0):
+    start       the sixteen words hold the inverse of P, so every write of pass 1 flips its
+                cell (an opening pass of sixteen writes set them before, a fifth of the run)
     k = 0       read of row 0 (not checked): Q_i = (1 + i) mod 2, a known Q
     k = 1       idle
     k = 2..17   pass 1 writes P: D_i = (k + i) mod 2
-    stop        CLK held low and CEN high for {gap} (the standby bench: 10 us, DR1; none in
-                the pattern and ripple benches), from the falling edge after k = 17's edge;
-                every later time moves by gap
+    stop        after k = 17
     k = 18..33  pass 1 reads, expecting (k + i) mod 2; the first, i mod 2, differs from k = 0's
     k = 34      idle
     k = 35..50  pass 2 writes the inverse: D_i = (k + i + 1) mod 2
     k = 51..66  pass 2 reads, expecting (k + i + 1) mod 2; the first differs from k = 33's
-Consecutive reads alternate between the checkerboard's two words, so each read expects on every Q
-the value other than the one before.
+standby (n = 0..16; the stop is 10 us in the standby and leakage benches):
+    start       the sixteen words hold P: the data that the stop must keep
+    n = 0       read of word k = 17 (row 1; not checked): Q_i = (1 + i) mod 2, a known Q
+    stop        after n = 0
+    n = 1..16   reads of words k = n + 17 = 18..33, expecting (k + i) mod 2, as pass 1's reads
+                of the pattern; the first, i mod 2, differs from n = 0's
 """
+import sys
 
-N = 67
-STOP_AFTER = 17          # the stop follows this access's edge
-IDLE = {1, 34}
-READS = {0} | set(range(18, 34)) | set(range(51, 67))
 VLEAD = 0.4              # the initial lead of the cell node that is to be high, V
 
 
-def kind(k):
-    if k in IDLE:
-        return "idle"
-    if k in READS:
-        return "read"
-    return "write"
-
-
-def data(k, i):
-    if 35 <= k <= 50:
-        return (k + i + 1) % 2
-    if 2 <= k <= 17:
-        return (k + i) % 2
-    return 0
+def plan(name):
+    """The sequence as (kind, k, D) at each position n, the position the stop follows, and the
+    initial word of row r as a function init(r, i)."""
+    seq = []
+    if name == "pattern":
+        for k in range(67):
+            if k in (1, 34):
+                seq.append(("idle", k, None))
+            elif k == 0 or 18 <= k <= 33 or 51 <= k <= 66:
+                seq.append(("read", k, None))
+            elif 2 <= k <= 17:
+                seq.append(("write", k, [(k + i) % 2 for i in range(4)]))
+            else:
+                seq.append(("write", k, [(k + i + 1) % 2 for i in range(4)]))
+        return seq, 17, lambda r, i: (r + i + 1) % 2
+    if name == "standby":
+        seq = [("read", 17, None)] + [("read", k, None) for k in range(18, 34)]
+        return seq, 0, lambda r, i: (r + i) % 2
+    raise SystemExit(f"stim.py: no sequence named {name!r} (pattern, standby)")
 
 
 def cell(r, i):
@@ -64,17 +73,17 @@ def cell(r, i):
     return f"xdut.xcol.xc{r}_q", f"xdut.xcol.xc{r}_qb"
 
 
-def initial():
-    """.ic lines giving the sixteen words the inverse of P, and INITOK, the count of cells in
+def initial(init):
+    """.ic lines giving each of the sixteen words init(r, i), and INITOK, the count of cells in
     that state (a behavioural source that loads no node of the macro)."""
     ics, terms = [], []
     for r in range(16):
         for i in range(4):
             q, qb = cell(r, i)
-            hi, lo = (q, qb) if (r + i + 1) % 2 else (qb, q)
+            hi, lo = (q, qb) if init(r, i) else (qb, q)
             ics.append(f".ic v({hi})={VLEAD} v({lo})=0")
             terms.append(f"u(v({hi})-v({lo}))")
-    lines = ["* the sixteen words start as the inverse of pass 1 (see above)"] + ics
+    lines = ["* the sixteen words' initial state (see above)"] + ics
     lines.append("* INITOK: 1 V for each of the 64 cells whose intended-high node is above the other")
     b = "BINITOK initok 0 V="
     for j, t in enumerate(terms):
@@ -87,25 +96,25 @@ def initial():
     return lines
 
 
-def t(x, k, plus=""):
-    """A time x periods from 0 (plus an offset such as "+tr"), moved by the stop for accesses
+def t(x, n, stop_after, plus=""):
+    """A time x periods from 0 (plus an offset such as "+tr"), moved by the stop for positions
     after it."""
-    g = "+gap" if k > STOP_AFTER else ""
+    g = "+gap" if n > stop_after else ""
     return f"{{{x}*per{plus}{g}}}"
 
 
-def pwl(name, node, levels):
-    """levels[k]: the input's level (0/1) for access k; the level before access 0 is levels[0]'s
-    idle value given as levels[-1]. Ramps with the supply (benches/ramp.inc) until 2.5 per."""
+def pwl(name, node, levels, stop_after):
+    """levels[n]: the input's level (0/1) for position n; levels[-1] is its level before
+    position 0. Ramps with the supply (benches/ramp.inc) until 2.5 per."""
     lvl = ["0", "{vdd}"]
     pts = ["0 0", f"{{tramp}} {lvl[levels[-1]]}"]
     cur = levels[-1]
-    for k in range(N):
-        v = levels[k]
+    for n in range(len(levels) - 1):
+        v = levels[n]
         if v != cur:
-            x = k + 2.5
-            pts.append(f"{t(x, k)} {lvl[cur]}")
-            pts.append(f"{t(x, k, '+tr')} {lvl[v]}")
+            x = n + 2.5
+            pts.append(f"{t(x, n, stop_after)} {lvl[cur]}")
+            pts.append(f"{t(x, n, stop_after, '+tr')} {lvl[v]}")
             cur = v
     lines = []
     line = f"{name} {node} 0 PWL("
@@ -119,44 +128,47 @@ def pwl(name, node, levels):
 
 
 def main():
-    out = ["* GENERATED by scripts/stim.py (python3 scripts/stim.py > benches/pattern_stim.inc); edit",
+    name = sys.argv[1] if len(sys.argv) > 1 else "pattern"
+    seq, stop_after, init = plan(name)
+    n_acc = len(seq)
+    out = [f"* GENERATED by scripts/stim.py (python3 scripts/stim.py {name} > "
+           f"benches/{name}_stim.inc); edit",
            "* the generator, not this file.",
-           "* The pattern's inputs: " + __doc__.split("The sequence ", 1)[1].strip().replace("\n", "\n* "),
+           "* " + __doc__.strip().replace("\n", "\n* "),
+           f"* This file: the {name} sequence, {n_acc} accesses.",
            "* Needs benches/ramp.inc (node vdd, .param tramp) before it, and .param gap (the stop).",
            ".param tr=50p",
            "* trim code as three static levels, ramped with the supply",
            "VT0 t0 0 PWL(0 0 {tramp} {vdd*(code-2*floor(code/2))})",
            "VT1 t1 0 PWL(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})",
            "VT2 t2 0 PWL(0 0 {tramp} {vdd*floor(code/4)})",
-           f"* CLK: edges 1..{STOP_AFTER + 3} (two idle edges, then accesses 0..{STOP_AFTER}), the stop, "
-           f"then edges {STOP_AFTER + 4}..{N + 3}",
-           f"VCLKA clk clkb PULSE(0 {{vdd}} {{per}} {{tr}} {{tr}} {{per/2-tr}} {{per}} {STOP_AFTER + 3})",
-           f"VCLKB clkb 0 PULSE(0 {{vdd}} {{{STOP_AFTER + 4}*per+gap}} {{tr}} {{tr}} {{per/2-tr}} {{per}} "
-           f"{N + 4 - (STOP_AFTER + 4)})"]
+           f"* CLK: edges 1..{stop_after + 3} (two idle edges, then positions 0..{stop_after}), "
+           f"the stop, then edges {stop_after + 4}..{n_acc + 3}",
+           f"VCLKA clk clkb PULSE(0 {{vdd}} {{per}} {{tr}} {{tr}} {{per/2-tr}} {{per}} {stop_after + 3})",
+           f"VCLKB clkb 0 PULSE(0 {{vdd}} {{{stop_after + 4}*per+gap}} {{tr}} {{tr}} {{per/2-tr}} {{per}} "
+           f"{n_acc - stop_after})"]
     for b in range(6):
-        lv = {k: ((k % 16) >> (b - 2)) & 1 if b >= 2 else ((k % 4) >> b) & 1 for k in range(N)}
+        lv = {n: ((k % 16) >> (b - 2)) & 1 if b >= 2 else ((k % 4) >> b) & 1
+              for n, (_, k, _) in enumerate(seq)}
         lv[-1] = 0
         out.append(f"* A{b}")
-        out.append(pwl(f"VA{b}", f"a{b}", lv))
+        out.append(pwl(f"VA{b}", f"a{b}", [lv[n] for n in range(n_acc)] + [lv[-1]], stop_after))
     for i in range(4):
-        lv = {k: data(k, i) if kind(k) == "write" else 0 for k in range(N)}
-        lv[-1] = 0
+        lv = [d[i] if kd == "write" else 0 for kd, _, d in seq] + [0]
         out.append(f"* D{i}: D_i in the writes, 0 otherwise")
-        out.append(pwl(f"VD{i}", f"d{i}", lv))
-    lv = {k: 0 if kind(k) == "write" else 1 for k in range(N)}
-    lv[-1] = 1
+        out.append(pwl(f"VD{i}", f"d{i}", lv, stop_after))
+    lv = [0 if kd == "write" else 1 for kd, _, _ in seq] + [1]
     out.append("* WEN: low in the writes")
-    out.append(pwl("VWEN", "wen", lv))
-    lv = {k: 1 if kind(k) == "idle" else 0 for k in range(N)}
-    lv[-1] = 1
+    out.append(pwl("VWEN", "wen", lv, stop_after))
+    lv = [1 if kd == "idle" else 0 for kd, _, _ in seq] + [1]
     out.append("* CEN: high through the ramp, the two idle edges, the idle accesses and the stop")
     # CEN is high after the last access, and during the stop (a second source in series)
-    s = pwl("VCEN", "cen", lv)
-    s = s[:-1] + f"\n+ {{{N + 2.5}*per+gap}} 0 {{{N + 2.5}*per+tr+gap}} {{vdd}})"
+    s = pwl("VCEN", "cen", lv, stop_after)
+    s = s[:-1] + f"\n+ {{{n_acc + 2.5}*per+gap}} 0 {{{n_acc + 2.5}*per+tr+gap}} {{vdd}})"
     out.append("VCENS cen cens PWL(0 0 {%s*per} 0 {%s*per+tr} {vdd*(gap>0)} {%s*per+max(gap,2*tr)} "
-               "{vdd*(gap>0)}\n+ {%s*per+max(gap,2*tr)+tr} 0)" % ((STOP_AFTER + 3.5,) * 4))
+               "{vdd*(gap>0)}\n+ {%s*per+max(gap,2*tr)+tr} 0)" % ((stop_after + 3.5,) * 4))
     out.append(s.replace("VCEN cen 0", "VCEN cens 0", 1))
-    out.extend(initial())
+    out.extend(initial(init))
     print("\n".join(out))
 
 

@@ -406,7 +406,17 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   condition on the sixteen words' cells, a 0.4 V lead of the node that is to be high, which the
   supply ramp resolves; the benches count the cells found in that state before the first write
   (init_ok, 64) and give bits_ok = 0 if any is not, for then a write might not flip its cell.
-  The leakage deck runs the same sequence to the end of the stop.
+  The pattern at the five corners: 128 bits, init_ok 64, 344-587 s a corner; ripple the same,
+  348-615 s; standby 64 bits, 334-690 s; leakage 5.96 uA in 619 s (signoff sim, the lead's runs).
+- **Still over:** the CI run of da0abe7 with all of the above took 225.4 CPU-minutes (user
+  13,340 s + sys 186 s) and 36 min 56 s on 8 cores. By the runs' own wall time pattern 22 %,
+  ripple 21 %, standby 15 %, trim 14 %, steps 13 %, leakage 6 %, power_up 4 %.
+- **Fix, third part:** the standby bench (and the leakage deck, which shares its sequence,
+  scripts/stim.py standby) starts with the sixteen words holding pass 1 of the pattern from the
+  initial condition, reads one word, stops the clock and reads the sixteen back: 17 accesses
+  against 34; the writes are the pattern bench's to show. vntol = 1e-5 in the pattern and ripple
+  decks too (the cut copy at tt: 132 s against 151 s, the read's Q edge within 2 ps), and
+  trapezoidal integration with vntol = 1e-5 in the power_up deck.
 
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
