@@ -28,11 +28,12 @@
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(initok)
-* the run ends one cycle after the last read (position 16). Steps of at most 2 ns: the
-* truncation-error control sets them through the accesses; in the stop a 2 ns bound took the
-* fewest Newton iterations of 1, 2 and 5 ns (a 2 us stop at ss, the lead's runs)
+* the run ends one cycle after the last read (position 16). Steps of at most 5 ns: the
+* truncation-error control sets them through the accesses; through the stop a 5 ns bound took
+* the deck 206 s at tt against 265 s with 2 ns, 249 s with 10 ns and over 300 s with 20 ns
+* (signoff sim standby at tt, the lead's runs; 2 ns had been the best bound with gear)
 let tstop = 20.1 * per + gap
-tran 100p $&tstop 0 2n uic
+tran 100p $&tstop 0 5n uic
 * the cells' start, just before the first access's edge (position 0, edge 3): 1 V a cell in its
 * state
 let tinit = 2.9 * per

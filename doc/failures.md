@@ -415,8 +415,12 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   scripts/stim.py standby) starts with the sixteen words holding pass 1 of the pattern from the
   initial condition, reads one word, stops the clock and reads the sixteen back: 17 accesses
   against 34; the writes are the pattern bench's to show. vntol = 1e-5 in the pattern and ripple
-  decks too (the cut copy at tt: 132 s against 151 s, the read's Q edge within 2 ps), and
-  trapezoidal integration with vntol = 1e-5 in the power_up deck.
+  decks too (the cut copy at tt: 132 s against 151 s, the read's Q edge within 2 ps),
+  trapezoidal integration with vntol = 1e-5 in the power_up deck, and a 5 ns bound on the
+  standby bench's step (from 2 ns; at tt 206 s against 265 s, 249 s with 10 ns). In the lead's
+  runs: pattern 128 bits and ripple 128 at the five corners, standby 64 bits in 175-262 s a
+  corner, power_up 12 bits, leakage 5.81 uA in 113 s. xmu = 0.45 (damped trapezoidal steps) did
+  not help: 141 s on the cut pattern copy, 227 s on the cut leakage copy.
 
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
