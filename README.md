@@ -21,7 +21,7 @@ they read. The control was re-timed in this issue for 1.62 V (fewer stages from 
 wordline, a faster end of the access), so that the access fits the 5 ns cycle at the slow
 corners. What is not met or not built yet is on `signoff/pending`, with its figure and reason:
 above all the review's targets for the replica (split at codes 0 and 7, t_res), the restore of
-RBL before the next edge at ss, and the read energy. The model, the trim state machine and the
+RBL before the next edge at ss, the read energy, and RWL and SAE during a supply ramp. The model, the trim state machine and the
 datasheet come in the next issue.
 
 ![The drawn read column](doc/rt_col.png)
@@ -56,10 +56,10 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 
 Every figure below is from one run unless another is named: `.ci/run` (which calls `make test`:
 the three drawn blocks' own sign-off, then `signoff run signoff/sram.toml`) on a clean clone of
-commit 2a120c7 with ../shared beside it, on 2026-12-25, 8 cores; called "the CI run". Its
+commit ad5e3cd with ../shared beside it, on 2026-12-25, 8 cores; called "the CI run". Its
 verdict was **SIGNOFF OPEN**: every check that failed is on `signoff/pending`, and the planted
-write fault was caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn blocks each ended
-in **SIGNOFF PASS** on their own configuration in the same run.
+write fault was caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn
+blocks each ended in **SIGNOFF PASS** on their own configuration in the same run.
 
 Corners as the specification's: tt 1.80 V 25 C; ss 1.62 V -40 C; ff 1.98 V -40 C; sf 1.62 V
 -40 C; fs 1.62 V 105 C (in this kit's models sf is fast NMOS, slow PMOS). The macro benches
@@ -67,7 +67,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 
 | figure | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
-| pattern.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
+| pattern.bits_ok (init_ok 64 at each) | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
 | ripple.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
 | trim.first / trim.code | - | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | - |
 | trim.access_ns | <= 4.0 ns | 2.666 | 3.977 | 1.908 | 3.480 | 3.373 | met (ss by 23 ps) |
@@ -85,7 +85,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met |
 | standby.bits_ok (10 us stopped, DR1) | >= 64 bits (project) | 64 | 64 | 64 | 64 | 64 | met |
 | power_up.bits_ok | >= 12 (project) | 12 | 12 | 12 | 12 | 12 | met |
-| power_up.lines_max_pct (RWL / SAE / WL) | <= 10 % (project) | 79.7 / 84.2 / 7.9 | 95.9 / 101.2 / 9.9 | 74.4 / 77.9 / 7.5 | 88.8 / 30.5 / 10.5 | 76.6 / 90.6 / 7.8 | **not met** (pending) |
+| power_up.lines_max_pct (RWL / SAE / WL) | <= 10 % (project) | 79.6 / 84.9 / 7.9 | 96.1 / 100.7 / 9.9 | 74.5 / 78.1 / 7.5 | 88.9 / 30.5 / 10.5 | 76.7 / 90.3 / 7.9 | **not met** (pending) |
 
 | figure | limit | value | status |
 |---|---|---|---|
@@ -93,34 +93,38 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
 | trim, 4 fixed-seed mismatch samples at tt (DR9) | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3 each); access 2.612-2.682 ns; split (BL, DL) 354-368, 241-256 mV | met |
 | energy.read_pj at tt, code 3 | <= 3.0 pJ | 9.34 pJ: control 2.74, row decoder and RWL 1.41, bits 0-2 2.71, bit 3's columns 12-14 0.15, the read column 2.33 (the energy bench's ammeters) | **not met** (pending) |
-| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | not measured: the bench's 10 us stop did not finish within its 45 minutes (5.95 uA in the CI run of 989f8ce; with trapezoidal integration the lead's run had not finished after 28 minutes either) | stretch, **not met** |
+| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 5.81 uA after 10 us with the clock stopped | stretch, **not met** |
 | rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
 | rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | 7.31 mV over 30 samples; 760.6 um2 | SIGNOFF PASS |
-| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 47.8-82.3 mV at the five corners; 3403.7 um2 | SIGNOFF PASS |
+| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 48.3-83.0 mV at the five corners; 3403.7 um2 | SIGNOFF PASS |
 
 The drawn column against the schematic (DR3; col, the column helper's runs): Cbit 15.5 fF
 extracted at tt against 5.1 fF on the schematic, C_DL 23.6 against 10.0, C_col 39.1 against
-15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt.
+15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt. Cword against the architecture's 64 fF a
+row (about 2 fF a gate): one cell's share of a wordline on the extraction (its two access gates
+and the wire across its pitch) is 6.21-6.78 fF at the five corners, 99-108 fF for the sixteen
+cells of a row (col in rt_col's own sign-off, the CI run). The wordline driver was sized for
+80 fF (rt_wldrv: its own measurement of sixteen schematic cells), so its last stage drives a
+fan-out of about 6.3 on the drawn cell instead of 4.9; the macro benches simulate the extracted
+cell, so their figures include it.
 
 What changed in this issue's last part, and what each run showed, is in `doc/failures.md`: the
 control re-timed for 1.62 V (CLK to RWL 1.00 ns at tt, 1.58 ns at ss, from 1.76 and about 2.75),
 the copy of the detector and SAE path re-built (t_res from +230..+305 ps to -77..-7 ps at tt),
-and the clock stop's solver tolerance. The first CI run of this issue, on commit dc90831, ended
-in SIGNOFF ERROR: the pattern bench then held the 10 us stop, and at ff and fs it did not finish
-within signoff's 30 minutes; the stop moved to a standby bench of its own (commit 2a120c7).
+the clock stop's solver tolerance, and CI's time. The macro benches that check logic levels
+(pattern, ripple, standby, leakage, power_up) integrate trapezoidally with a 10 uV voltage
+tolerance, and their sixteen words start from an initial condition on the cells that the supply
+ramp resolves (each bench counts the cells in that state, init_ok, 64 in every run): the pattern
+and ripple start from the inverse of pass 1, so every write still flips its cell; the standby
+and leakage benches start from pass 1 itself and read it back after the stop. The benches that
+measure splits and times (steps, trim, col, energy) keep gear at the default tolerances: a
+looser step bound moved the access at ss by 60 ps there (doc/failures.md).
 
-Since the CI run the standby and leakage decks integrate trapezoidally through their clock stop
-(doc/failures.md): the standby bench then gave 64 bits at each of the five corners in `signoff sim
-signoff/sram.toml standby --corner C` (the lead's runs, 451-935 s each on a shared machine,
-against 710-2245 s in the CI run with gear). Nothing else that a row depends on changed after
-the CI run but comments (the stimulus generator's description of the stop, a sizing note in
-rt_ctrl).
-
-CI's time: the CI run took 1 h 16 min 13 s of wall clock on 8 cores and 348.9 CPU-minutes (user
-20,796 s + sys 136 s, /usr/bin/time), over the 200 CPU-minute budget (signoff/pending, ci-cpu):
-by the runs' own wall time the standby bench took 23 % (its 10 us stop), pattern 22 %, ripple
-21 %, trim with its four mismatch samples 10 %, steps 9 %, and the leakage bench ran into its
-45-minute limit. On a 2-core machine such a run would overrun CI's 120 minutes.
+CI's time: the CI run took 25 min 26 s of wall clock on 8 cores and 175.1 CPU-minutes (user
+10,362 s + sys 147 s, /usr/bin/time), under the 200 CPU-minute budget; the run of 2a120c7 before
+these changes took 348.9. By the runs' own wall time ripple took 22 %, pattern 21 %, trim with
+its four mismatch samples 18 %, steps 16 %, standby 11 % and power_up 5 %. On a 2-core machine
+the same CPU time is about 90 minutes of wall clock, inside CI's 120.
 
 ## Use
 

@@ -421,6 +421,10 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   runs: pattern 128 bits and ripple 128 at the five corners, standby 64 bits in 175-262 s a
   corner, power_up 12 bits, leakage 5.81 uA in 113 s. xmu = 0.45 (damped trapezoidal steps) did
   not help: 141 s on the cut pattern copy, 227 s on the cut leakage copy.
+- **Result:** the CI run of ad5e3cd took 175.1 CPU-minutes (user 10,362 s + sys 147 s) and 25 min
+  26 s on 8 cores, with the same figures as the run of 2a120c7 in every bench that measures
+  splits and times, and 128, 128, 64 and 12 bits in pattern, ripple, standby and power_up at the
+  five corners.
 
 ## The drawn cell (the cell helper's DRC lessons)
 - poly.4/poly.7: the pull-down's wider diffusion jogged over the access gate's endcap: 0.325 um
