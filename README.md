@@ -113,18 +113,19 @@ control re-timed for 1.62 V (CLK to RWL 1.00 ns at tt, 1.58 ns at ss, from 1.76 
 the copy of the detector and SAE path re-built (t_res from +230..+305 ps to -77..-7 ps at tt),
 the clock stop's solver tolerance, and CI's time. The macro benches that check logic levels
 (pattern, ripple, standby, leakage, power_up) integrate trapezoidally with a 10 uV voltage
-tolerance, and their sixteen words start from an initial condition on the cells that the supply
-ramp resolves (each bench counts the cells in that state, init_ok, 64 in every run): the pattern
-and ripple start from the inverse of pass 1, so every write still flips its cell; the standby
-and leakage benches start from pass 1 itself and read it back after the stop. The benches that
-measure splits and times (steps, trim, col, energy) keep gear at the default tolerances: a
-looser step bound moved the access at ss by 60 ps there (doc/failures.md).
+tolerance, and the first four start their sixteen words from an initial condition on the cells
+that the supply ramp resolves (each counts the cells in that state, init_ok: 64 in every run).
+The pattern and ripple start from the inverse of pass 1, so every write still flips its cell;
+the standby and leakage benches start from pass 1 itself, which the standby bench reads back
+after the stop and in which the leakage bench measures the current. The benches that measure
+splits and times (steps, trim, col, energy) keep gear at reltol 1e-3, steps and trim their
+20 ps step bound: a 100 ps bound moved the access at ss by 60 ps (doc/failures.md).
 
 CI's time: the CI run took 25 min 26 s of wall clock on 8 cores and 175.1 CPU-minutes (user
 10,362 s + sys 147 s, /usr/bin/time), under the 200 CPU-minute budget; the run of 2a120c7 before
 these changes took 348.9. By the runs' own wall time ripple took 22 %, pattern 21 %, trim with
 its four mismatch samples 18 %, steps 16 %, standby 11 % and power_up 5 %. On a 2-core machine
-the same CPU time is about 90 minutes of wall clock, inside CI's 120.
+the same CPU time is at least 88 minutes of wall clock, inside CI's 120.
 
 ## Use
 
