@@ -397,8 +397,9 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   five corners.
 - **Not kept either:** a 100 ps bound on the step of the steps and trim benches (from 20 ps): it
   moved the figures far more than the tolerances above did (trim.access_ns at ss 4.037 against
-  3.977 ns, over the limit; steps.dr18_mv at tt 13.3 against 3.3 mV; signoff sim steps and trim
-  at the five corners, the lead's runs against the CI run of 2a120c7), so those benches keep
+  3.977 ns, over the limit; steps.dr18_mv at tt 13.3 against 3.3 mV; signoff sim trim at the
+  five corners and steps at four, the ff run ended by the machine's memory, the lead's runs
+  against the CI run of 2a120c7), so those benches keep
   20 ps. The access at ss meets its limit by 23 ps, about what gear at reltol 1e-3 and 5e-4
   differ by on a read's Q edge (24 ps at tt, above).
 - **Fix, second part:** the sixteen opening writes of the pattern's sequence (a fifth of the
