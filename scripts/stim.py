@@ -103,14 +103,13 @@ def t(x, n, stop_after, plus=""):
     return f"{{{x}*per{plus}{g}}}"
 
 
-def pwl(name, node, levels, stop_after):
-    """levels[n]: the input's level (0/1) for position n; levels[-1] is its level before
-    position 0. Ramps with the supply (benches/ramp.inc) until 2.5 per."""
+def pwl(name, node, before, levels, stop_after):
+    """levels[n]: the input's level (0/1) for position n; before: its level until position 0's
+    inputs change. Ramps with the supply (benches/ramp.inc) until 2.5 per."""
     lvl = ["0", "{vdd}"]
-    pts = ["0 0", f"{{tramp}} {lvl[levels[-1]]}"]
-    cur = levels[-1]
-    for n in range(len(levels) - 1):
-        v = levels[n]
+    pts = ["0 0", f"{{tramp}} {lvl[before]}"]
+    cur = before
+    for n, v in enumerate(levels):
         if v != cur:
             x = n + 2.5
             pts.append(f"{t(x, n, stop_after)} {lvl[cur]}")
@@ -148,22 +147,21 @@ def main():
            f"VCLKB clkb 0 PULSE(0 {{vdd}} {{{stop_after + 4}*per+gap}} {{tr}} {{tr}} {{per/2-tr}} {{per}} "
            f"{n_acc - stop_after})"]
     for b in range(6):
-        lv = {n: ((k % 16) >> (b - 2)) & 1 if b >= 2 else ((k % 4) >> b) & 1
-              for n, (_, k, _) in enumerate(seq)}
-        lv[-1] = 0
+        # A5..A2 carry the row, k mod 16; A1 A0 the column group, k mod 4
+        lv = [((k % 16) >> (b - 2)) & 1 if b >= 2 else ((k % 4) >> b) & 1 for _, k, _ in seq]
         out.append(f"* A{b}")
-        out.append(pwl(f"VA{b}", f"a{b}", [lv[n] for n in range(n_acc)] + [lv[-1]], stop_after))
+        out.append(pwl(f"VA{b}", f"a{b}", 0, lv, stop_after))
     for i in range(4):
-        lv = [d[i] if kd == "write" else 0 for kd, _, d in seq] + [0]
+        lv = [d[i] if kd == "write" else 0 for kd, _, d in seq]
         out.append(f"* D{i}: D_i in the writes, 0 otherwise")
-        out.append(pwl(f"VD{i}", f"d{i}", lv, stop_after))
-    lv = [0 if kd == "write" else 1 for kd, _, _ in seq] + [1]
+        out.append(pwl(f"VD{i}", f"d{i}", 0, lv, stop_after))
+    lv = [0 if kd == "write" else 1 for kd, _, _ in seq]
     out.append("* WEN: low in the writes")
-    out.append(pwl("VWEN", "wen", lv, stop_after))
-    lv = [1 if kd == "idle" else 0 for kd, _, _ in seq] + [1]
+    out.append(pwl("VWEN", "wen", 1, lv, stop_after))
+    lv = [1 if kd == "idle" else 0 for kd, _, _ in seq]
     out.append("* CEN: high through the ramp, the two idle edges, the idle accesses and the stop")
     # CEN is high after the last access, and during the stop (a second source in series)
-    s = pwl("VCEN", "cen", lv, stop_after)
+    s = pwl("VCEN", "cen", 1, lv, stop_after)
     s = s[:-1] + f"\n+ {{{n_acc + 2.5}*per+gap}} 0 {{{n_acc + 2.5}*per+tr+gap}} {{vdd}})"
     out.append("VCENS cen cens PWL(0 0 {%s*per} 0 {%s*per+tr} {vdd*(gap>0)} {%s*per+max(gap,2*tr)} "
                "{vdd*(gap>0)}\n+ {%s*per+max(gap,2*tr)+tr} 0)" % ((stop_after + 3.5,) * 4))
