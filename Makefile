@@ -6,7 +6,7 @@ CORNERS := tt ss ff sf fs
 SIM     := signoff sim $(CONFIG)
 CORNER  ?= ss
 
-.PHONY: all tables typ corners mc trim gds plots layout model datasheet test
+.PHONY: all tables typ corners mc trim gds plots layout model fsm flow datasheet test
 
 all: typ
 
@@ -54,8 +54,21 @@ layout: gds
 	@for b in $(DRAWN); do signoff run signoff/$$b.toml | tee build/layout/$$b.log || exit 1; \
 	  tail -n 1 build/layout/$$b.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
 
-model datasheet:
-	@echo "make $@: not built yet; it comes in a later issue (see signoff/pending)"; exit 1
+# the model at one corner (make model CORNER=tt): each term of the replica equation from short
+# simulations of the extracted column, the split at every code against the column's own, offset,
+# ripple and the read-failure probability (model/)
+model: gds
+	@mkdir -p build
+	@$(SIM) model --corner $(CORNER) | tee build/model.$(CORNER).log
+
+# the trim state machine's own bench (Icarus Verilog) and its OpenROAD flow on sky130_fd_sc_hd
+fsm:
+	@$(SIM) fsm
+flow:
+	@$(SIM) flow
+
+datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # what CI runs: the drawn blocks' own sign-off, the whole sign-off of the macro, then the
 # pending list; SIGNOFF FAIL or ERROR fails
