@@ -63,9 +63,9 @@ model: gds
 
 # the trim state machine's own bench (Icarus Verilog) and its OpenROAD flow on sky130_fd_sc_hd
 fsm:
-	@$(SIM) fsm
+	@$(SIM) fsm --corner tt
 flow:
-	@$(SIM) flow
+	@$(SIM) flow --corner tt
 
 datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

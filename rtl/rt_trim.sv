@@ -6,9 +6,13 @@
 // slowest code, the most split a failed part can have.
 //
 // Timing against the macro (one CLK, its rising edge starts an access):
-// - The search's state advances on CLK's rise. The macro's inputs (CEN, WEN, A, D, TRIM) are
-//   registered on CLK's fall, so they change half a cycle from the edge that samples them: set
-//   up and held by half a period, as the macro's benches drive them.
+// - The search's state advances on CLK's rise. The macro's CEN, WEN, A and D are decoded from
+//   it (and muxed with the user's port), so they change a clock-to-output after a rise and hold
+//   until after the next: a whole cycle of setup, and hold from the logic's own delay, as from a
+//   processor's flops on the same clock (flow/rt_trim.sdc times both against the macro's input
+//   cells). TRIM, which feeds the replica's load switches and no flop, is registered on CLK's
+//   fall. (A first version registered all five on the fall: the fall flops' clock-to-Q, the
+//   port mux and its buffer missed the half cycle by 0.59 ns at the slow corner, flow/.)
 // - Q holds a read's data from its access time (at most 4.0 ns, the specification's read access)
 //   until the next read's data arrives (at least the fast corner's access after the next edge):
 //   it is registered on the rising edge after the read, so no macro delay reaches a flop's D in
@@ -18,8 +22,9 @@
 //   on the falling edge after them, 2.5 periods after the last read's edge, when that access
 //   and its precharge have ended.
 // - When idle (after reset, or once a search has ended) the user's port passes through to the
-//   macro (a mux only), and TRIM holds the latched code (RESET_CODE until a search ends). A
-//   start while a search runs is ignored. A reset (rst_n low, asynchronous) aborts a search and
+//   macro (a mux only), and TRIM holds the latched code (RESET_CODE until a search ends).
+//   start is a level, sampled on each rising edge while idle: a one-cycle pulse runs one search
+//   (held high, the searches repeat). A start while a search runs is ignored. A reset (rst_n low, asynchronous) aborts a search and
 //   returns TRIM to RESET_CODE at once: an access under way when it does may read wrong.
 //
 // The four words: w = 0..3 at row ROW0 + w, column group w (A[5:2] = ROW0 + w, A[1:0] = w), so
@@ -47,7 +52,7 @@ module rt_trim #(
     output logic [2:0] trim,
     input  logic [3:0] q,
     // status
-    output logic       busy,       // a search runs (the macro's port is the search's)
+    output logic       busy,       // a search runs (registered on CLK's fall: status only)
     output logic       done,       // the last search has ended (pass or fail); cleared by start
     output logic       fail,       // no code read all sixteen bits right
     output logic       sat,        // first + 3 exceeded 7: TRIM saturated at 7
@@ -174,32 +179,26 @@ module rt_trim #(
     end
   end
 
-  // the macro's inputs, registered on CLK's fall (half a cycle from the sampling edge)
-  logic       r_busy, r_cen, r_wen;
-  logic [5:0] r_a;
-  logic [3:0] r_d;
+  // TRIM and the busy flag, registered on CLK's fall: TRIM changes half a cycle after the rise
+  // that moved the state (2.5 periods after a code's last read), never near an access's edge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      r_busy <= 1'b0;
-      r_cen  <= 1'b1;
-      r_wen  <= 1'b1;
-      r_a    <= '0;
-      r_d    <= '0;
-      trim   <= RESET_CODE;
+      busy <= 1'b0;
+      trim <= RESET_CODE;
     end else begin
-      r_busy <= (state != S_IDLE);
-      r_cen  <= n_cen;
-      r_wen  <= n_wen;
-      r_a    <= n_a;
-      r_d    <= n_d;
-      trim   <= n_trim;
+      busy <= (state != S_IDLE);
+      trim <= n_trim;
     end
   end
 
-  assign busy = r_busy;
-  assign cen  = r_busy ? r_cen : u_cen;
-  assign wen  = r_busy ? r_wen : u_wen;
-  assign a    = r_busy ? r_a   : u_a;
-  assign d    = r_busy ? r_d   : u_d;
+  // CEN, WEN, A, D for the access at the next rising edge: the search's while it runs, else the
+  // user's (they may glitch after a rise while the state decodes; the macro samples them only at
+  // the next rise)
+  logic s_busy;
+  assign s_busy = (state != S_IDLE);
+  assign cen    = s_busy ? n_cen : u_cen;
+  assign wen    = s_busy ? n_wen : u_wen;
+  assign a      = s_busy ? n_a   : u_a;
+  assign d      = s_busy ? n_d   : u_d;
 
 endmodule
