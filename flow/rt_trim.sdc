@@ -90,8 +90,9 @@ set_input_delay {*}$outside -min 0.2 [get_ports rst_n]
 #   ff_n40C_1v95: setup 0.03-0.10 ns; hold 0.07 ns
 # Assumed window, at both corners: setup 0.6 ns and hold 0.3 ns, the slow corner's with about
 # 0.25 and 0.12 ns of margin for the wire across the macro's edge and the cells' sizes there.
-# The state machine's own drive changes on CLK's fall (2.5 ns either side, as the macro's benches
-# drive it); the user's port passes the mux in the same cycle and needs this window itself.
+# The state machine's own drive is decoded from its state and changes a clock-to-output after
+# CLK's rise: the hold window is met by that delay, the setup window by the cycle. The user's
+# port passes the mux in the same cycle and needs this window itself.
 set_output_delay {*}$outside -max 0.6 $macro_inputs
 set_output_delay {*}$outside -min -0.3 $macro_inputs
 # TRIM is sampled by no flop: it sets the replica's load, which counts from RWL's rise, 1.0 ns
