@@ -3,7 +3,8 @@
 * from a supply ramp (DR20) with the sixteen words started as pass 1 of the pattern (init_ok, of
 * 64 cells, printed), a read of row 1; then CLK stops low with CEN high for 10 us and every input
 * holds still. The supply current is averaged over the last microsecond of the stop
-* (standby_ua). The words' read-back after such a stop is the standby bench's (standby.bits_ok,
+* (standby_ua), and each group of rt_macro's ammeters over the same window (ctrl_ua, row_ua,
+* slices_ua, cols_ua, col_ua). The words' read-back after such a stop is the standby bench's (standby.bits_ok,
 * at every corner, DR1). Code 3.
 .param per=5n code=3 gap=10u
 .param vdd=1.8
@@ -29,7 +30,8 @@
 .options method=trap vntol=1e-5
 .control
 set num_threads=1
-save i(vdd) v(initok)
+save i(vdd) v(initok) i(v.xdut.vam_ctrl) i(v.xdut.vam_row) i(v.xdut.vam_sl) i(v.xdut.vam_arr)
++ i(v.xdut.vam_col)
 let tstop = tres
 * steps of at most 5 ns: the truncation-error control sets them through the accesses; the stop,
 * where nothing switches, took about 340 a microsecond at ff 105 C (a copy with a 1 us stop)
@@ -38,6 +40,19 @@ let ta = tres - 1.1e-6
 let tb = tres - 0.1e-6
 meas tran ileak avg i(vdd) from=$&ta to=$&tb
 let standby_ua = -ileak * 1e6
+* the groups of rt_macro's ammeters over the same window: control, row decoder and RWL, bits
+* 0..2's slices, bit 3's columns 12..14, the read column (their sum is the supply's current)
+meas tran ictrl avg i(v.xdut.vam_ctrl) from=$&ta to=$&tb
+meas tran irow avg i(v.xdut.vam_row) from=$&ta to=$&tb
+meas tran isl avg i(v.xdut.vam_sl) from=$&ta to=$&tb
+meas tran iarr avg i(v.xdut.vam_arr) from=$&ta to=$&tb
+meas tran icol avg i(v.xdut.vam_col) from=$&ta to=$&tb
+let ctrl_ua = ictrl * 1e6
+let row_ua = irow * 1e6
+let slices_ua = isl * 1e6
+let cols_ua = iarr * 1e6
+let col_ua = icol * 1e6
+print ctrl_ua row_ua slices_ua cols_ua col_ua
 let tinit = 2.9 * per
 meas tran initv find v(initok) at=$&tinit
 let init_ok = floor(initv + 0.5)

@@ -459,3 +459,64 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
 - BLB15 beside RBL took 0.89 fF from it: a VSS shield between the columns (0.23 fF).
 - col.sp measured capacitance from VDD while PREB's kick held the lines 64-158 mV above it, so
   C_DL came out negative: it now takes the slope between two crossings after the source starts.
+
+## The trim state machine's fall-edge outputs missed the half cycle at the slow corner
+- The first rt_trim.sv registered CEN, WEN, A, D and TRIM on CLK's fall, so the macro's inputs
+  changed half a cycle from its sampling edge, as the macro benches drive them. Through the flow
+  (`signoff sim signoff/sram.toml flow --corner tt`) the setup slack at ss_n40C_1v60 was
+  -0.59 ns: the fall flop's clock-to-Q (dfrtn_1, 1.10 ns; the kit has no larger negative-edge
+  flop with reset), a buf_6 for the 14-way select of the user port's mux (0.42), the mux (0.34)
+  and the output buffer (0.39), 2.25 ns against 1.66 (2.5 ns less the falling edge's 0.09 ns
+  of extra latency, 0.15 ns of uncertainty and the macro's 0.6 ns setup window). The mux ahead
+  of the fall registers: -0.27 ns (the state decode and a 0.75 ns mux2 in the half cycle).
+  Fix: CEN, WEN, A and D decoded from the rising-edge state and muxed with the user's port, a
+  whole cycle of setup, hold met by the logic's clock-to-output against the macro's 0.3 ns
+  window; TRIM (no flop samples it) and the busy flag stay on the fall. Slack then +0.130 /
+  +0.258 ns (setup / hold) at the slow corner and +0.680 / +0.103 at the fast one.
+- The first guess of the macro's input window (setup 1.0, hold 0.5 ns) gave -1.02 ns of setup
+  slack at ss: a guess, not the macro. Fix: rt_ctrl's input cells timed alone
+  (flow/macro_inputs.tcl: setup 0.14-0.33 ns and hold 0.18 ns at ss, 0.03-0.10 / 0.07 ns at
+  ff); the SDC takes 0.6 / 0.3 ns.
+- TRIM constrained like a sampled input: -0.005 ns (TRIM bits reset to 1 map to dfstp_1 behind
+  a clock inverter, 1.29 ns clock-to-Q). TRIM feeds no flop: it must be steady by the edge of the
+  access that uses it (max 0), which leaves CLK to RWL (1.0 ns at tt, 1.6 at ss) as margin.
+- OpenROAD's check_setup printed nothing into a Tcl variable and returned 1 both clean and with
+  a planted false path: flow/sta.tcl counts the endpoints with no setup or hold check itself.
+- A relative KLayout report name landed beside the GDS: flow/run.sh passes absolute paths.
+- Magic's DRC of the flow's GDS reported 38 licon.8a items, all inside dfrtp_1 instances of the
+  merged GDS; the cell alone shows none. The cause was not found: the flow counts the router's
+  and KLayout's DRC only.
+
+## The state machine's own bench
+- A user write held on the port during a search first used A = 63, the search's own word 3, so
+  a case failed falsely: a bench error. Fix: A = 40, none of the search's words.
+- Unbounded waits hung under a broken state machine and ended in the time-out with no summary
+  line (a crash, not a catch): every wait is bounded by 100 cycles.
+- The monitor's counters were cleared inside a fork, racing the start pulses, and checks sampled
+  on the falling edge where busy and TRIM change: counters cleared before the fork, outputs
+  sampled a quarter period after the fall.
+- After CEN, WEN, A and D moved to the rising edge, the model's 1 ns hold window failed every
+  case (zero-delay outputs change at the edge): the bench now gives the state machine's outputs
+  the synthesised logic's clock-to-output (0.4 ns) and the model the SDC's 0.3 ns hold window;
+  the reset case then counted the reset's TRIM change 0.4 ns later than it looked (fixed).
+
+## The trim bench with the state machine in the loop (d_cosim)
+- ngspice cuts trtol from 7 to 1 when XSPICE devices are present. With `set xtrtol=7` the timed
+  read at tt (the first version of the deck) took 4 min 23 s against 5 min 48 s, but split
+  342/227 mV (BL/DL) against 375/265 at trtol 1, and the access was 34 ps shorter; the
+  .control search before, without XSPICE devices at trtol 7, gave 373/263 (CI run of ad5e3cd).
+  Kept at 1.
+- In .control, '<' and '>' are output redirects ('ambiguous output redirect', the run void):
+  lt and gt. A measure at the last time point is out of its interval: 1 ps before it.
+- A 50 ps step bound in place of 20 ps at ss: access 3.896 against 3.873 ns, split 376/230
+  against 351/214 mV, and only 12 s less: 20 ps kept.
+- The search's first read could find Q already holding what it expects (Q after the ramp is
+  unknown): the host reads word 0 first, which holds the inverse.
+- The first deck wrote the four words' inverse through the user port (four accesses) and timed
+  six accesses after the search (26.5 periods at tt, 6 min 24 s): the words now start from an
+  initial condition that the ramp resolves (init_ok, as the pattern benches), and the timed read
+  is four accesses on the search's own word 3 (21.5 periods; 4 min 37 s at ss).
+- At trtol 1 the trim bench took 4 min 53 s at tt and 4 min 37 s at ss. With xtrtol = 3 (kept):
+  3 min 45 s at both, access 2.6249 against 2.6175 ns at tt and 3.8785 against 3.8768 ns at ss,
+  split 375.8/258.1 against 376.1/258.7 mV at tt and 342.1/200.9 against 344.2/202.5 at ss
+  (signoff sim signoff/sram.toml trim --samples 0, copies of the deck at each tolerance).
