@@ -58,8 +58,9 @@ layout: gds
 # simulations of the extracted column, the split at every code against the column's own, offset,
 # ripple and the read-failure probability (model/)
 model: gds
-	@mkdir -p build
-	@$(SIM) model --corner $(CORNER) | tee build/model.$(CORNER).log
+	@$(SIM) model --corner $(CORNER) --out build/model-$(CORNER) > build/model-$(CORNER).log; \
+	  status=$$?; cat build/model-$(CORNER)/spec/model/$(CORNER)/command.log; tail -n 3 build/model-$(CORNER).log; \
+	  exit $$status
 
 # the trim state machine's own bench (Icarus Verilog) and its OpenROAD flow on sky130_fd_sc_hd
 fsm:
@@ -67,8 +68,12 @@ fsm:
 flow:
 	@$(SIM) flow --corner tt
 
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the datasheet, doc/datasheet.md and its plots doc/ds_*.png, from the sign-off run that make test
+# left in build/signoff/sram (scripts/datasheet.py; it needs matplotlib and gdstk, and the GDS)
+RUN      ?= build/signoff/sram
+RUN_NAME ?= make test (signoff run signoff/sram.toml) at commit $(shell git rev-parse --short HEAD)
+datasheet: gds
+	@python3 scripts/datasheet.py --run $(RUN) --name "$(RUN_NAME)"
 
 # what CI runs: the drawn blocks' own sign-off, the whole sign-off of the macro, then the
 # pending list; SIGNOFF FAIL or ERROR fails

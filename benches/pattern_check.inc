@@ -18,7 +18,7 @@
 .options method=trap vntol=1e-5
 .control
 set num_threads=1
-save v(q0) v(q1) v(q2) v(q3) v(initok)
+save v(q0) v(q1) v(q2) v(q3) v(initok) v(vdd) v(clk)
 * the run ends one cycle after the last read's cycle (k = 66). Steps of at most 5 ns: the
 * truncation-error control keeps them to tens of picoseconds through the accesses (with gear,
 * 12,359 time points in 430 ns at tt, 768 s, the lead's run of signoff sim pattern with rusage)
@@ -114,4 +114,7 @@ while w < 2
   let w = w + 1
 end
 print q_hold_ok
+* the supply, CLK and Q through the run, for the datasheet's plot of reads under ripple
+* (scripts/datasheet.py reads it from the sign-off run's folder; never committed)
+wrdata pattern_wave.txt v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3)
 .endc
