@@ -520,3 +520,71 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   3 min 45 s at both, access 2.6249 against 2.6175 ns at tt and 3.8785 against 3.8768 ns at ss,
   split 375.8/258.1 against 376.1/258.7 mV at tt and 342.1/200.9 against 344.2/202.5 at ss
   (signoff sim signoff/sram.toml trim --samples 0, copies of the deck at each tolerance).
+
+## The model of the replica equation (model/; signoff sim signoff/sram.toml model, each corner)
+- The first-order equation (constant capacitances, constant currents) missed the extracted
+  column's split by 31-87 mV over the corners, mostly at code 0 and at the high codes: RWL's edge
+  pushes 62-83 fC into RBL (up to 0.5 V above its precharged level at code 0), which the
+  equation leaves out. Fix: the measured kick and the currents at each line's own level.
+- C_col taken at the cell's own current with the bitline as one node: 7 mV off at code 0 at tt;
+  DL lags BL through the mux (38 mV on DL against 121 mV on BL at code 0). Fix: bitline and data
+  line as two nodes, Cbit(v), C_DL(u) and the mux leg's DC table.
+- The reference line left uncoupled: BLB15 falls 0.04-0.06 V per volt of BL15 and 0.008-0.014 V
+  per volt of RBL; leaving it out cost up to 52 mV at tt, code 7. Fix: the coupling ratios from
+  the same ramps.
+- The capacitance profile taken from the ramp's turn-on read 227 fF against 100 fF at code 0:
+  it now starts 20 ps after the current source turns on.
+- The cell flipped in the DC sweep at ff (BL held 0.3 V above VDD, wordline fully on): every
+  later point read 8.5 uA, a 478 mV error. Fix: row 15's QB held at VDD, as its pull-up holds
+  it in a read.
+- Each trim load modelled behind its switch (its DC table and the load's own charge over swing):
+  worse (sf 100 mV, tt 27 mV), since the switches' channel charge is counted on neither node;
+  reverted. Still open: 18.5 mV at ff (code 7) and 55.2 mV at sf (code 6) against 15; at the high
+  codes the switches' lag follows RBL's own path (at sf bit 0's switch is about 40 kOhm near the
+  trip), which a capacitance from a constant-current ramp does not follow.
+- With the project's bypass=1 a slow charge-over-swing ramp read C_RBL(0) as 111.7 fF against
+  100.5 fF without it (tt): a bypassed device keeps its old charge. The model's decks set
+  bypass=0 (the reference reads moved 1-5 mV). benches/col.sp still runs with bypass=1 (its
+  C_RBL0 146 fF and dC 118 fF against about 100 and 90): left for the issue that re-dimensions
+  the replica.
+
+## Standby leakage 5.81 uA against 1.0 at ff, 105 C (stretch; signoff sim signoff/sram.toml leakage)
+Where it goes (the leakage bench's ammeter groups, and each block alone at ff, 105 C, 1.98 V with
+its standby biases, a 0 V ammeter on every device terminal, a 20 us transient from .ic): slices
+3.41 uA, read column 2.01, control 0.37; cells and NMOS negligible. Cause: pfet_01v8 at L = 0.15
+off with the whole supply across it leaks 116 nA/um there (3.6 at L = 0.18, 0.36 for
+pfet_01v8_hvt at 0.15, 0.105 for nfet_01v8). Per sense amplifier 0.94-1.52 uA: SN/RN pull-ups
+333 nA each, the Q driver's PMOS 582 nA when Q = 0, the output latch's PMOS stack 236, XS3 36;
+the replica detector's stages 1 and 3 167 nA each and their copy in rt_ctrl the same; each trim
+inverter with its bit at 1 75 nA; the write driver's D inverter 76 nA when D = 1. The attempts
+edit those devices in the netlist that signoff generates (the extraction's wires as drawn for the
+old sizes; unchanged, the edit reproduces 5.8088 uA and the trim bench's 3.8785 ns at ss), since
+the bench with rt_sa and rt_col as schematics had not finished after 28 and 32 minutes (against
+1 min 49 s on the extraction; cause not found). None is kept in this issue: each needs rt_sa and
+rt_col re-drawn with the hvt implant (layout/rt_sa.py draws no hvtp layer, and rt_col.py draws
+its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
+- Attempt 1: every PMOS that is off in standby in pfet_01v8_hvt, same size (rt_sa XIA1, XIB1,
+  XD1, XLA1/2, XLB1/2, XS3; rt_wdrv XDBP, XWBP; the replica's XDP, XOP, XIP0-2; rt_ctrl's copy
+  XCD1P, XCD3P): 0.078 uA, but the access at ss 4.181 ns (+302 ps: SAE +191, SAE to Q +116) and
+  the cycle shortfall 334 mV. hvt drives 64 % of the standard PMOS at ss. Not kept.
+- Attempt 2: the same devices as pfet_01v8 at L = 0.18: 0.240 uA, access 4.082 ns at ss (74 %
+  of the drive). Not kept.
+- Attempt 3: attempt 1 with the read path's devices 1.5 times wider: 0.079 uA, access 4.018 ns
+  at ss; the hvt detector and its copy still cost 98 ps of SAE. Not kept.
+- Attempt 4 (a candidate): attempt 3's sense-amplifier changes, hvt on the write driver's two
+  inverters and the trim inverters, the detector and its copy left standard: 0.745 uA, access
+  3.926 ns at ss (+48 ps), split 201 mV, shortfall unchanged; trim at sf 3.412 ns; pattern at tt
+  128 bits. Not run: offset, steps, trim at tt, ff and fs, ripple, power_up, energy, DRC and LVS.
+  Putting the detector's two PMOS and their copy at L = 0.18 would take about 0.64 uA more (not
+  tried).
+- The model bench's DC deck took 14 minutes at ff (939 CPU-s for the bench against 102-124 at
+  the other corners). Cause: under the sign-off's `ngbehavior=hsa`, every DC point of the
+  extracted column at ff, -40 C fell back to dynamic gmin stepping (about 0.15 s a point); the
+  same sweep without hsa took 4 s. Fix: the current tables from slow triangular ramps in one
+  transient (200 ns down and up, each point the mean of the two, which cancels C dV/dt; one
+  triangle per wordline level), and the detector's trip from a DC sweep over a window that a
+  ramp finds: 66-80 CPU-s a corner, split_err_mv within 0.25 mV of the DC tables' (the tables
+  within 0.5 uA). A trip from the ramp alone was 0.65 mV off at sf (the crossings 12.6 mV
+  apart), moving sf's error to 56.4 mV: not kept. Faster ramps (2 and 10 ns) left 10 and 3 uA of
+  residual near the trip. The ramps and reads decks set `save` before `reset`, which drops it:
+  about 1,130 vectors, 140 MB of raw files a run; `save` now follows `reset`.

@@ -6,7 +6,7 @@ A command bench (`signoff/sram.toml`, bench `model`, rows `model_split` and `rea
     make model CORNER=tt
 
 It runs once a corner on rt_col's extraction ($SIGNOFF_NETLIST) with the corner's models
-($SIGNOFF_HEADER), in five ngspice decks, and prints each term, the model's and the column's own
+($SIGNOFF_HEADER), in seven ngspice decks, and prints each term, the model's and the column's own
 split at every code, `split_err_mv` and `pfail_ppm`. Every number it uses comes from a
 simulation it makes at that corner, from the kit's own mismatch parameters, or from the named
 offset run below; none is fitted to the split it is compared with.
@@ -14,7 +14,7 @@ offset run below; none is fitted to the split it is compared with.
 | file | what |
 |---|---|
 | `bench.py` | the bench: runs the decks, builds the model, prints the figures |
-| `column.py` | the decks on the extracted column (DC transfer and currents, charge over swing, the wordlines' kick, the reference reads) |
+| `column.py` | the decks on the extracted column (the detector's DC transfer, DC currents on slow ramps, charge over swing, the wordlines' kick, the reference reads) |
 | `replica.py` | the replica equation, first order and integrated on each line's own level |
 | `spread.py` | Pelgrom from the kit's `sw_mm_vth0_*` and each device's `delvto`; P_fail |
 | `ripple.py` | the ripple's split term and common-mode term |
@@ -28,7 +28,7 @@ First order (architecture, replica timing):
 
 | term | from |
 |---|---|
-| Vsw = VDD - V_trip | the detector's DC transfer: RBL held, V_trip where RDONE crosses VDD/2 |
+| Vsw = VDD - V_trip | the detector's DC transfer: RBL held, V_trip where RDONE crosses VDD/2 (a DC sweep in 2 mV steps over the window that a ramp of RBL down and up brackets) |
 | k | the netlist: devices with their gate on RWL and a terminal on RBL |
 | C_RBL(code) | charge over swing, RBL from 50 mV below its precharged level to V_trip, 25 uA a code step |
 | Cbit, C_DL, C_col | charge over swing, 10 uA from BL15 between 20 and 120 mV below its precharged level, column 15 not selected (Cbit) and selected (C_col) |
@@ -39,8 +39,10 @@ The first-order equation misses the column by 31-87 mV over the corners (`split_
 mostly at code 0 and at the high codes. What the model adds, each from its own simulation:
 
 - each line's current at its own level and at each wordline level during the edge, I(v, w)
-  (DC tables; the replica cells' pull-down gate RDONEB held at VDD as it is until the trip,
-  row 15's QB held at VDD as its pull-up holds it);
+  (DC tables, taken on slow triangular ramps of each line's held source, 200 ns each way, the
+  mean of the falling and the rising ramp, in which the line's own C dv/dt cancels; the replica
+  cells' pull-down gate RDONEB held at VDD as it is until the trip, row 15's QB held at VDD as
+  its pull-up holds it);
 - the wordlines' kick: RWL's edge pushes 62-83 fC into RBL (it rises up to 0.5 V above its
   precharged level at code 0), WL15's 1.8-2.4 fC into BL15; measured with each line held at its
   precharged level, less its DC current;
@@ -76,28 +78,35 @@ Then split(code) = BLB_eff - BL15 when RBL reaches V_trip (`replica.py` has the 
 
 ## Figures
 
-`signoff sim signoff/sram.toml model --corner C --out build/model-run-C`, one corner at a time,
-on the working tree of commit 47763da with model/ added (CPU: the bench's own count of
-ngspice's time).
+`/usr/bin/time signoff sim signoff/sram.toml model --corner C --out build/modelfast-C`, on the
+working tree of commit 1054e02 with model/ as here (the DC tables on ramps); tt and ff, then
+ss and sf, two at a time, then fs alone, beside other runs (load about 9 on 8 cores; an
+earlier round of the same runs took 64-81 s). CPU: user + sys of the whole command
+(/usr/bin/time), and in brackets the bench's own count of ngspice's time.
 
 | corner | Vsw (V) | C_RBL0 / dC (fF) | Cbit / C_DL (fF) | Icell (uA) | split(0) / (3) / (7), model / column (mV) | split_err_mv | pfail_ppm | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.997 | 100.5 / 93.9 | 15.5 / 21.5 | 33.7 | 118 / 121, 308 / 314, 632 / 633 | 8.0 | 9e-284 | 116 |
-| ss | 0.910 | 102.3 / 60.6 | 15.8 / 19.7 | 27.4 | 116 / 115, 231 / 230, 399 / 394 | 5.2 | 5e-166 | 102 |
-| ff | 1.138 | 96.9 / 95.3 | 15.0 / 22.0 | 63.6 | 150 / 155, 420 / 424, 828 / 810 | **18.5** | 0 | **939** |
-| sf | 0.958 | 97.5 / 91.2 | 15.1 / 19.2 | 35.8 | 132 / 133, 267 / 276, 674 / 703 | **55.2** | 2e-215 | 124 |
-| fs | 0.802 | 104.9 / 89.3 | 16.1 / 21.9 | 18.7 | 77 / 84, 228 / 234, 448 / 450 | 7.2 | 7e-159 | 113 |
+| tt | 0.997 | 100.5 / 93.9 | 15.5 / 21.5 | 33.7 | 118 / 121, 308 / 314, 632 / 633 | 8.0 | 8e-284 | 66 (60) |
+| ss | 0.910 | 102.3 / 60.6 | 15.8 / 19.7 | 27.4 | 116 / 115, 231 / 230, 399 / 394 | 5.2 | 5e-166 | 78 (71) |
+| ff | 1.138 | 96.9 / 95.3 | 15.0 / 22.0 | 63.6 | 150 / 155, 420 / 423, 828 / 810 | **18.6** | 0 | 80 (75) |
+| sf | 0.958 | 97.5 / 91.2 | 15.1 / 19.2 | 35.8 | 132 / 133, 267 / 276, 674 / 703 | **55.1** | 2e-215 | 70 (63) |
+| fs | 0.802 | 104.9 / 89.3 | 16.1 / 21.9 | 18.6 | 77 / 84, 227 / 234, 447 / 450 | 7.4 | 2e-158 | 74 (65) |
+
+The DC sweeps of commit 1054e02's model/ gave (its table: `--out build/model-run-C`, on the
+working tree of commit 47763da with model/ added; CPU by the bench's own count):
+split_err_mv 8.0, 5.2, 18.5, 55.2, 7.2 and 116, 102, 939, 124, 113 CPU-s at tt, ss, ff, sf, fs.
+The column's own splits are the same to 0.1 mV; the model's move by at most 0.3 mV (fs: its
+cell current on the ramps reads 0.43 % below the DC sweep at BL15 = VDD, at 105 C, the same on
+50, 100 and 1000 ns ramps: what leaks into the column's unheld nodes differs from their DC
+level).
 
 ## Not met, known limits
 
-- sf: split_err_mv 55 mV (code 6) and ff 18.5 mV (code 7) over the 15 mV row: at the high codes
+- sf: split_err_mv 55 mV (code 6) and ff 18.6 mV (code 7) over the 15 mV row: at the high codes
   the trim switches' lag depends on RBL's path (the kick, then the fall), which a C(v) taken on a
   constant-current ramp does not follow; at sf the switches are nearly off near V_trip (about
   40 kOhm for bit 0 at 0.9 V, DC table). A model of each load behind its switch (the switch's DC
   table and the load's own charge over swing) was tried and was worse (sf 100 mV, tt 27 mV): the
   switches' channel charge sits on neither node's measured capacitance.
-- ff: the DC deck takes about 14 minutes (939 CPU-s for the bench): at -40 C each DC point of the
-  extracted column takes about 270 Newton iterations (27,139 for 100 points; 1.9 s for the same
-  sweep at 27 C); not the floating trim loads, gmin, rshunt or the tolerances.
 - The offset's gains beyond the input pair are not simulated; the offset bench's tt sigma stands
   in at every corner.
