@@ -28,9 +28,8 @@
 * 400 ps on every output, the clock-to-output of the synthesised state machine (its flow, flow/:
 * the hold slack at the fast corner against the macro's 0.3 ns hold window leaves about that),
 * so that its outputs change after the macro's input flops have sampled; the digital-to-analog
-* bridges the benches' 50 ps edges. The digital outputs are logic levels of 0/1 V, scaled by the
-* supply (B sources) so that no input stands above the ramping supply (benches/ramp.inc, uic;
-* DR20).
+* bridges the benches' 50 ps edges (a first version scaled 0/1 V levels by the supply's node in
+* B sources: at fs they took about 30 Newton iterations a time point, doc/failures.md).
 * Integration: ngspice cuts the truncation tolerance trtol from 7 to 1 where XSPICE devices are
 * present; this deck sets 3 (xtrtol). Against 1: access within 7 ps and split within 2.1 mV at tt
 * and ss, in 23 % less time; with 7 the timed read at tt split 34 mV less than at 1 and than the
@@ -50,27 +49,20 @@ AADC [clk q3 q2 q1 q0] [dclk dq3 dq2 dq1 dq0] tadc
 AHOST [dclk dq3 dq2 dq1 dq0] [dfin dmark df2 df1 df0 dsat dfail ddone dt2 dt1 dt0 dd3 dd2 dd1 dd0
 + da5 da4 da3 da2 da1 da0 dwen dcen] thost
 .model thost d_cosim simulation="ivlng" sim_args=["trim_host.vvp"] delay=400p
-* digital to analog: 0/1 V levels with the benches' 50 ps edges
-ADAC [dfin dmark df2 df1 df0 dsat dfail ddone dt2 dt1 dt0 dd3 dd2 dd1 dd0 da5 da4 da3 da2 da1 da0
-+ dwen dcen] [xfin xmark xf2 xf1 xf0 xsat xfail xdone xt2 xt1 xt0 xd3 xd2 xd1 xd0 xa5 xa4 xa3 xa2
-+ xa1 xa0 xwen xcen] tdac
-.model tdac dac_bridge out_low=0 out_high=1 t_rise={tr} t_fall={tr}
-* the macro's inputs at the supply's level
-BCEN cen 0 V=v(xcen)*v(vdd)
-BWEN wen 0 V=v(xwen)*v(vdd)
-BA5 a5 0 V=v(xa5)*v(vdd)
-BA4 a4 0 V=v(xa4)*v(vdd)
-BA3 a3 0 V=v(xa3)*v(vdd)
-BA2 a2 0 V=v(xa2)*v(vdd)
-BA1 a1 0 V=v(xa1)*v(vdd)
-BA0 a0 0 V=v(xa0)*v(vdd)
-BD3 d3 0 V=v(xd3)*v(vdd)
-BD2 d2 0 V=v(xd2)*v(vdd)
-BD1 d1 0 V=v(xd1)*v(vdd)
-BD0 d0 0 V=v(xd0)*v(vdd)
-BT2 t2 0 V=v(xt2)*v(vdd)
-BT1 t1 0 V=v(xt1)*v(vdd)
-BT0 t0 0 V=v(xt0)*v(vdd)
+* digital to analog, with the benches' 50 ps edges: the status at 0/1 V levels, the macro's
+* inputs at the corner's supply. The four inputs that are high from reset (CEN, WEN, and TRIM's
+* code 3, T1 and T0) ramp with the supply (benches/ramp.inc): a source in series takes the
+* bridge's level down to 0 V at time 0 and to nothing at the ramp's end, so that no input stands
+* above the ramping supply (DR20).
+ADACS [dfin dmark df2 df1 df0 dsat dfail ddone] [xfin xmark xf2 xf1 xf0 xsat xfail xdone] tdacs
+.model tdacs dac_bridge out_low=0 out_high=1 t_rise={tr} t_fall={tr}
+ADAC [dt2 dt1 dt0 dd3 dd2 dd1 dd0 da5 da4 da3 da2 da1 da0 dwen dcen] [t2 xt1 xt0 d3 d2 d1 d0
++ a5 a4 a3 a2 a1 a0 xwen xcen] tdac
+.model tdac dac_bridge out_low=0 out_high={vdd} t_rise={tr} t_fall={tr}
+VRCEN cen xcen PWL(0 {-vdd} {tramp} 0)
+VRWEN wen xwen PWL(0 {-vdd} {tramp} 0)
+VRT1 t1 xt1 PWL(0 {-vdd} {tramp} 0)
+VRT0 t0 xt0 PWL(0 {-vdd} {tramp} 0)
 .control
 set num_threads=1
 * the truncation tolerance (see above)
@@ -78,7 +70,7 @@ set xtrtol=3
 shell iverilog -g2012 -o trim_host.vvp $ROOT/benches/trim_host.sv $ROOT/rtl/rt_trim.sv
 save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.xcol.bl15) v(xdut.xcol.blb15)
 + v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xdut.xcol.xrep_rbl) v(xfin) v(xmark) v(xf2) v(xf1) v(xf0)
-+ v(xsat) v(xfail) v(xdone) v(xt2) v(xt1) v(xt0) v(initok)
++ v(xsat) v(xfail) v(xdone) v(t2) v(t1) v(t0) v(initok)
 * the search ends by edge 57 when no code passes (rt_trim: start sampled on edge 4, the
 * decision on edge 15 + 6 c); the run stops half a period after the host raises fin
 stop when v(xfin) gt 0.5
@@ -106,12 +98,12 @@ else
   meas tran vf2 find v(xf2) at=$&tend
   meas tran vf1 find v(xf1) at=$&tend
   meas tran vf0 find v(xf0) at=$&tend
-  meas tran vt2 find v(xt2) at=$&tend
-  meas tran vt1 find v(xt1) at=$&tend
-  meas tran vt0 find v(xt0) at=$&tend
+  meas tran vt2 find v(t2) at=$&tend
+  meas tran vt1 find v(t1) at=$&tend
+  meas tran vt0 find v(t0) at=$&tend
   let sat = vsat gt 0.5
   let first = 4 * (vf2 gt 0.5) + 2 * (vf1 gt 0.5) + (vf0 gt 0.5)
-  let code = 4 * (vt2 gt 0.5) + 2 * (vt1 gt 0.5) + (vt0 gt 0.5)
+  let code = 4 * (vt2 gt vsup / 2) + 2 * (vt1 gt vsup / 2) + (vt0 gt vsup / 2)
   print first code sat fail
 * the timed read: access j at edge e0 + j, e0 the edge after mark's rise (on a falling edge);
 * read 1 (1010): Q1, Q3 rise, Q0, Q2 fall; read 3 (0101): Q0, Q2 rise, Q1, Q3 fall

@@ -588,3 +588,11 @@ its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
   apart), moving sf's error to 56.4 mV: not kept. Faster ramps (2 and 10 ns) left 10 and 3 uA of
   residual near the trip. The ramps and reads decks set `save` before `reset`, which drops it:
   about 1,130 vectors, 140 MB of raw files a run; `save` now follows `reset`.
+- The trim bench did not finish at fs within signoff's 30 minutes (CI run of 1054e02, a clean
+  clone): the first 7.5 ns alone took 168-208 s, about 30 Newton iterations a time point. Cause:
+  the macro's inputs were B sources, V = v(x) * v(vdd) (0/1 V bridge levels scaled by the
+  supply's node, so that no input stood above the ramping supply); with plain sources the same
+  7.5 ns took 1,366 iterations and 17 s (with and without the .ic on the words, the XSPICE devices
+  and the INITOK source, each removed in turn, it stayed slow). Fix: the bridges drive the
+  supply's level, and the four inputs that are high from reset take a series PWL from -VDD to 0
+  over the ramp.
