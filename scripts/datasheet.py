@@ -93,9 +93,13 @@ def fmt(numbers):
     return " / ".join(one(x) for x in numbers)
 
 
+def within(spec, x):
+    return ("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
+
+
 def row_table(run_values):
-    lines = ["| row | figure | limit | unit | tt | ss | ff | sf | fs | elsewhere |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | figure | limit | unit | tt | ss | ff | sf | fs | elsewhere | status |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for spec in rows():
         name = spec["name"]
         limit = " and ".join(
@@ -108,10 +112,16 @@ def row_table(run_values):
         if len(other) > 160:
             samples = [x for where, v in got.items() if where not in CORNERS for x in v]
             other = f"{len(samples)} values, {min(samples):.3g} .. {max(samples):.3g}"
+        every = [x for v in got.values() for x in v]
+        # values.csv holds each row's judged figure (a sigma where the row is one)
         if not got:
-            other = "not measured in this run (signoff/pending)"
+            other, status = "not measured in this run", "pending"
+        else:
+            status = "met" if all(within(spec, x) for x in every) else "not met"
+        if spec.get("stretch") and status != "met":
+            status += " (stretch)"
         lines.append(f"| {name} | {spec['figure']} | {limit} | {spec.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {other} |")
+                     + " | ".join(cells) + f" | {other} | {status} |")
     return "\n".join(lines)
 
 

@@ -21,14 +21,23 @@ they read. The control was re-timed in this issue for 1.62 V (fewer stages from 
 wordline, a faster end of the access), so that the access fits the 5 ns cycle at the slow
 corners. What is not met or not built yet is on `signoff/pending`, with its figure and reason:
 above all the review's targets for the replica (split at codes 0 and 7, t_res), the restore of
-RBL before the next edge at ss, the read energy, and RWL and SAE during a supply ramp. The model, the trim state machine and the
-datasheet come in the next issue.
+RBL before the next edge at ss, the read energy, RWL and SAE during a supply ramp, and the
+model's agreement at ff and sf.
+
+Around the macro: the trim search is a synthesisable SystemVerilog state machine
+(`rtl/rt_trim.sv`) with its own bench (Icarus Verilog against a behavioural macro) and its
+OpenROAD flow on sky130_fd_sc_hd; the trim bench runs it in the loop with the transistor macro
+(ngspice's d_cosim), and a planted replica fault must make that search fail. The Python model
+(`model/`) builds the replica equation from short simulations of the extracted column and gives
+the read-failure probability. The datasheet (`doc/datasheet.md`, `make datasheet`) is generated
+from a sign-off run.
 
 ![The drawn read column](doc/rt_col.png)
 
 ## Block diagram
 
 ```
+ rt_trim (SystemVerilog, sky130_fd_sc_hd): start -> search -> CEN WEN A D TRIM to the macro; Q back
  A[5:2] -> flops -> rt_predec x2 -> rt_wldrv x16 -> WL[15:0] ---------------------------------+
  CLK CEN WEN -> rt_ctrl: ACT, PREB, SEL/SELB, WE, SAE latch -> RWL (copy of the WL path) --+  |
  A[1:0] -'                                                                                 v  v
@@ -50,7 +59,10 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 | sign-off | `signoff/sram.toml`, `rt_cell.toml`, `rt_sa.toml`, `rt_col.toml` | the macro's rows; each drawn block's own configuration of kind analog |
 | levels | `levels/rt_bitcol, rt_slice, rt_rowdec, rt_macro` | the array, slices, row decoder and the whole macro |
 | benches | `benches/*.sp` | plain ngspice decks, one for each row and figure of the specification, and the project's own (col, steps, power_up, wflip) |
-| faults | `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy (a write path cut in bit 3) |
+| faults | `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: bit 0's write enable cut, the replica's RDONE wired to RWL, the state machine's TRIM moved inside an access |
+| trim state machine | `rtl/rt_trim.sv`; `tests/fsm/` (its bench); `flow/` (OpenROAD flow); `benches/trim_host.sv` (its host in the trim bench) | the search of the specification; its bench against a behavioural macro; synthesis, placement and routing on sky130_fd_sc_hd at the slow and fast corners |
+| model | `model/` (its README) | the replica equation with every term from a short simulation of the extracted column, offset, ripple, P_fail |
+| datasheet | `scripts/datasheet.py`, `doc/datasheet.md`, `doc/ds_*.png` | generated from a sign-off run's figures and logs |
 
 ## Results
 
@@ -140,17 +152,24 @@ Other targets: `make gds` (draws rt_cell, rt_sa and rt_col into build/layout/), 
 and stop on SIGNOFF FAIL or ERROR), `make plots` (the pictures in doc/), `make tables` (gm/ID,
 FO4, capacitance and cell read-current tables at the five corners, into `tables/`), `make
 corners` (pattern and ripple at every corner), `make mc` (offset and SNM, 30 fixed-seed samples
-at tt, and the trim bench, 4 samples at tt), `make trim CORNER=ss` (the trim search; prints the
-chosen code). `make model` and `make datasheet` fail plainly until the next issue builds them.
+at tt, and the trim bench, 4 samples at tt), `make trim CORNER=ss` (the trim search by the state
+machine in the loop with the macro; prints the code it latched), `make model CORNER=tt` (the
+model's terms and the split at every code at one corner), `make fsm` (the state machine's own
+bench), `make flow` (its OpenROAD flow; slack, DRC and cell count) and `make datasheet` (after
+`make test`: doc/datasheet.md and its plots from the run in build/signoff/sram; `RUN=` and
+`RUN_NAME=` name another run folder and its description).
 
 ## Tools
 
 The project needs `signoff`, this machine's sign-off command: every simulation goes through it
 (`signoff sim signoff/sram.toml BENCH --corner C` for one bench at one corner, `signoff run` for
 the whole sign-off), it supplies the kit's models for each corner, and it runs DRC, LVS and the
-extraction of the drawn blocks (KLayout, Magic and netgen). It also needs ngspice, KLayout, Magic,
-netgen and the SKY130 kit under `$PDK_ROOT`, make, python3 and gdstk. `.ci/run` installs make,
-python3 and gdstk and checks for the rest.
+extraction of the drawn blocks (KLayout, Magic and netgen). It also needs ngspice (with its
+XSPICE code models and Icarus Verilog's ivlng library for d_cosim), KLayout, Magic, netgen, the
+SKY130 kit under `$PDK_ROOT`, Icarus Verilog (iverilog, vvp), Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, make, python3 with gdstk and numpy, and matplotlib for
+`make datasheet`. `.ci/run` installs make, python3, gdstk and numpy, checks for the rest and
+gives PDK_ROOT and FLOW_HOME this machine's places where the environment names none.
 
 Only a last line of SIGNOFF PASS is signed off. Until every row is met and every part is built,
 `make test` ends in SIGNOFF OPEN at best: all that failed is on `signoff/pending`, which CI
@@ -158,8 +177,12 @@ prints.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, generated by `make datasheet` from the sign-off run it
+  names: ports, timing of a read and a write, every row at the five corners, the trim
+  procedure, the drawn blocks' area and the main curves.
 - `doc/review.md`: each finding of the design review (DR1..DR22), the run that shows it and its
   status.
+- `model/README.md`: the model's equations, its terms and where each comes from.
 - `doc/failures.md`: each design failure met on the way, its cause and its fix.
 - `doc/rt_col.png`, `doc/rt_cell.png`: the drawn read column and bit cell (`make plots`).
 - `signoff/sram.limits.toml`: an equal copy of the locked limits of the specification.
