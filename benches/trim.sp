@@ -8,8 +8,8 @@
 * checkerboard it writes, from an initial condition on their cells that the supply ramp resolves
 * (benches/trim_ic.inc, scripts/stim.py; init_ok counts the 16 cells in that state before the
 * first write, and with fewer no figure is printed), so every write of the search flips its
-* cells. The host reads word 0 (so that the search's first read changes every Q), then starts
-* the search: the state machine writes the checkerboard and reads the four words at codes 0, 1,
+* cells. The host reads word 0 (so that the search's first read changes every Q) and starts
+* the search on the same edge: the state machine writes the checkerboard and reads the four words at codes 0, 1,
 * ... until all sixteen bits read right; it latches that code + 3 (trim.first, trim.code,
 * trim.sat) or, with no passing code, raises fail (trim.fail = 1): then no split or access is
 * printed, so the rows that need them fail (DR9). Once done, the host makes the timed read
@@ -71,14 +71,14 @@ shell iverilog -g2012 -o trim_host.vvp $ROOT/benches/trim_host.sv $ROOT/rtl/rt_t
 save v(q0) v(q1) v(q2) v(q3) v(clk) v(xdut.sae) v(xdut.xcol.bl15) v(xdut.xcol.blb15)
 + v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xdut.xcol.xrep_rbl) v(xfin) v(xmark) v(xf2) v(xf1) v(xf0)
 + v(xsat) v(xfail) v(xdone) v(t2) v(t1) v(t0) v(initok)
-* the search ends by edge 57 when no code passes (rt_trim: start sampled on edge 4, the
-* decision on edge 15 + 6 c); the run stops half a period after the host raises fin
+* the search ends by edge 56 when no code passes (rt_trim: start sampled on edge 3, the
+* decision on edge 14 + 6 c); the run stops half a period after the host raises fin
 stop when v(xfin) gt 0.5
 let tstop = 65 * per
 tran 20p $&tstop uic
 let tend = time[length(time) - 1] - 1p
-* the four words' cells just before the search's first write (edge 6)
-let tinit = 5.9 * per
+* the four words' cells just before the search's first write (edge 5)
+let tinit = 4.9 * per
 meas tran initv find v(initok) at=$&tinit
 let init_ok = floor(initv + 0.5)
 print init_ok

@@ -68,10 +68,11 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 
 Every figure below is from one run unless another is named: `.ci/run` (which calls `make test`:
 the three drawn blocks' own sign-off, then `signoff run signoff/sram.toml`) on a clean clone of
-commit ad5e3cd with ../shared beside it, on 2026-12-25, 8 cores; called "the CI run". Its
-verdict was **SIGNOFF OPEN**: every check that failed is on `signoff/pending`, and the planted
-write fault was caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn
-blocks each ended in **SIGNOFF PASS** on their own configuration in the same run.
+commit 98887ce with ../shared beside it, on 2026-12-26, 8 cores; called "the CI run". Its
+verdict was **SIGNOFF OPEN**: every check that failed is on `signoff/pending`, and the three
+planted faults were caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn
+blocks each ended in **SIGNOFF PASS** on their own configuration in the same run. The datasheet
+(`doc/datasheet.md`) was generated from this run's folder (`make datasheet`).
 
 Corners as the specification's: tt 1.80 V 25 C; ss 1.62 V -40 C; ff 1.98 V -40 C; sf 1.62 V
 -40 C; fs 1.62 V 105 C (in this kit's models sf is fast NMOS, slow PMOS). The macro benches
@@ -81,10 +82,11 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 |---|---|---|---|---|---|---|---|
 | pattern.bits_ok (init_ok 64 at each) | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
 | ripple.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
-| trim.first / trim.code | - | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | - |
-| trim.access_ns | <= 4.0 ns | 2.666 | 3.977 | 1.908 | 3.480 | 3.373 | met (ss by 23 ps) |
-| trim.split_mv BL / DL | >= 110 mV | 373 / 263 | 354 / 214 | 473 / 292 | 441 / 221 | 253 / 190 | met |
-| trim.shortfall_mv (DR17, timed read) | <= 10 mV (project) | 0.016 | 179.1 | 0.003 | 7.34 | 0.413 | **not met** at ss (pending) |
+| trim.first / trim.code (the state machine in the loop; init_ok 16 at each) | - | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | - |
+| trim.access_ns | <= 4.0 ns | 2.625 | 3.878 | 1.867 | 3.370 | 3.350 | met |
+| trim.split_mv BL / DL | >= 110 mV | 376 / 258 | 342 / 201 | 477 / 295 | 442 / 222 | 254 / 191 | met |
+| trim.sae_high_ns (DR6) | - | 1.05 | 1.57 | 0.77 | 1.36 | 1.33 | - |
+| trim.shortfall_mv (DR17, timed read) | <= 10 mV (project) | 0.013 | 101.5 | 0.001 | 3.76 | 0.382 | **not met** at ss (pending) |
 | steps.min_step_mv | >= 35 mV; >= 45 (review) | 69.31 | 92.60 | 88.97 | 58.47 | 45.88 | met |
 | steps.split0_mv / split7_mv | <= 80 / <= 600 mV (review) | 139 / 685 | 106 / 856 | 165 / 849 | 153 / 984 | 95 / 465 | **not met** (pending) |
 | steps.tres_max_ps | <= 15 ps (review) | 66.4 | 190.9 | 46.5 | 86.6 | 97.3 | **not met** (pending) |
@@ -95,49 +97,60 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | steps.wl_write_ns / flip_ps | - | 1.39 / 322 | 2.03 / 311 | 1.00 / 191 | 1.82 / 244 | 1.80 / 544 | - |
 | steps.vsw_v | - | 1.016 | 0.998 | 1.155 | 1.022 | 0.810 | - |
 | snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met |
+| model.split_err_mv (extracted column) | <= 15 mV | 7.97 | 5.20 | 18.57 | 55.06 | 7.45 | **not met** at ff, sf (pending) |
+| model.pfail_ppm (stretch) | <= 1 ppm | 8e-284 | 5e-166 | 0 | 2e-215 | 2e-158 | met |
 | standby.bits_ok (10 us stopped, DR1) | >= 64 bits (project) | 64 | 64 | 64 | 64 | 64 | met |
 | power_up.bits_ok | >= 12 (project) | 12 | 12 | 12 | 12 | 12 | met |
-| power_up.lines_max_pct (RWL / SAE / WL) | <= 10 % (project) | 79.6 / 84.9 / 7.9 | 96.1 / 100.7 / 9.9 | 74.5 / 78.1 / 7.5 | 88.9 / 30.5 / 10.5 | 76.7 / 90.3 / 7.9 | **not met** (pending) |
+| power_up.lines_max_pct | <= 10 % (project) | 84.9 | 100.7 | 78.1 | 88.9 | 90.3 | **not met** (pending) |
 
 | figure | limit | value | status |
 |---|---|---|---|
 | offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 7.35 mV, samples -13.2 .. +22.6 mV | met |
 | snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
-| trim, 4 fixed-seed mismatch samples at tt (DR9) | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3 each); access 2.612-2.682 ns; split (BL, DL) 354-368, 241-256 mV | met |
-| energy.read_pj at tt, code 3 | <= 3.0 pJ | 9.34 pJ: control 2.74, row decoder and RWL 1.41, bits 0-2 2.71, bit 3's columns 12-14 0.15, the read column 2.33 (the energy bench's ammeters) | **not met** (pending) |
-| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 5.81 uA after 10 us with the clock stopped | stretch, **not met** |
+| trim, 4 fixed-seed mismatch samples at tt (DR9), the state machine in the loop | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3 each); access 2.622-2.681 ns; split (BL, DL) 357-370, 243-258 mV | met |
+| energy.read_pj at tt, code 3 | <= 3.0 pJ | 9.34 pJ | **not met** (pending) |
+| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 5.81 uA after 10 us with the clock stopped: control 0.374, row 0.011, slices of bits 0-2 3.414, bit 3's columns 12-14 0.003, the read column 2.007 | stretch, **not met** (four attempts, doc/failures.md) |
+| fsm.cases / fsm.failures (the state machine's own bench) | failures 0, cases >= 26 | 26 / 0 | met |
+| flow: setup / hold slack, slow corner (ss_n40C_1v60) | >= 0 | 0.130 / 0.258 ns | met |
+| flow: setup / hold slack, fast corner (ff_n40C_1v95) | >= 0 | 0.680 / 0.103 ns | met |
+| flow: router DRC / KLayout DRC / unconstrained endpoints | 0 | 0 / 0 / 0 | met |
+| flow: cells (with fill and taps) / logic cells / registers | - | 679 / 195 / 32 | - |
+| planted faults: bit 0's write enable cut (wflip), RDONE wired to RWL (trim search at tt), TRIM in the gap's first cycle (fsm) | each caught | wflip.bits_ok below 8; trim.fail = 1 with no split or access printed; fsm.failures 26 | caught (faults PASS) |
 | rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
 | rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | 7.31 mV over 30 samples; 760.6 um2 | SIGNOFF PASS |
 | rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 48.3-83.0 mV at the five corners; 3403.7 um2 | SIGNOFF PASS |
 
+The model at each corner (its terms, `make model`, the CI run): Vsw 0.997 / 0.910 / 1.138 /
+0.959 / 0.802 V, C_RBL0 100.5 / 102.3 / 96.9 / 97.5 / 104.9 fF, C_col 37.0 / 35.5 / 37.1 / 34.3 /
+38.1 fF, Icell 33.7 / 27.4 / 63.6 / 35.8 / 18.6 uA (tt / ss / ff / sf / fs), k = 32; the split
+at every code against the extracted column's own read with WL15 and RWL rising together (t_res
+= 0), and the read-failure probability at code 3 from the split less the offset (7.35 mV, the
+offset run) and the cell and replica spreads (`model/README.md`).
+
 The drawn column against the schematic (DR3; col, the column helper's runs): Cbit 15.5 fF
 extracted at tt against 5.1 fF on the schematic, C_DL 23.6 against 10.0, C_col 39.1 against
 15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt. Cword against the architecture's 64 fF a
-row (about 2 fF a gate): one cell's share of a wordline on the extraction (its two access gates
-and the wire across its pitch) is 6.21-6.78 fF at the five corners, 99-108 fF for the sixteen
-cells of a row (col in rt_col's own sign-off, the CI run). The wordline driver was sized for
-80 fF (rt_wldrv: its own measurement of sixteen schematic cells), so its last stage drives a
+row (about 2 fF a gate): one cell's share of a wordline on the extraction is 6.21-6.78 fF at the
+five corners, 99-108 fF for the sixteen cells of a row (col in rt_col's own sign-off, the CI run
+of ad5e3cd). The wordline driver was sized for 80 fF (rt_wldrv), so its last stage drives a
 fan-out of about 6.3 on the drawn cell instead of 4.9; the macro benches simulate the extracted
 cell, so their figures include it.
 
-What changed in this issue's last part, and what each run showed, is in `doc/failures.md`: the
-control re-timed for 1.62 V (CLK to RWL 1.00 ns at tt, 1.58 ns at ss, from 1.76 and about 2.75),
-the copy of the detector and SAE path re-built (t_res from +230..+305 ps to -77..-7 ps at tt),
-the clock stop's solver tolerance, and CI's time. The macro benches that check logic levels
-(pattern, ripple, standby, leakage, power_up) integrate trapezoidally with a 10 uV voltage
-tolerance, and the first four start their sixteen words from an initial condition on the cells
-that the supply ramp resolves (each counts the cells in that state, init_ok: 64 in every run).
-The pattern and ripple start from the inverse of pass 1, so every write still flips its cell;
-the standby and leakage benches start from pass 1 itself, which the standby bench reads back
-after the stop and in which the leakage bench measures the current. The benches that measure
-splits and times (steps, trim, col, energy) keep gear at reltol 1e-3, steps and trim their
-20 ps step bound: a 100 ps bound moved the access at ss by 60 ps (doc/failures.md).
+The trim bench now runs the state machine, `rtl/rt_trim.sv`, in Icarus Verilog under ngspice's
+d_cosim against the transistor macro (one input vector, CLK and Q; one output vector; 10 ps
+analog-to-digital bridges, 400 ps in d_cosim for the synthesised logic's clock-to-output): the
+search's four words start as the inverse of the checkerboard (init_ok), a host reads one of them
+and starts the search, and after it the host makes the timed read at the latched code. The
+state machine's CEN, WEN, A and D change after CLK's rise (decoded from its state: a first
+version registered them on the fall and missed the half cycle by 0.59 ns at the slow corner),
+TRIM on the fall and only in idle cycles, 2.5 periods after a code's last read.
 
-CI's time: the CI run took 25 min 26 s of wall clock on 8 cores and 175.1 CPU-minutes (user
-10,362 s + sys 147 s, /usr/bin/time), under the 200 CPU-minute budget; the run of 2a120c7 before
-these changes took 348.9. By the runs' own wall time ripple took 22 %, pattern 21 %, trim with
-its four mismatch samples 18 %, steps 16 %, standby 11 % and power_up 5 %. On a 2-core machine
-the same CPU time is at least 88 minutes of wall clock, inside CI's 120.
+CI's time: the CI run took CI_WALL of wall clock on 8 cores and CI_CPU CPU-minutes (user
+CI_USER s + sys CI_SYS s, /usr/bin/time), against the budget of 200; the run of ad5e3cd before
+this issue took 175.1. This issue added the replica fault's search (57.5 periods at tt, about
+10 CPU-minutes), the model at five corners (about 6), the flow (about 2) and the state
+machine's bench (seconds). On a 2-core machine the same CPU time is at least CI_2CORE minutes of wall
+clock, inside CI's 120.
 
 ## Use
 

@@ -542,11 +542,11 @@ Each failure met while designing ratiotimed-sram: what failed, its cause, its fi
   reverted. Still open: 18.5 mV at ff (code 7) and 55.2 mV at sf (code 6) against 15; at the high
   codes the switches' lag follows RBL's own path (at sf bit 0's switch is about 40 kOhm near the
   trip), which a capacitance from a constant-current ramp does not follow.
-- With the project's bypass=1 a slow charge-over-swing ramp read C_RBL(0) as 111.7 fF against
-  100.5 fF without it (tt): a bypassed device keeps its old charge. The model's decks set
-  bypass=0 (the reference reads moved 1-5 mV). benches/col.sp still runs with bypass=1 (its
-  C_RBL0 146 fF and dC 118 fF against about 100 and 90): left for the issue that re-dimensions
-  the replica.
+- With the project's bypass=1 the model's slow charge-over-swing ramp (0.1 mV/ps) read C_RBL(0)
+  as 111.7 fF against 100.5 fF without it (tt): a bypassed device keeps its old charge. The
+  model's decks set bypass=0 (the reference reads moved 1-5 mV). benches/col.sp, which runs with
+  bypass=1 at its own currents, printed C_RBL0 97.5-107.8 fF and dC 88.9-94.8 fF at the five
+  corners in rt_col's own sign-off (the CI run of 98887ce), within about 7 % of the model's.
 
 ## Standby leakage 5.81 uA against 1.0 at ff, 105 C (stretch; signoff sim signoff/sram.toml leakage)
 Where it goes (the leakage bench's ammeter groups, and each block alone at ff, 105 C, 1.98 V with
