@@ -596,3 +596,13 @@ its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
   and the INITOK source, each removed in turn, it stayed slow). Fix: the bridges drive the
   supply's level, and the four inputs that are high from reset take a series PWL from -VDD to 0
   over the ramp.
+- The planted replica fault was not caught in two CI runs (1054e02, 98887ce): 'the command
+  exited with 1 and did not print' its text, and its log was empty. Cause: signoff runs a fault's
+  command under bash -e, and the faulted trim bench's rows fail, so the nested `signoff sim`
+  exits 1 and the shell stopped before figure.py could print trim.fail (the same command by
+  hand, outside bash -e, printed 'trim.fail: 1, not 0'). Fix: the sim's status is ignored
+  (`|| true`) and figure.py decides: a missing figure is still its exit 1 without the text.
+- CI's CPU time of 98887ce was 205.3 minutes against the 200 budget (the fault's search about 14
+  and its clean run about 4 of them). The host now reads word 0 and starts the search on one
+  edge, and starts the timed read on the edge on which it sees done: 19.5 periods in place of
+  21.5 at a passing search.
