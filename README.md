@@ -68,7 +68,7 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 
 Every figure below is from one run unless another is named: `.ci/run` (which calls `make test`:
 the three drawn blocks' own sign-off, then `signoff run signoff/sram.toml`) on a clean clone of
-commit 98887ce with ../shared beside it, on 2026-12-26, 8 cores; called "the CI run". Its
+commit d4c7ca2 with ../shared beside it, on 2026-12-26, 8 cores; called "the CI run". Its
 verdict was **SIGNOFF OPEN**: every check that failed is on `signoff/pending`, and the three
 planted faults were caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn
 blocks each ended in **SIGNOFF PASS** on their own configuration in the same run. The datasheet
@@ -84,7 +84,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | ripple.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
 | trim.first / trim.code (the state machine in the loop; init_ok 16 at each) | - | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | - |
 | trim.access_ns | <= 4.0 ns | 2.625 | 3.878 | 1.867 | 3.370 | 3.350 | met |
-| trim.split_mv BL / DL | >= 110 mV | 376 / 258 | 342 / 201 | 477 / 295 | 442 / 222 | 254 / 191 | met |
+| trim.split_mv BL / DL | >= 110 mV | 376 / 258 | 343 / 201 | 476 / 295 | 442 / 222 | 254 / 191 | met |
 | trim.sae_high_ns (DR6) | - | 1.05 | 1.57 | 0.77 | 1.36 | 1.33 | - |
 | trim.shortfall_mv (DR17, timed read) | <= 10 mV (project) | 0.013 | 101.5 | 0.001 | 3.76 | 0.382 | **not met** at ss (pending) |
 | steps.min_step_mv | >= 35 mV; >= 45 (review) | 69.31 | 92.60 | 88.97 | 58.47 | 45.88 | met |
@@ -145,11 +145,11 @@ state machine's CEN, WEN, A and D change after CLK's rise (decoded from its stat
 version registered them on the fall and missed the half cycle by 0.59 ns at the slow corner),
 TRIM on the fall and only in idle cycles, 2.5 periods after a code's last read.
 
-CI's time: the CI run took CI_WALL of wall clock on 8 cores and CI_CPU CPU-minutes (user
-CI_USER s + sys CI_SYS s, /usr/bin/time), against the budget of 200; the run of ad5e3cd before
+CI's time: the CI run took 37 min 26 s of wall clock on 8 cores and 188.8 CPU-minutes (user
+11,199 s + sys 126 s, /usr/bin/time), against the budget of 200; the run of ad5e3cd before
 this issue took 175.1. This issue added the replica fault's search (57.5 periods at tt, about
 10 CPU-minutes), the model at five corners (about 6), the flow (about 2) and the state
-machine's bench (seconds). On a 2-core machine the same CPU time is at least CI_2CORE minutes of wall
+machine's bench (seconds). On a 2-core machine the same CPU time is at least 95 minutes of wall
 clock, inside CI's 120.
 
 ## Use

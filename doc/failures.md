@@ -605,4 +605,5 @@ its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
 - CI's CPU time of 98887ce was 205.3 minutes against the 200 budget (the fault's search about 14
   and its clean run about 4 of them). The host now reads word 0 and starts the search on one
   edge, and starts the timed read on the edge on which it sees done: 19.5 periods in place of
-  21.5 at a passing search.
+  21.5 at a passing search. The CI run of d4c7ca2 (the fault's command mended too): 188.8
+  CPU-minutes (user 11,199 s + sys 126 s), 37 min 26 s on 8 cores, faults 3 of 3 caught.

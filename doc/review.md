@@ -8,7 +8,7 @@ run and is not met yet, or not run yet, with the reason; "later issue" means the
 shows it is not built yet. "CI run" is `.ci/run` on a clean clone of commit ad5e3cd (the last of
 the issue on the replica, corners and the drawn column), whose figures the README's results
 table gives at every corner; other runs are named where they are quoted (DR4, DR5 and DR9 name
-the CI run of 98887ce, the last of the issue on the model, the trim state machine and the
+the CI run of d4c7ca2, the last of the issue on the model, the trim state machine and the
 datasheet).
 
 | finding | what the design does | run that shows it | status |
@@ -16,12 +16,12 @@ datasheet).
 | DR1 PMOS precharge, PMOS leg beside each NMOS mux leg | rt_pre, rt_mux, rt_sa's DL precharge and rt_replica's RBL precharge are PMOS to VDD; each mux leg is an NMOS with a PMOS beside it | standby (pass 1 of the pattern, held from the start, read back after 10 us with the clock stopped, every corner) and pattern, CI run | shown: pattern 128 bits and standby 64 of 64 bits at all five corners |
 | DR2 SA's DL precharge on PREB, not SAE | rt_sa precharges and equalizes DL/DLB on PREB | trim prints trim.split_mv on DL as well as on BL, CI run | shown: DL split 190-292 mV at the five corners (BL 253-473 mV) |
 | DR3 C_DL in the replica equation | C_col = Cbit + C_DL in rt_replica's sizing comment; the trim load sized on the drawn column | steps at every corner, CI run; col prints Cbit, C_DL and Cword on the extraction (rt_col's own sign-off, CI run) | least step 45.9-92.6 mV at the five corners (met); Cbit 15.0-16.0 and C_DL 22.2-23.9 fF extracted at the five corners against 5.1 and 10.0 on the schematic at tt; Cword 6.21-6.78 fF a cell, 99-108 fF a row, against the architecture's 64 fF (the wordline driver sized for 80 fF): shown |
-| DR4 long access device; RWL skips gates matched to the detector and SAE path, t_res within 15 ps | rt_cell access W=0.42 L=1.5 (27.4 uA read at ss, tables/cell_read_ss.csv, make tables); ACTW's rise behind a stage-for-stage copy of the detector and SAE path | steps (every code's t_res and split) at five corners, CI run; the model bench at five corners, CI run of 98887ce | pending: largest |t_res| 66 ps at tt, 191 at ss, 46 at ff, 87 at sf, 97 at fs; the model carries t_res in its equation and is compared with the column at t_res = 0: split_err_mv 7.97 / 5.20 / 18.57 / 55.06 / 7.45 at tt / ss / ff / sf / fs (pending at ff and sf) |
-| DR5 RBL built and precharged like a bitline; dC sized at the least swing | rt_replica: 16 places, 32 replica devices, a binary trim load of MOS capacitors through transmission gates, PMOS precharge (W=2.0) | steps at five corners, CI run; the model at five corners takes each corner's trip from the detector's DC transfer (Vsw 0.80-1.14 V, the CI run of 98887ce) | dC sized at the least swing: least step 45.9 mV at fs (met); RBL's restore at ss is pending with DR17 |
+| DR4 long access device; RWL skips gates matched to the detector and SAE path, t_res within 15 ps | rt_cell access W=0.42 L=1.5 (27.4 uA read at ss, tables/cell_read_ss.csv, make tables); ACTW's rise behind a stage-for-stage copy of the detector and SAE path | steps (every code's t_res and split) at five corners, CI run; the model bench at five corners, CI run of d4c7ca2 | pending: largest |t_res| 66 ps at tt, 191 at ss, 46 at ff, 87 at sf, 97 at fs; the model carries t_res in its equation and is compared with the column at t_res = 0: split_err_mv 7.97 / 5.20 / 18.57 / 55.06 / 7.45 at tt / ss / ff / sf / fs (pending at ff and sf) |
+| DR5 RBL built and precharged like a bitline; dC sized at the least swing | rt_replica: 16 places, 32 replica devices, a binary trim load of MOS capacitors through transmission gates, PMOS precharge (W=2.0) | steps at five corners, CI run; the model at five corners takes each corner's trip from the detector's DC transfer (Vsw 0.80-1.14 V, the CI run of d4c7ca2) | dC sized at the least swing: least step 45.9 mV at fs (met); RBL's restore at ss is pending with DR17 |
 | DR6 SAE held by a latch until the next access | rt_ctrl's SAE latch, reset when precharge turns back on | trim.sae_high_ns; pattern at ff, CI run | shown: SAE high 0.78-1.57 ns at the five corners (trim); pattern 128 bits at ff |
 | DR7 write timer ends writes; SAE stays low in writes, Q holds | rt_ctrl's write timer (two long-channel inverters) | pattern at sf; pattern.q_hold_ok, CI run | shown: pattern 128 bits and q_hold_ok = 1 at sf and at every other corner |
 | DR8 SEL off, WE off, precharge on after RWL's far end falls | rt_ctrl: PREB = ACT or RWLF; SEL, SELB, WE gated by PREB | pattern at sf, CI run | shown: pattern 128 bits at sf |
-| DR9 trim bench: no split or access on fail; slowest of eight edges; TRIM only between accesses; planted fault | the trim search is the state machine rtl/rt_trim.sv, run by benches/trim.sp in Icarus Verilog under ngspice's d_cosim against the transistor macro (one input and one output vector; 10 ps bridges, 400 ps for the logic's clock-to-output); it prints first, code, sat, fail and, only when a code passes, the timed read's access and split (two reads that move every Q both ways, the slowest of eight edges); TRIM changes only in idle cycles, 2.5 periods after a code's last read; a planted replica fault, tests/faults/replica_rdone_at_rwl.patch (the control's RDONE wired to RWL) | trim at five corners and four fixed-seed mismatch samples at tt, and the [[fault]] replica_rdone_at_rwl (the search at tt on a patched copy), in the CI run of 98887ce; the state machine's own bench, fsm (26 cases, every first code, no passing code, start during a search, reset in the middle, both access times) and its planted fault fsm_trim_in_gap1 | shown: first = 0, code = 3, sat = 0, fail = 0 at five corners and in the four samples; with the replica fault the search ends in trim.fail = 1 and prints no split or access (faults PASS); fsm.failures 0 of 26 |
+| DR9 trim bench: no split or access on fail; slowest of eight edges; TRIM only between accesses; planted fault | the trim search is the state machine rtl/rt_trim.sv, run by benches/trim.sp in Icarus Verilog under ngspice's d_cosim against the transistor macro (one input and one output vector; 10 ps bridges, 400 ps for the logic's clock-to-output); it prints first, code, sat, fail and, only when a code passes, the timed read's access and split (two reads that move every Q both ways, the slowest of eight edges); TRIM changes only in idle cycles, 2.5 periods after a code's last read; a planted replica fault, tests/faults/replica_rdone_at_rwl.patch (the control's RDONE wired to RWL) | trim at five corners and four fixed-seed mismatch samples at tt, and the [[fault]] replica_rdone_at_rwl (the search at tt on a patched copy), in the CI run of d4c7ca2; the state machine's own bench, fsm (26 cases, every first code, no passing code, start during a search, reset in the middle, both access times) and its planted fault fsm_trim_in_gap1 | shown: first = 0, code = 3, sat = 0, fail = 0 at five corners and in the four samples; with the replica fault the search ends in trim.fail = 1 and prints no split or access (faults PASS); fsm.failures 0 of 26 |
 | DR10 access steps re-budgeted over the flops' clock-to-Q | rt_ctrl: a toggle flop clocked with the input flops sets ACT through a NAND latch; the stages after it cut (doc/failures.md) | trim.access_ns at five corners, CI run | shown: 2.666-3.977 ns (ss the slowest, 23 ps inside 4.0 ns); CLK to RWL 1.00 ns at tt |
 | DR11 read energy re-budgeted by line | energy bench: one CLK period with the restore, all Q rising, code 3 | energy at tt, CI run | pending with DR19: 9.34 pJ against 3.0 (budget 2.2) |
 | DR12 standby budget with periphery; hvt off PMOS in the WL drivers | rt_cell hvt pull-ups, rt_wldrv hvt PMOS | leakage at ff 105 C, CI run | pending (stretch row): 5.81 uA against 1.0 |
