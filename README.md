@@ -147,7 +147,7 @@ TRIM on the fall and only in idle cycles, 2.5 periods after a code's last read.
 
 CI's time: the CI run took 37 min 26 s of wall clock on 8 cores and 188.8 CPU-minutes (user
 11,199 s + sys 126 s, /usr/bin/time), against the budget of 200; the run of ad5e3cd before
-this issue took 175.1. This issue added the replica fault's search (57.5 periods at tt, about
+this issue took 175.1. This issue added the replica fault's search (56.5 periods at tt, about
 10 CPU-minutes), the model at five corners (about 6), the flow (about 2) and the state
 machine's bench (seconds). On a 2-core machine the same CPU time is at least 95 minutes of wall
 clock, inside CI's 120.
