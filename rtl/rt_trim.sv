@@ -24,8 +24,9 @@
 // - When idle (after reset, or once a search has ended) the user's port passes through to the
 //   macro (a mux only), and TRIM holds the latched code (RESET_CODE until a search ends).
 //   start is a level, sampled on each rising edge while idle: a one-cycle pulse runs one search
-//   (held high, the searches repeat). A start while a search runs is ignored. A reset (rst_n low, asynchronous) aborts a search and
-//   returns TRIM to RESET_CODE at once: an access under way when it does may read wrong.
+//   (held high, the searches repeat). A start while a search runs is ignored. A reset (rst_n
+//   low, asynchronous) aborts a search and returns TRIM to RESET_CODE at once: an access under
+//   way when it does may read wrong.
 //
 // The four words: w = 0..3 at row ROW0 + w, column group w (A[5:2] = ROW0 + w, A[1:0] = w), so
 // each column group and the last row (the farthest from the sense amplifiers) are read; word w

@@ -26,6 +26,9 @@ import tomllib
 import gdstk
 import matplotlib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import snm  # noqa: E402  (benches/snm.py: the butterfly curves' reader)
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -181,14 +184,10 @@ def plot_access(access, doc):
 
 
 def curve(path):
-    points = []
-    for line in read_text(path).splitlines():
-        words = line.split()
-        if words:
-            points.append((float(words[1]), float(words[3])))
-    if len(points) < 20:
-        fail(f"{path}: only {len(points)} points")
-    return points
+    """One half-cell curve of the snm bench, read as its own post script reads it."""
+    if not os.path.isfile(path):
+        fail(f"{path} is missing (run make test first)")
+    return snm.curve(path)
 
 
 def read_butterflies(run):

@@ -607,3 +607,8 @@ its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
   edge, and starts the timed read on the edge on which it sees done: 19.5 periods in place of
   21.5 at a passing search. The CI run of d4c7ca2 (the fault's command mended too): 188.8
   CPU-minutes (user 11,199 s + sys 126 s), 37 min 26 s on 8 cores, faults 3 of 3 caught.
+- A rewrite of rt_trim.sv with the same logic (the busy flag's D taken from the mux's select,
+  s_busy, in place of its own copy of state != S_IDLE) moved the flow's setup slack at the slow
+  corner from +0.130 to -0.045 ns (`signoff sim signoff/sram.toml flow --corner tt`): synthesis
+  and placement changed, 671 cells against 679. Not kept. The slow corner's setup margin is
+  about 0.1 ns and follows such changes; the flow's repair aims only 0.1 ns past zero.
