@@ -8,13 +8,27 @@
 *    C_RBL(code) between VDD - 50 mV and the detector's trip, for codes 0..7 (c_rbl0_ff =
 *    C_RBL(0), dc_ff = (C_RBL(7) - C_RBL(0)) / 7); Cbit on BL15 with column 15 not selected,
 *    C_col = Cbit + C_DL with it selected, both between VDD - 20 mV and VDD - 120 mV. The slow
-*    ramp of RBL (10 uA a code step, about 0.1 mV/ps) crosses the detector almost statically: its
-*    RBL level when RDONE crosses VDD/2 is the trip, and vsw_v = VDD - trip.
-* 2. Split at the replica's trip: from precharge, WL15 and RWL rise together (ideal 50 ps edges,
-*    so t_res = 0 here); the cell in row 15 holds 0 (BL15 falls). The split BLB15 - BL15 (and
-*    DLB - DL) when RBL falls through the trip, for each code; min_step_mv the least increase
-*    between adjacent codes; window0_ps, window7_ps RWL (50 %) to the trip. The detector's own
+*    ramp of RBL (10 uA a code step, 0.25 mV/ps at code 0 on the extracted column) crosses the
+*    detector nearly statically: its RBL level when RDONE crosses VDD/2 is the trip, and vsw_v =
+*    VDD - trip (the detector's delay on that ramp is counted in it). At fs (105 C) the off trim
+*    switches leak a few uA from the held loads into RBL against the 10 uA, so c_rbl0_ff there
+*    reads high (118 fF against 40 fF at the other corners, the extracted column).
+* 2. Split at the replica's trip: from precharge, WL15 and RWL rise together, each through a copy
+*    of the wordline driver (cells/rt_wldrv.spice) started by one ideal edge (ACTN), WL15 loaded
+*    with the other 15 cells of its row (CW15, 15 x 6.4 fF: cword_ff of the extracted column,
+*    run of the supply split) and RWL with a row's wire (CWRWL, as levels/rt_macro.spice); the
+*    cell in row 15 holds 0 (BL15 falls). The split BLB15 - BL15 (and DLB - DL) when RBL falls
+*    through the trip, for each code; min_step_mv the least increase between adjacent codes;
+*    window0_ps, window7_ps RWL (50 %) to the trip; rwl_rise_ps and wl15_rise_ps the two lines'
+*    10-90 % rise times (code 3) and wl15_lag_ps WL15's 50 % after RWL's. The detector's own
 *    delay, trip to RDONE, is printed beside: in the macro the matched wordline path cancels it.
+*    Both drivers are ended by RDONE on their NOR (as the replica wordline's in
+*    levels/rt_rowdec.spice), so RBL's stop (rbl_min_v, rbl_drop_mv below the trip) is the
+*    replica's own bound with RWL's end behind it. ACTN rises at 3.4 ns, PREB falls at 3.6 ns,
+*    and at 5.0 ns (the next edge of a 5 ns cycle whose RWL rises near 1.1 ns) the largest
+*    shortfall below VDD of RBL, BL15, BLB15, DL, DLB over the codes is restore_mv.
+*    rep_pj: the charge drawn through the replica's supply VDDR over the read and restore (0.5 to
+*    5.0 ns) at code 3, times VDD.
 * 3. Cword (DR3): WL14 ramped from 0 V to VDD by its own source with the lines precharged and
 *    floating; the charge the source gives over VDD is one cell's share of a wordline (its two
 *    access gates, their overlap and the wire across the cell's pitch, extracted). A row of the
@@ -22,17 +36,25 @@
 *    architecture's estimate, 64 fF (about 2 fF a gate).
 * Every line starts from .ic (cells, the SA's latch) and the operating point with the
 * precharge on; no latch is left to the operating-point search (DR20).
+.include ../cells/rt_wldrv.spice
 .param vdd=1.8 code=0 mode=0 tw=1n tr=50p
 VDD vdd 0 {vdd}
+* the replica's supply through its own ammeter
+VAMR vdd vddr 0
 * code as three static levels
 VT0 t0 0 {vdd*(code-2*floor(code/2))}
 VT1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 t2 0 {vdd*floor(code/4)}
 * mode 0: capacitances (precharge released at 0.2 ns, no wordline); mode 1: a read of row 15;
 * mode 2: WL14 alone rises (Cword)
-VPREB preb 0 PWL(0 0 0.2n 0 {0.2n+tr} {vdd})
-VWL wl15 0 PWL(0 0 {tw} 0 {tw+tr} {mode==1 ? vdd : 0})
-VRWL rwl 0 PWL(0 0 {tw} 0 {tw+tr} {mode==1 ? vdd : 0})
+VPREB preb 0 PWL(0 0 0.2n 0 {0.2n+tr} {vdd} 3.6n {vdd} {3.6n+tr} {mode==1 ? 0 : vdd})
+* WL15 and RWL: wordline drivers, NOR(RDONE, ACTN); ACTN low from tw to 3.4 ns in mode 1
+VACTN actn 0 PWL(0 {vdd} {tw} {vdd} {tw+tr} {mode==1 ? 0 : vdd} 3.4n {mode==1 ? 0 : vdd}
++ {3.4n+tr} {vdd})
+XW15 rdone actn wl15 vdd 0 rt_wldrv
+XWRWL rdone actn rwl vdd 0 rt_wldrv
+CW15 wl15 0 96f
+CWRWL rwl 0 27f
 * column 15 selected (A[1:0] = 3) in mode 1 and in the C_col run of mode 0 (sel = 1)
 .param sel=1
 VSEL3 sel3 0 {vdd*sel}
@@ -49,7 +71,7 @@ VB14 bl14 0 {vdd}
 * WL14 rises in mode 2 only (Cword)
 VWL14 wl14 0 PWL(0 0 {tw} 0 {tw+tr} {mode==2 ? vdd : 0})
 XDUT bl12 bl12 bl13 bl13 bl14 bl14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 preb sel3 sel0 sel0
-+ sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd 0 rt_col
++ sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd vdd vddr 0 rt_col
 CQ q 0 20f
 * charge-over-swing sources (mode 0 only): on RBL, and on BL15
 .param irbl=0 ibl=0
@@ -68,7 +90,8 @@ IBL xdut.bl15 0 DC 0 PWL(0 0 0.3n 0 0.31n {ibl})
 .ic v(xdut.xsa.ql)=0 v(xdut.xsa.qlb)={vdd}
 .control
 set num_threads=1
-save i(vwl14) v(vdd) v(rwl) v(rdone) v(xdut.xrep.rbl) v(xdut.bl15) v(xdut.blb15) v(xdut.dl) v(xdut.dlb)
+save i(vwl14) i(vamr) v(vdd) v(rwl) v(wl15) v(rdone) v(xdut.xrep.rbl) v(xdut.bl15) v(xdut.blb15)
++ v(xdut.dl) v(xdut.dlb)
 * each transient makes a new plot: numbers that outlive one are kept as variables (set)
 tran 5p 0.25n
 let v0 = v(vdd)[0]
@@ -128,10 +151,17 @@ print cbit_ff cdl_ff ccol_ff
 * 2. a read of row 15 at every code; the split when RDONE crosses VDD/2
 alterparam ibl = 0
 alterparam mode = 1
+let v10 = 0.1 * $v0
+let v90 = 0.9 * $v0
+set v10 = "$&v10"
+set v90 = "$&v90"
+set restore = 0
+set rdrop = 0
+set rmin = $v0
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
-  tran 2p 2.5n
+  tran 2p 5.0n
   meas tran tdn when v(xdut.xrep.rbl)=$vtrip fall=1
   meas tran trw when v(rwl)=$half rise=1
   meas tran tdone when v(rdone)=$half rise=1
@@ -146,7 +176,63 @@ foreach c 0 1 2 3 4 5 6 7
   set split$c = "$&sp"
   set win$c = "$&win"
   echo "code $c: split $&sp mV on BL15, $&dsp mV on DL, window $&win ps, trip to RDONE $&det ps"
+  * RBL's stop and the restore at the next edge
+  meas tran rbmin min v(xdut.xrep.rbl) from=1n to=3.6n
+  let drop = ($vtrip - rbmin) * 1000
+  meas tran e1 find v(xdut.xrep.rbl) at=5.0n
+  meas tran e2 find v(xdut.bl15) at=5.0n
+  meas tran e3 find v(xdut.blb15) at=5.0n
+  meas tran e4 find v(xdut.dl) at=5.0n
+  meas tran e5 find v(xdut.dlb) at=5.0n
+  let s1 = ($v0 - e1) * 1000
+  let s2 = ($v0 - e2) * 1000
+  let s3 = ($v0 - e3) * 1000
+  let s4 = ($v0 - e4) * 1000
+  let s5 = ($v0 - e5) * 1000
+  let shv = vector(5)
+  let shv[0] = s1
+  let shv[1] = s2
+  let shv[2] = s3
+  let shv[3] = s4
+  let shv[4] = s5
+  let shmax = vecmax(shv)
+  echo "code $c: RBL least $&rbmin V, $&drop mV below the trip;"
+  echo "code $c: shortfall at 5 ns RBL $&s1 BL15 $&s2 BLB15 $&s3 DL $&s4 DLB $&s5 mV"
+  if shmax > $restore
+    set restore = "$&shmax"
+  end
+  if drop > $rdrop
+    set rdrop = "$&drop"
+  end
+  if rbmin < $rmin
+    set rmin = "$&rbmin"
+  end
+  if $c = 3
+    * rise times of RWL and WL15 (10-90 %) and WL15's 50 % after RWL's
+    meas tran ra when v(rwl)=$v10 rise=1
+    meas tran rb when v(rwl)=$v90 rise=1
+    meas tran wa when v(wl15)=$v10 rise=1
+    meas tran wb when v(wl15)=$v90 rise=1
+    meas tran w50 when v(wl15)=$half rise=1
+    let rr = (rb - ra) * 1e12
+    let wr = (wb - wa) * 1e12
+    let lag = (w50 - trw) * 1e12
+    set rwlrise = "$&rr"
+    set wlrise = "$&wr"
+    set wllag = "$&lag"
+    meas tran qrep integ i(vamr) from=0.5n to=5.0n
+    let ep = abs(qrep) * $v0 * 1e12
+    set reppj = "$&ep"
+  end
 end
+let rwl_rise_ps = $rwlrise
+let wl15_rise_ps = $wlrise
+let wl15_lag_ps = $wllag
+let rbl_min_v = $rmin
+let rbl_drop_mv = $rdrop
+let restore_mv = $restore
+let rep_pj = $reppj
+print rwl_rise_ps wl15_rise_ps wl15_lag_ps rbl_min_v rbl_drop_mv restore_mv rep_pj
 let split0_mv = $split0
 let split7_mv = $split7
 let window0_ps = $win0

@@ -2,10 +2,14 @@
 * benches/timed_stim.inc: access 1 reads 0000, access 2 writes 1111, access 3 reads 1111 so
 * that all four Q rise. The energy is the supply's charge over access 3's whole CLK period,
 * from its edge (6*per) to the next (7*per), so the precharge restore is counted, times VDD.
-* The breakdown (DR19): rt_macro takes each group of blocks' supply through a 0 V source; the
-* same integral of each gives ctrl_pj (rt_ctrl), row_pj (row decoder and RWL's driver),
-* slices_pj (bits 0..2), array_pj (bit 3's columns 12..14) and col_pj (the read column rt_col:
-* column 15, bit 3's mux, write driver and SA, and the replica).
+* The breakdown by the lines of the architecture's energy budget (DR19, DR23-DR27): rt_macro
+* takes each line's supply through a 0 V source; the same integral of each gives sa_pj (the
+* four amplifiers, their Q drivers and loads' charge, the SAE latch and drive), replica_pj (RBL,
+* its loads, precharge and detector, and the copy of the detector in the wordline's lead),
+* rwl_pj (the replica wordline's enable and driver), dec_pj (wordline enable, predecoders and
+* wordline drivers), cols_pj (the sixteen columns, mux legs and write drivers), clk_pj (clock
+* buffer, flops, start pulse, ACT latch, write timer) and ps_pj (PREB, SEL/SELB, WE). They sum
+* to read_pj, which the bench also prints as lines_pj for the check.
 * The macro starts from the supply ramp (benches/ramp.inc, uic; DR20); the supply is constant
 * long before access 3, so the energy is VDD times the charge. Prints read_pj.
 .param per=5n tr=50p code=3 tmode=1
@@ -33,22 +37,27 @@ VT1 t1 0 PWL(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
 VT2 t2 0 PWL(0 0 {tramp} {vdd*floor(code/4)})
 .control
 set num_threads=1
-save i(vdd) v(q0) v(q1) v(q2) v(q3) i(v.xdut.vam_ctrl) i(v.xdut.vam_row) i(v.xdut.vam_sl)
-+ i(v.xdut.vam_arr) i(v.xdut.vam_col)
+save i(vdd) v(q0) v(q1) v(q2) v(q3) i(v.xdut.vam_sa) i(v.xdut.vam_rep) i(v.xdut.vam_rwl)
++ i(v.xdut.vam_dec) i(v.xdut.vam_cols) i(v.xdut.vam_clk) i(v.xdut.vam_ps)
 tran 20p 40n uic
 meas tran q_read integ i(vdd) from=30n to=35n
 let read_pj = -vsup * q_read * 1e12
 print read_pj
-meas tran q_ctrl integ i(v.xdut.vam_ctrl) from=30n to=35n
-meas tran q_row integ i(v.xdut.vam_row) from=30n to=35n
-meas tran q_sl integ i(v.xdut.vam_sl) from=30n to=35n
-meas tran q_arr integ i(v.xdut.vam_arr) from=30n to=35n
-meas tran q_col integ i(v.xdut.vam_col) from=30n to=35n
-let ctrl_pj = vsup * q_ctrl * 1e12
-let row_pj = vsup * q_row * 1e12
-let slices_pj = vsup * q_sl * 1e12
-let array_pj = vsup * q_arr * 1e12
-let col_pj = vsup * q_col * 1e12
-print ctrl_pj row_pj slices_pj array_pj col_pj
+meas tran q_sa integ i(v.xdut.vam_sa) from=30n to=35n
+meas tran q_rep integ i(v.xdut.vam_rep) from=30n to=35n
+meas tran q_rwl integ i(v.xdut.vam_rwl) from=30n to=35n
+meas tran q_dec integ i(v.xdut.vam_dec) from=30n to=35n
+meas tran q_cols integ i(v.xdut.vam_cols) from=30n to=35n
+meas tran q_clk integ i(v.xdut.vam_clk) from=30n to=35n
+meas tran q_ps integ i(v.xdut.vam_ps) from=30n to=35n
+let sa_pj = vsup * q_sa * 1e12
+let replica_pj = vsup * q_rep * 1e12
+let rwl_pj = vsup * q_rwl * 1e12
+let dec_pj = vsup * q_dec * 1e12
+let cols_pj = vsup * q_cols * 1e12
+let clk_pj = vsup * q_clk * 1e12
+let ps_pj = vsup * q_ps * 1e12
+let lines_pj = sa_pj + replica_pj + rwl_pj + dec_pj + cols_pj + clk_pj + ps_pj
+print sa_pj replica_pj rwl_pj dec_pj cols_pj clk_pj ps_pj lines_pj
 .endc
 .end

@@ -3,8 +3,8 @@
 * from a supply ramp (DR20) with the sixteen words started as pass 1 of the pattern (init_ok, of
 * 64 cells, printed), a read of row 1; then CLK stops low with CEN high for 10 us and every input
 * holds still. The supply current is averaged over the last microsecond of the stop
-* (standby_ua), and each group of rt_macro's ammeters over the same window (ctrl_ua, row_ua,
-* slices_ua, cols_ua, col_ua). The words' read-back after such a stop is the standby bench's (standby.bits_ok,
+* (standby_ua), and each line of rt_macro's ammeters over the same window (sa_ua, replica_ua,
+* rwl_ua, dec_ua, cols_ua, clk_ua, ps_ua). The words' read-back after such a stop is the standby bench's (standby.bits_ok,
 * at every corner, DR1). Code 3.
 .param per=5n code=3 gap=10u
 .param vdd=1.8
@@ -30,8 +30,8 @@
 .options method=trap vntol=1e-5
 .control
 set num_threads=1
-save i(vdd) v(initok) i(v.xdut.vam_ctrl) i(v.xdut.vam_row) i(v.xdut.vam_sl) i(v.xdut.vam_arr)
-+ i(v.xdut.vam_col)
+save i(vdd) v(initok) i(v.xdut.vam_sa) i(v.xdut.vam_rep) i(v.xdut.vam_rwl) i(v.xdut.vam_dec)
++ i(v.xdut.vam_cols) i(v.xdut.vam_clk) i(v.xdut.vam_ps)
 let tstop = tres
 * steps of at most 5 ns: the truncation-error control sets them through the accesses; the stop,
 * where nothing switches, took about 340 a microsecond at ff 105 C (a copy with a 1 us stop)
@@ -40,19 +40,25 @@ let ta = tres - 1.1e-6
 let tb = tres - 0.1e-6
 meas tran ileak avg i(vdd) from=$&ta to=$&tb
 let standby_ua = -ileak * 1e6
-* the groups of rt_macro's ammeters over the same window: control, row decoder and RWL, bits
-* 0..2's slices, bit 3's columns 12..14, the read column (their sum is the supply's current)
-meas tran ictrl avg i(v.xdut.vam_ctrl) from=$&ta to=$&tb
-meas tran irow avg i(v.xdut.vam_row) from=$&ta to=$&tb
-meas tran isl avg i(v.xdut.vam_sl) from=$&ta to=$&tb
-meas tran iarr avg i(v.xdut.vam_arr) from=$&ta to=$&tb
-meas tran icol avg i(v.xdut.vam_col) from=$&ta to=$&tb
-let ctrl_ua = ictrl * 1e6
-let row_ua = irow * 1e6
-let slices_ua = isl * 1e6
-let cols_ua = iarr * 1e6
-let col_ua = icol * 1e6
-print ctrl_ua row_ua slices_ua cols_ua col_ua
+* the lines of rt_macro's ammeters over the same window (their sum is the supply's current):
+* amplifiers and SAE, replica and its copy, RWL's driver, decode and wordline drivers, the
+* sixteen columns with mux and write drivers, clock and flops, PREB and SEL
+let ln = vector(7)
+meas tran i1 avg i(v.xdut.vam_sa) from=$&ta to=$&tb
+meas tran i2 avg i(v.xdut.vam_rep) from=$&ta to=$&tb
+meas tran i3 avg i(v.xdut.vam_rwl) from=$&ta to=$&tb
+meas tran i4 avg i(v.xdut.vam_dec) from=$&ta to=$&tb
+meas tran i5 avg i(v.xdut.vam_cols) from=$&ta to=$&tb
+meas tran i6 avg i(v.xdut.vam_clk) from=$&ta to=$&tb
+meas tran i7 avg i(v.xdut.vam_ps) from=$&ta to=$&tb
+let sa_ua = i1 * 1e6
+let replica_ua = i2 * 1e6
+let rwl_ua = i3 * 1e6
+let dec_ua = i4 * 1e6
+let cols_ua = i5 * 1e6
+let clk_ua = i6 * 1e6
+let ps_ua = i7 * 1e6
+print sa_ua replica_ua rwl_ua dec_ua cols_ua clk_ua ps_ua
 let tinit = 2.9 * per
 meas tran initv find v(initok) at=$&tinit
 let init_ok = floor(initv + 0.5)

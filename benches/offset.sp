@@ -1,17 +1,28 @@
 * offset: input offset of rt_sa, one mismatch draw a run (signoff gives each sample its seed).
-* rt_sa alone, DL/DLB held by ideal sources at a common mode of VDD-0.1 V with a differential
-* vd = DL-DLB, its own precharge off (PREB high), 20 fF on Q. One decision is a short
-* transient: SAE low for 1 ns (StrongARM reset), then up with a 50 ps edge; Q and the two
-* StrongARM outputs are read 3 ns later. A binary search on vd (alterparam, reset) between
-* -60.1 and +59.9 mV, after both ends are checked to decide 0 and 1, narrows the flip point to
-* 120 mV / 2^10 = 0.12 mV; offset_mv is its midpoint: the DL-DLB at which Q turns to 1.
+* rt_sa alone, deciding as in the macro on held, isolated data lines: DL/DLB are set by ideal
+* sources at a common mode of VDD-0.1 V with a differential vd = DL-DLB, through ideal switches
+* that open at SAE's 50 % (the control block cuts SEL there), each line then carrying 12 fF
+* besides the amplifier (the data line's wire, mux junctions and write driver), so that the
+* StrongARM's kick back into its own inputs is part of the decision; its own precharge off
+* (PREB high), 20 fF on Q. One decision is a short transient: SAE low for 1 ns (StrongARM
+* reset), then up with a 50 ps edge; Q and the two StrongARM outputs are read 3 ns later. A
+* binary search on vd (alterparam, reset) between -60.1 and +59.9 mV, after both ends are
+* checked to decide 0 and 1, narrows the flip point to 120 mV / 2^10 = 0.12 mV; offset_mv is its
+* midpoint: the DL-DLB at which Q turns to 1.
 * A decision that is not full (StrongARM outputs less than 0.8 VDD apart, or Q not within 10 %
 * of a rail) or a bracket that does not hold prints no offset_mv, so the row fails.
 .include ../cells/rt_sa.spice
 .param vd=0
 VDD vdd 0 {vdd}
-VDL dl 0 {vdd-0.1+vd/2}
-VDLB dlb 0 {vdd-0.1-vd/2}
+VDL dls 0 {vdd-0.1+vd/2}
+VDLB dlbs 0 {vdd-0.1-vd/2}
+* the mux legs' cut: closed until SAE's 50 % (1.025 ns), open 10 ps later
+VSEL sel 0 PWL(0 1 1.02n 1 1.03n 0)
+.model swsel sw vt=0.5 vh=0.1 ron=100 roff=1e12
+SDL dls dl sel 0 swsel
+SDLB dlbs dlb sel 0 swsel
+CDL dl 0 12f
+CDLB dlb 0 12f
 VPREB preb 0 {vdd}
 VSAE sae 0 PWL(0 0 1n 0 1.05n {vdd})
 CQ q 0 20f

@@ -1,8 +1,8 @@
 * rowdec: timing and select of the row decoder rt_rowdec (levels/rt_rowdec.spice), the project's
 * own design check (no locked row).
 * Every WL and RWL carries 16 rt_cell (their bitlines held at VDD by sources, storage free).
-* Row 15 (A5..A2 = 1111): ACTW pulses high for 1.5 ns (100 ps edges) from 1.0 ns and RWLB pulses
-* low with it; the address then moves to row 0 at 3.5 ns (ACTW low) and a second pulse at 5.0 ns
+* Row 15 (A5..A2 = 1111): ACTW pulses high for 1.5 ns (100 ps edges) from 1.0 ns and RWLB (RWL's
+* enable ACTN) pulses low with it; the address then moves to row 0 at 3.5 ns (ACTW low) and a second pulse at 5.0 ns
 * reads row 0. Figures: wl_rise_ns (ACTW 50 % to WL15 50 % rising; budget 0.6 ns at ss,
 * architecture step 3), wl_fall_ns, rwl_rise_ns (RWLB 50 % to RWL 50 %), wl_rwl_skew_ps (WL15
 * minus RWL at 50 %), wl_top_v and wl_low_v (WL15's levels), other_wl_max_v (every unselected
@@ -55,8 +55,9 @@ VA2 a2 0 dc {vdd} pwl(0 {vdd} 3.5n {vdd} 3.6n 0)
 VACTW actw 0 pwl(0 0 1.0n 0 1.1n {vdd} 2.5n {vdd} 2.6n 0 5.0n 0 5.1n {vdd} 6.5n {vdd} 6.6n 0)
 VRWLB rwlb 0 pwl(0 {vdd} 1.0n {vdd} 1.1n 0 2.5n 0 2.6n {vdd} 5.0n {vdd} 5.1n 0 6.5n 0 6.6n {vdd})
 
-XDUT a5 a4 a3 a2 actw rwlb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
-+ wl15 rwl vddr 0 rt_rowdec
+* RWL = NOR(RDONE, ACTN): ACTN is the pulse rwlb, RDONE held low (no replica here)
+XDUT a5 a4 a3 a2 actw rwlb 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14
++ wl15 rwl vddr vddr 0 rt_rowdec
 XR0 wl0 bl blb vdd 0 row16
 XR1 wl1 bl blb vdd 0 row16
 XR2 wl2 bl blb vdd 0 row16

@@ -24,6 +24,12 @@
 * after a write)|. ab_mv: the largest |split of A - split of B| at one code (BLB15 against BL15
 * falling), printed for the column's symmetry.
 * DR6: sae_high_ns, the least time SAE stays high in a read.
+* DR28, the access steps at 50 % (architecture, access sequence and budgets): clk_rwl_ns and
+* clk_wl_ns (CLK to RWL and to the far wordline, the largest over the codes), rwl_trip3_ns (RWL to
+* RBL's trip at code 3), trip_sae_ns and sae_q_ns (the trip to SAE, the largest over the codes,
+* and SAE to Q3, the largest over codes 1..7), access3_ns (CLK to Q3 at code 3: the row access_budget).
+* DR27: blb15_min3_v and blb15_min_v, BLB15's least level in a read of A at code 3 and at any
+* code (its swing). DR8: pre_after_wl_ns, the least time from WL15's fall to PREB's in those reads.
 * DR22: wl_write_ns, how long WL15 stays high (50 %) in write 20; flip_ps, the flip time of a
 * lone rt_cell written by ideal lines on its own supply (WL 50 % to Q = QB), and write_ratio.
 .param per=5n tr=50p
@@ -84,6 +90,7 @@ set num_threads=1
 let half = vsup / 2
 save v(xdet.rbl) v(xdet.rd1) v(clk) v(xdut.sae) v(xdut.rwl) v(xdut.wl15) v(xdut.xcol.xrep_rbl)
 + v(xdut.xcol.bl15) v(xdut.xcol.blb15) v(xdut.xcol.dl) v(xdut.xcol.dlb) v(xfl.q) v(xfl.qb) v(fwl)
++ v(q3) v(xdut.preb)
 let tstop = 26.5 * per
 tran 20p $&tstop uic
 let half = vsup / 2
@@ -103,6 +110,13 @@ let sp = vector(17)
 let tres = vector(8)
 let saeh = vector(17)
 let short = vector(85)
+let t_rwl = vector(8)
+let t_wl = vector(8)
+let t_trip = vector(8)
+let t_sae = vector(8)
+let t_q = vector(8)
+let swing = vector(8)
+let prewl = vector(8)
 let n = 0
 while n < 17
   let j = jr[n]
@@ -140,13 +154,26 @@ while n < 17
     meas tran ttr when v(xdut.xcol.xrep_rbl)=$&vtrip fall=1 td=$&te
     meas tran twl when v(xdut.wl15)=$&half rise=1 td=$&te
     let tres[k] = ((ts - twl) - (ttr - trw)) * 1e12
+    let tn = te + per
+    meas tran tq when v(q3)=$&half cross=1 td=$&ts
+    meas tran bmin min v(xdut.xcol.blb15) from=$&te to=$&tn
+    let t_rwl[k] = (trw - te) * 1e9
+    let t_wl[k] = (twl - te) * 1e9
+    let t_trip[k] = (ttr - trw) * 1e9
+    let t_sae[k] = (ts - ttr) * 1e9
+    let t_q[k] = (tq - ts) * 1e9
+    let swing[k] = bmin
+    meas tran twf when v(xdut.wl15)=$&half fall=1 td=$&te
+    meas tran tpf when v(xdut.preb)=$&half fall=1 td=$&te
+    let prewl[k] = (tpf - twf) * 1e9
     let a1 = (trw - te) * 1e9
     let a2 = (twl - te) * 1e9
     let a3 = (ttr - te) * 1e9
     let a4 = (ts - te) * 1e9
     let spn = sp[n]
     let tr1 = tres[k]
-    echo "code $&k: CLK to RWL $&a1 ns, far WL $&a2 ns, RBL trip $&a3 ns, SAE $&a4 ns; split $&spn mV, t_res $&tr1 ps"
+    let a5 = (tq - te) * 1e9
+    echo "code $&k: CLK to RWL $&a1 ns, far WL $&a2 ns, RBL trip $&a3 ns, SAE $&a4 ns, Q $&a5 ns; split $&spn mV, t_res $&tr1 ps; BLB15's least $&bmin V"
   end
   let n = n + 1
 end
@@ -182,6 +209,29 @@ let rbl_min_v = rmin
 let dr18_mv = abs(sp[6] - sp[16])
 let sae_high_ns = vecmin(saeh)
 print shortfall_mv rbl_min_v dr18_mv sae_high_ns
+* the access steps (architecture, access sequence and budgets; DR28): CLK to RWL and to the far
+* wordline, the largest over the codes; RWL to RBL's trip at code 3; the trip to SAE and SAE to
+* Q, the largest over the codes; the access (CLK to Q) at code 3; BLB15's least level in a read
+* at code 3 and over all codes (its swing, DR27); PREB's fall after WL15's in every read, the
+* least (DR8)
+let clk_rwl_ns = vecmax(t_rwl)
+let clk_wl_ns = vecmax(t_wl)
+let rwl_trip3_ns = t_trip[3]
+let trip_sae_ns = vecmax(t_sae)
+* SAE to Q over codes 1..7: code 0's read is the run's first, whose Q may already hold its value
+let tq7 = vector(7)
+let i = 0
+while i < 7
+  let tq7[i] = t_q[i+1]
+  let i = i + 1
+end
+let sae_q_ns = vecmax(tq7)
+let access3_ns = t_rwl[3] + t_trip[3] + t_sae[3] + t_q[3]
+let blb15_min3_v = swing[3]
+let blb15_min_v = vecmin(swing)
+let pre_after_wl_ns = vecmin(prewl)
+print clk_rwl_ns clk_wl_ns rwl_trip3_ns trip_sae_ns sae_q_ns access3_ns
+print blb15_min3_v blb15_min_v pre_after_wl_ns
 * write 20 writes A (WL15) at edge 23
 let tw = 23 * per
 meas tran wr when v(xdut.wl15)=$&half rise=1 td=$&tw

@@ -1,46 +1,45 @@
 * rt_ctrl: the macro's control block, built from sky130_fd_sc_hd cells (their transistor
-* netlists from the kit). Ports:
-*   in : CLK CEN WEN A5..A0 D3..D0 RDONE (replica detector) RWLF (far end of RWL)
+* netlists from the kit) and a few own devices. Ports:
+*   in : CLK CEN WEN A5..A0 D3..D0 RDONE (the replica's detector: rises at RBL's trip)
 *   out: RA5..RA2 (row address to the predecoders), DQ3..DQ0 (write data), ACTW (wordline
-*        enable), ACTWR (replica wordline enable), PREB (precharge off when high),
-*        SEL3..SEL0 / SELB3..SELB0 (column select, true and complement), WE (write enable),
-*        SAE (sense enable)
-* Sequence (architecture, access sequence):
-* - CLK is buffered into 12 flops (WEN, A5..A0, D3..D0, and the toggle flop below).
-* - A toggle flop clocked with the input flops changes state at an edge with CEN low (its D is
-*   XNOR(TQ, CEN)); the XNOR of TQ and TQ six delay cells later is then low for a pulse, TXN,
-*   that starts at the flops' clock-to-Q (DR10, DR15: the address is settled) and tracks them
-*   over the corners. TXN sets the ACT latch directly. (The first version toggled at every edge
-*   and gated a NOR latch's set with a CEN flop: two stages more. With four delay cells the pulse
-*   was too short for the NAND latch to hold itself in a run with a looser tolerance; six hold it.)
-* - PREB = ACT or RWLF, as NAND(not ACT, not RWLF) into the precharge gates: precharge turns off
-*   with ACT, and turns back on only after the far end of RWL has fallen (DR8). SEL, SELB and WE
-*   are gated by PREB, so they follow the same edges.
-* - ACTWN = NAND(ACT, SAEN): the wordlines rise with ACT and end when the SAE latch is set. ACTWR
-*   (to the replica wordline's copy of the gated predecoder, in rt_rowdec) is its inverse; ACTW
-*   (to the gated predecoder) waits in addition for a copy of the detector and SAE path driven
-*   by ACTWN's fall: RWL leads the far WL by that path's delay, which cancels it, so that
-*   t_res = (far WL to SAE) - (RWL to RBL's trip) stays small (DR4, DR16). Both fall with
-*   ACTWN, so RWL's far end still marks the end of the wordline (DR8).
-* - Read: RDONE and ACT and read set the SAE latch; SAE ends ACT. SAE is held until precharge
-*   turns back on (PREB low resets the latch): after the wordline has fallen, long after the
-*   StrongARM has decided (DR6), and early enough that its reset kick on DL is taken by the DL
-*   precharge before the next access (DR18). Write: a write timer (RWL's far end through two
-*   long-channel inverters, so it counts from the wordline's own rise) ends ACT; RDONE is
-*   ignored and SAE stays low, so Q holds (DR7, DR22).
-* Stage count from CLK to RWL: clkbuf, flop, XNOR, NAND latch, NAND, inverter, predecoder, three
-* driver stages. The version before had a CEN flop's NOR, a NOR latch and its buffer, and waited
-* for PREB in ACTW's NAND3 (0.35 ns at tt): CLK to RWL 1.76 ns at tt and about 2.75 ns at ss, so
-* the access at 1.62 V overran the 5 ns cycle; this one 1.00 ns at tt (steps at tt) and 1.58 ns
-* at ss before the clkbuf_8 (steps at ss), the lead's runs (doc/failures.md).
-* Short delays are dlymetal6s2s_1 cells (dlygate4sd3 and clkdlybuf4s50 carry hvt PMOS of L=0.5,
-* a bin that fails BSIM4's check at ss, doc/failures.md); the write timer's long delay is own
-* long-channel inverters, since the kit's delay cells are 50-80 ps each at tt.
-.subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RWLF RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0 ACTW ACTWR PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VSS
-* clock buffer into the 12 flops and the clock gate (about 30 fF of clock pins and wire); a
-* clkbuf_8, and the pulse's xnor2_2 and SSETB's nand3_2 below, took 26 ps off the access at ss
-* (trim at ss, the lead's runs: 4.007 -> 3.981 ns)
-XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_8
+*        enable), ACTN (the replica wordline's enable, active low), PREB (precharge off when
+*        high), SEL3..SEL0 / SELB3..SELB0 (column select, true and complement), WE (write
+*        enable), SAE (sense enable)
+*   supplies, one a line of the architecture's energy budget (the energy bench's ammeters):
+*        VDD flops, clock, pulse and latches; VDDS the SAE latch and its drive; VDDR the copy of
+*        the detector and SAE path; VDDW the wordline enable; VDDL the replica wordline's
+*        enable; VDDP PREB, SEL, SELB and WE. VSS.
+* Sequence (architecture, access sequence and budgets; DR23-DR28):
+* - Start (step 1): CEN is caught by a latch open while CLK is low (an integrated clock gate's
+*   latch), and a pulse TXN = NAND3(CLKB, ENL, CLKDN), low from CLK's rise for five own
+*   inverters, sets the ACT latch: two gates after the clock buffer, not behind a flop's
+*   clock-to-Q (DR28; doc/failures.md).
+* - The address flops then settle after ACT (clock-to-Q); the wordline enable ACTW waits for
+*   them behind the copy of the detector path (below), and WE rises with ACTW, not with PREB,
+*   so neither a wrong row opens nor a wrong column is written while the address settles (DR15).
+* - RWL (rt_rowdec) = NOR(RDONE, ACTN) through a wordline driver's stages: it rises with ACT
+*   and ends at RBL's trip (DR26), so RBL stops just below the trip.
+* - PREB = ACT or ACTWD (ACTW delayed by four inverters, longer than the gated predecoder
+*   and the wordline driver take to end the far wordline): precharge off with ACT, back on
+*   after the far wordline has fallen (DR8). SEL and SELB follow PREB, WE follows ACTW or
+*   ACTWD: on with the wordline enable (the address has settled), off with the precharge.
+* - ACTW = AND3(CSD, SSETB, ACT): CSD is the end of the copy of the detector, in the wordline's
+*   lead, so that t_res = (far WL to SAE) - (RWL to RBL's trip) stays small (DR4, DR25); SSETB
+*   ends the wordlines at the SAE set (DR27); ACT ends them in a write.
+* - Read: RDONE and ACT and read set the SAE latch (SSETB low). SAE is the latch's own nand2_8
+*   (one gate after SSETB, DR28) and is held until precharge turns back on (DR6). SAE's rise
+*   takes SEL down and SELB up: DL/DLB are cut off from the bitlines when the amplifier
+*   fires, so it decides on its held, isolated inputs (DR23). SAE ends ACT.
+* - Write: a write timer (ACTW through two long-channel inverters, so it counts from the
+*   wordline's own enable) ends ACT; SSETB stays high and SAE low, so Q holds (DR7, DR22).
+* Delays are own inverters, some long-channel (the kit's dlygate4sd3 and clkdlybuf4s50 carry hvt
+* PMOS of L=0.5, a bin that fails BSIM4's check at ss; its dlymetal6s2s cells cost more energy,
+* doc/failures.md).
+.subckt rt_ctrl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 RDONE RA5 RA4 RA3 RA2 DQ3 DQ2 DQ1 DQ0
++ ACTW ACTN PREB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 WE SAE VDD VDDS VDDR VDDW VDDL VDDP VSS
+* clock buffer into the 7 flops, the clock gate, the CEN latch, the pulse gate and its delay
+* (about 25 fF with wire): clkbuf_4
+XCKB CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_4
 * input flops
 XFWEN CLKB WEN VSS VSS VDD VDD WENQ sky130_fd_sc_hd__dfxtp_1
 XFA5 CLKB A5 VSS VSS VDD VDD RA5 sky130_fd_sc_hd__dfxtp_1
@@ -49,133 +48,128 @@ XFA3 CLKB A3 VSS VSS VDD VDD RA3 sky130_fd_sc_hd__dfxtp_1
 XFA2 CLKB A2 VSS VSS VDD VDD RA2 sky130_fd_sc_hd__dfxtp_1
 XFA1 CLKB A1 VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
 XFA0 CLKB A0 VSS VSS VDD VDD AQ0 sky130_fd_sc_hd__dfxtp_1
-* the four D flops are clocked only at a write's edge (read energy, DR19: in a read they only
-* burned clock power): an integrated clock gate latches WRQ = not WEN and not CEN while CLK is
-* low; DQ is needed only when WE rises, more than a nanosecond after the edge
+* the four D flops are clocked only at a write's edge (read energy, DR19): an integrated clock
+* gate latches WRQ = not WEN and not CEN while CLK is low; DQ is needed only when WE rises
 XWRQ WEN CEN VSS VSS VDD VDD WRQ sky130_fd_sc_hd__nor2_1
 XCKG CLKB WRQ VSS VSS VDD VDD GCLKD sky130_fd_sc_hd__dlclkp_1
 XFD3 GCLKD D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
 XFD2 GCLKD D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
 XFD1 GCLKD D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
 XFD0 GCLKD D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
-* TXN: the toggle flop, of the same kind as the input flops, changes state at their clock-to-Q
-* when CEN was low at the edge; the XNOR of its output and the same output six delay cells later
-* is low for a pulse (about 0.6 ns at tt) that starts when the flops have settled (DR10, DR15)
-XTF CLKB TD VSS VSS VDD VDD TQ sky130_fd_sc_hd__dfxtp_1
-XTFD TQ CEN VSS VSS VDD VDD TD sky130_fd_sc_hd__xnor2_1
-XTD1 TQ VSS VSS VDD VDD TQD1 sky130_fd_sc_hd__dlymetal6s2s_1
-XTD2 TQD1 VSS VSS VDD VDD TQD2 sky130_fd_sc_hd__dlymetal6s2s_1
-XTD3 TQD2 VSS VSS VDD VDD TQD3 sky130_fd_sc_hd__dlymetal6s2s_1
-XTD4 TQD3 VSS VSS VDD VDD TQD4 sky130_fd_sc_hd__dlymetal6s2s_1
-XTD5 TQD4 VSS VSS VDD VDD TQD5 sky130_fd_sc_hd__dlymetal6s2s_1
-XTD6 TQD5 VSS VSS VDD VDD TQD6 sky130_fd_sc_hd__dlymetal6s2s_1
-XTX TQ TQD6 VSS VSS VDD VDD TXN sky130_fd_sc_hd__xnor2_2
-* ACT latch (NAND pair): set by TXN low, reset by ENDN low. ACT's nand2_4 drives ACTWN's
-* nand2_4, the precharge inverter, the SAE set nand3 and the latch's own nand2_2 (about 25 fF)
+* start: ENL = not CEN, caught while CLK is low (held while it is high, like the flops' D);
+* TXN = NAND3(CLKB, ENL, CLKDN) is low from CLKB's rise until CLKDN, CLKB through five own
+* inverters (two of them long-channel, L=0.5), falls: about 0.4 ns at tt and 0.3 ns at ff (doc/failures.md), long enough for the ACT latch to hold itself, short
+* against the quickest access's end. Both clock edges run through it; own inverters take about
+* a fifth of the energy of the kit's delay cells (doc/failures.md).
+XENI CEN VSS VSS VDD VDD CENN sky130_fd_sc_hd__inv_1
+XENL CENN CLKB VSS VSS VDD VDD ENL sky130_fd_sc_hd__dlxtn_1
+XPD1N CKD1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD1P CKD1 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPD2N CKD2 CKD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD2P CKD2 CKD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPD3N CKD3 CKD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD3P CKD3 CKD2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPD4N CKD4 CKD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD4P CKD4 CKD3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPD5N CLKDN CKD4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPD5P CLKDN CKD4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTXN CLKB ENL CLKDN VSS VSS VDD VDD TXN sky130_fd_sc_hd__nand3_2
+* ACT latch (NAND pair): set by TXN low, reset by ENDN low. ACT drives the ACTW and3, the
+* three enable inverters, the SAE set nand3, the copy's inverter and its own latch (about 20 fF)
 XACT1 TXN ACTB VSS VSS VDD VDD ACT sky130_fd_sc_hd__nand2_4
 XACT2 ACT ENDN VSS VSS VDD VDD ACTB sky130_fd_sc_hd__nand2_2
-* power-up: a supply ramp left this latch set (RWL at 74 % of VDD at tt, power_up bench); a small
-* MOS capacitor holds ACT to VSS and one holds ACTB to VDD while the supply rises, so it comes
-* up reset (about 6 fF each: small against the set pulse's drive)
+* power-up (DR20): a small MOS capacitor holds ACT to VSS and one holds ACTB to VDD while the
+* supply rises, so the latch comes up reset (about 6 fF each: small against the set pulse)
 XACTC1 VSS ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
 XACTC2 VDD ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* precharge off from ACT until RWL's far end has fallen (DR8): PREB = NAND(not ACT, not RWLF).
-* nand2_8 drives the 16 columns' precharge, the SA precharges and the replica's (RBL and the
-* trim loads' 24 um): about 0.2 pF. Its fall, which starts the restore, runs through its NMOS
-* stack: the or2_2 and buf_8 before it took 0.76 ns from RWL's fall to PREB's at ss, this 0.38 ns
-XPRA ACT VSS VSS VDD VDD ACTN sky130_fd_sc_hd__inv_2
-XPRR RWLF VSS VSS VDD VDD RWLFB sky130_fd_sc_hd__inv_2
-XPRB ACTN RWLFB VSS VSS VDD VDD PREB sky130_fd_sc_hd__nand2_8
-XPRN PREB VSS VSS VDD VDD PREBN sky130_fd_sc_hd__inv_1
-* wordline enables. ACTWN = NAND(ACT, SAEN): the wordline and RWL end as soon as the SAE latch
-* is set, about 0.3 ns before ACT's own fall would end them, so the bitlines of all sixteen
-* columns stop falling at the decision (read energy, DR19) and the restore starts from a smaller
-* swing (DR17). ACTWR (inv_4) drives the replica wordline's predecoder copy, ACTW (and2_4) the
-* gated predecoder (about 28 fF each, benches/rowdec.sp). ACTW's rise waits for CSD, the end of
-* the copy of the detector and SAE path below; its fall follows ACTWR's at once.
-XACW1 ACT SAEN VSS VSS VDD VDD ACTWN sky130_fd_sc_hd__nand2_4
-XAG2 ACTWR CSD VSS VSS VDD VDD ACTW sky130_fd_sc_hd__and2_4
-XAR2 ACTWN VSS VSS VDD VDD ACTWR sky130_fd_sc_hd__inv_4
-* the copy of the detector and SAE path, driven by ACTWN's fall as the detector is by RBL's:
-* detector stages 1-3 as in rt_replica (with its stage 4 as load), the nand3_2 (XSS's copy) and
-* the SAE latch's nand2_2 (XSA1's, loaded by a nand2_2 as XSA1 is by XSA2), then an inverter and
-* a nand2 into a stand-in capacitor, two stages for the buf_12 into the four SAs' SAE inputs. CSD
-* then lets ACTW's and2_4 rise. CSD = NAND(not CS2, WENQ) is high at once in a write, so ACTW
-* rises with ACTWR: the write has no detector to cancel, and the copy's 0.6 ns at tt (1.0 ns at
-* ss) came off the write's wordline, 2.68 flip times at tt (steps at tt, the lead's run); with
-* the bypass 4.32. WENQ enters at the last gate, through its NMOS: after a write, CSD must fall
-* before ACTWR rises. A first version, an or2_2 of CS2 and not WENQ, fell through the or2's
-* series PMOS and was late at sf: ACTW rose with ACTWR in the read after a write and WL15 with
-* RWL, t_res +619 ps at code 0 (steps at sf, CI run of dc90831).
-XCD1P CD1 ACTWN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XCD1N CD1 ACTWN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the detector's first stage is slower on RBL's ramp than on ACTWN's sharp edge: this load on
-* the copy's first stage (an nfet gate, about 60 fF) makes up the difference at the high codes.
-* With 4.4 um and the copy's old end (a nand2_4 into 25 fF) t_res was +230..+305 ps at tt on
-* the drawn column (CI run of 989f8ce); 7.6 um with the two stages and 20 fF after CS2: largest
-* |t_res| 66 ps at tt (code 0, negative), 191 ps at ss, where the detector's first stage trips
-* near the NMOS threshold (steps, CI run of 2a120c7)
-XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.6 l=1.0 ad=2.2 as=2.2 pd=15.8 ps=15.8
-XCD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* RWL's enable: ACTN into the replica wordline's NOR (rt_rowdec), its PB input (about 6 fF)
+XRWA ACT VSS VSS VDDL VDDL ACTN sky130_fd_sc_hd__inv_2
+* the copy of the detector in the wordline's lead (DR4, DR25): ACT through an inverter falls as
+* RBL does, then the detector's three stages as in rt_replica (an lvt pfet 2.0/0.35 against an
+* nfet 0.84/0.5, then 0.42/0.42 and 1.68/0.84), CSD loaded as RDONE is (the SAE set NAND3's
+* input and RWL's NOR input, about 7 fF with the and3's input); CSD rises with the copy's RDONE
+XCPI ACT VSS VSS VDDR VDDR CPN sky130_fd_sc_hd__inv_2
+XCD1P CD1 CPN VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCD1N CD1 CPN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the detector's first stage rises slowly on RBL's ramp, the copy's on CPN's sharp edge: this
+* gate load on CD1 (nfet W=2 L=1, about 17 fF) slows the copy so that the wordline rises later
+* against RWL, t_res centred over the codes (steps on the extraction at tt: without it t_res ran
+* from +32 ps at code 0 to +107 at code 7, and split(0) was 170 mV)
+XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCD2P CD2 CD1 VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCD3P CD3 CD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XCD3N CD3 CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCD4P CD4 CD3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-XCD4N CD4 CD3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS1 CD3 VDD VDD VSS VSS VDD VDD CS1 sky130_fd_sc_hd__nand3_2
-XCS2 CS1 VDD VSS VSS VDD VDD CS2 sky130_fd_sc_hd__nand2_2
-XCS3 VDD CS2 VSS VSS VDD VDD CS3 sky130_fd_sc_hd__nand2_2
-XCSN CS2 VSS VSS VDD VDD CS2N sky130_fd_sc_hd__inv_2
-XCSB CS2N WENQ VSS VSS VDD VDD CSD sky130_fd_sc_hd__nand2_2
-CCSD CSD VSS 20f
-* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low; RDONE on
-* the nand3's pin A, as the copy's), reset while PREB is low (precharge on, DR6, DR18). A small
-* nand2_2 pair and a buf_12 into SAE: the four SAs' reset PMOS, SAED inverters and weak tails
-* and the wire (about 0.1 pF). SSETB to SAE takes 0.43 ns at ss (the lead's timing deck), as the
-* first version's nand2_4 latch driving SAE itself did (0.45 ns); the pair's own nodes are light,
-* so its set does not wait for SAE's load.
-XSS RDONE ACT WENQ VSS VSS VDD VDD SSETB sky130_fd_sc_hd__nand3_2
-XSA1 SSETB SAEN VSS VSS VDD VDD SAEX sky130_fd_sc_hd__nand2_2
-XSA2 PREB SAEX VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand2_2
-XSAB SAEX VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_12
+XCD3P CSD CD2 VDDR VDDR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XCD3N CSD CD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* RWL's NOR input on RDONE (rt_wldrv's PA pins, hvt pfet 3.0 and nfet 0.8): its copy on CSD
+XCDLP CDL CSD VDDR VDDR sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCDLN CDL CSD VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* the wordline enable: ACTW = CSD and SSETB and ACT (and3_2 into the gated predecoder's four
+* enable gates and its wire, about 30 fF)
+XAW CSD SSETB ACT VSS VSS VDDW VDDW ACTW sky130_fd_sc_hd__and3_2
+* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset
+* while PREB is low (precharge on, DR6, DR18). SAE is the set nand2_8 itself, into the four
+* amplifiers' SAE inputs (about 20 fF each as drawn, rt_sa's own wire included) and the wire and the END NOR; SAEN (nand2_2) into the four SELB NAND3s
+XSS RDONE ACT WENQ VSS VSS VDDS VDDS SSETB sky130_fd_sc_hd__nand3_2
+XSA1 SSETB SAEN VSS VSS VDDS VDDS SAE sky130_fd_sc_hd__nand2_8
+XSA2 PREB SAE VSS VSS VDDS VDDS SAEN sky130_fd_sc_hd__nand2_2
 * power-up: the same skew as the ACT latch, so SAE comes up low
-XSAC1 VSS SAEX VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XSAC2 VDD SAEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* write timer (DR7, DR22): RWL's far end (it rises with the far WL) through two long-channel
-* inverters, in a write only. Each stage is an nfet W=0.42 L=1.0 / pfet W=0.84 L=1.0 inverter
-* loading the next one's gate (about 9 fF), about 0.45 ns a stage at tt (benches/ctrl.sp);
-* counted from the wordline's own rise, the wordline stays high for the timer plus the end of
-* the access, at least three flip times of the cell at every corner (benches/steps.sp prints
-* both). The first cut's two stages from ACT held it 1.8-2.1 flip times (DR22); three stages
-* from RWL's far end held it 2.14 ns at tt, 6.6 flip times, and left the bitlines 0.9 V short at
-* the next edge (benches/steps.sp).
-XWN1 ACTD1 RWLF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XWP1 ACTD1 RWLF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSAC1 VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XSAC2 VDDS SAEN VDDS VDDS sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* write timer (DR7, DR22): ACTWW = ACTW in a write (and2b: not WENQ and ACTW), so that it does
+* not switch in a read, through two long-channel inverters. Each stage is an nfet W=0.42 L=1.0 /
+* pfet W=0.84 L=1.0 inverter loading the next one's gate (about 9 fF), about 0.45 ns a stage at
+* tt; the wordline stays high for the timer plus the end of the access, at least three flip
+* times of the cell at every corner (benches/steps.sp prints both)
+XWWE WENQ ACTW VSS VSS VDD VDD ACTWW sky130_fd_sc_hd__and2b_1
+XWN1 ACTD1 ACTWW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWP1 ACTD1 ACTWW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XWN2 ACTD2 ACTD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWP2 ACTD2 ACTD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* WT = not WENQ and ACTD2 and RWLF: RWL's far end has been high for the timer, in a write. RWLF
-* in the gate ends WT as soon as RWL falls: ACTD2 alone stayed high about 2.5 ns after RWL fell
-* at ss and held END over the next write's set pulse, which was lost (pattern at ss)
-XWTN WENQ ACTD2 RWLF VSS VSS VDD VDD WT sky130_fd_sc_hd__and3b_1
+* WT = ACTD2 and ACTWW: the wordline has been enabled for the timer, in a write; ACTWW in the
+* gate ends WT as soon as the enable falls
+XWTN ACTD2 ACTWW VSS VSS VDD VDD WT sky130_fd_sc_hd__and2_1
 * END = SAE or WT
 XEND SAE WT VSS VSS VDD VDD ENDN sky130_fd_sc_hd__nor2_1
-* write enable: a write access, within PREB's window (DR8)
-XWE WENQ PREBN VSS VSS VDD VDD WEI sky130_fd_sc_hd__nor2_1
-XWEB WEI VSS VSS VDD VDD WE sky130_fd_sc_hd__buf_2
-* column select from A1 A0, within PREB's window
-XA1N AQ1 VSS VSS VDD VDD AQ1N sky130_fd_sc_hd__inv_1
-XA0N AQ0 VSS VSS VDD VDD AQ0N sky130_fd_sc_hd__inv_1
-XS0 AQ1 AQ0 PREBN VSS VSS VDD VDD SELI0 sky130_fd_sc_hd__nor3_1
-XS1 AQ1 AQ0N PREBN VSS VSS VDD VDD SELI1 sky130_fd_sc_hd__nor3_1
-XS2 AQ1N AQ0 PREBN VSS VSS VDD VDD SELI2 sky130_fd_sc_hd__nor3_1
-XS3 AQ1N AQ0N PREBN VSS VSS VDD VDD SELI3 sky130_fd_sc_hd__nor3_1
-* SEL drives 8 NMOS legs (4 bits, both lines), SELB 8 PMOS legs: about 15 fF each with wire
-XSB0 SELI0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__buf_2
-XSB1 SELI1 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_2
-XSB2 SELI2 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_2
-XSB3 SELI3 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__buf_2
-XSN0 SELI0 VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__inv_2
-XSN1 SELI1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__inv_2
-XSN2 SELI2 VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__inv_2
-XSN3 SELI3 VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__inv_2
+* ACTWD: ACTW delayed by four own inverters (two long-channel, as in the start pulse), longer
+* than the gated predecoder and the wordline driver take to end the far wordline (DR8; steps
+* prints the margin, pre_after_wl_ns: 0.16 ns at ff, 0.33 at ss on the extracted column).
+XWD1N AWD1 ACTW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWD1P AWD1 ACTW VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWD2N AWD2 AWD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWD2P AWD2 AWD1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWD3N AWD3 AWD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWD3P AWD3 AWD2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWD4N ACTWD AWD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XWD4P ACTWD AWD3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* precharge off from ACT until ACTWD falls: PREB = NAND(not ACT, not ACTWD). nand2_8 drives
+* the 16 columns' precharge, the amplifiers' and the replica's
+XPRA ACT VSS VSS VDDP VDDP ACTNP sky130_fd_sc_hd__inv_4
+XPRR ACTWD VSS VSS VDDP VDDP ACTWDN sky130_fd_sc_hd__inv_1
+XPRB ACTNP ACTWDN VSS VSS VDDP VDDP PREB sky130_fd_sc_hd__nand2_8
+* the write enable, active low: SELENN = NOR(ACTW, ACTWD)
+XSEN ACTW ACTWD VSS VSS VDDP VDDP SELENN sky130_fd_sc_hd__nor2_1
+* write enable: a write access, from the wordline enable (the address has settled, DR15) until
+* the precharge turns back on (DR8)
+XWE WENQ SELENN VSS VSS VDDP VDDP WEI sky130_fd_sc_hd__nor2_1
+XWEB WEI VSS VSS VDDP VDDP WE sky130_fd_sc_hd__buf_2
+* column select: SELBc = NAND3(decoded c, PREB, SAEN), a nand3_2 into 8 PMOS legs and the
+* inverter SELc (inv_2 into 8 NMOS legs and wire, about 15 fF). SEL rises two gates after PREB,
+* well before the wordline (a NOR3 with its three-high PMOS stack is too slow at ss,
+* doc/failures.md), and falls three gates after SAE rises (SAEN, SELB, SEL; DR23). While the column address settles a
+* wrong SEL may rise for a moment: in a read every bitline and DL sit at VDD, and in a write WE
+* waits for ACTW
+XA1N AQ1 VSS VSS VDDP VDDP AQ1N sky130_fd_sc_hd__inv_1
+XA0N AQ0 VSS VSS VDDP VDDP AQ0N sky130_fd_sc_hd__inv_1
+XDC0 AQ1 AQ0 VSS VSS VDDP VDDP DC0 sky130_fd_sc_hd__nor2_1
+XDC1 AQ1 AQ0N VSS VSS VDDP VDDP DC1 sky130_fd_sc_hd__nor2_1
+XDC2 AQ1N AQ0 VSS VSS VDDP VDDP DC2 sky130_fd_sc_hd__nor2_1
+XDC3 AQ1N AQ0N VSS VSS VDDP VDDP DC3 sky130_fd_sc_hd__nor2_1
+XS0 DC0 PREB SAEN VSS VSS VDDP VDDP SELB0 sky130_fd_sc_hd__nand3_2
+XS1 DC1 PREB SAEN VSS VSS VDDP VDDP SELB1 sky130_fd_sc_hd__nand3_2
+XS2 DC2 PREB SAEN VSS VSS VDDP VDDP SELB2 sky130_fd_sc_hd__nand3_2
+XS3 DC3 PREB SAEN VSS VSS VDDP VDDP SELB3 sky130_fd_sc_hd__nand3_2
+XSN0 SELB0 VSS VSS VDDP VDDP SEL0 sky130_fd_sc_hd__inv_2
+XSN1 SELB1 VSS VSS VDDP VDDP SEL1 sky130_fd_sc_hd__inv_2
+XSN2 SELB2 VSS VSS VDDP VDDP SEL2 sky130_fd_sc_hd__inv_2
+XSN3 SELB3 VSS VSS VDDP VDDP SEL3 sky130_fd_sc_hd__inv_2
 .ends rt_ctrl

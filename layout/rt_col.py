@@ -7,19 +7,24 @@ Floor plan (x along the wordlines, y along the bitlines; um):
 
     column 15: sixteen rt_cell, rows 0..15 from y = 0 upward, mirrored in pairs (layout/rt_cell.py);
       WL0..WL15 on the cells' metal-2 rows, labelled at the left; BL15/BLB15 on metal 1.
-    replica column: sixteen replica places at the cell pitch, REP_GAP to the right of column 15
-      (its RWL poly contacts cannot share column 15's WL contacts on the common edge).
+    replica column: eight replica places (K = 16 access devices) at the cell pitch from y = 0,
+      REP_GAP to the right of column 15 (its RWL poly contacts cannot share column 15's WL
+      contacts on the common edge).
     below column 15, top to bottom: rt_pre, the mux slice rt_mux, the write driver rt_wdrv, and
       rt_sa (layout/rt_sa.py, drawn by its own script and placed here as a subcell), centred
       under the write driver's DL/DLB lines; it reaches to the left, where columns 12..14 sit
       in the macro.
     below the replica column: the replica's periphery (precharge, detector and trim-bit
-      inverters; transmission gates), between the column and the SA's top; the MOS loads
-      under it, right of the SA.
-    supplies: each block has metal-1 rails (VSS under its nfets, VDD over its pfets) extended to
-      two metal-3 spines at the far left (column 15's blocks and the SA) or two at the far
-      right (the replica's blocks); the cells' VSS metal-2 rows at both ends of the columns, a
-      VDD strap over the top and the SA's VSS rail join the two pairs.
+      inverters, keepers; the PMOS trim switches), between the column and the SA's top; the
+      MOS loads under it, right of the SA.
+    supplies: three supply nets and one VSS (cells/rt_col.spice: the energy bench reads VDD,
+      VDDS and VDDR through their own ammeters). Each block has metal-1 rails (VSS under its
+      nfets, a supply over its pfets) extended to metal-3 spines: at the far left VSS, VDD
+      (column 15's cells over a strap at the top, rt_pre, the mux's wells, the write driver)
+      and VDDS (the SA alone); at the far right VSS and VDDR (the replica's blocks). The cells'
+      VSS metal-2 rows at both ends of the columns and the SA's VSS rail join the VSS spines.
+      The replica's n-wells (VDDR) keep 1.27 um [nwell.2a] from the VDD wells of rt_pre and the
+      mux; the SA's well is its own (VDDS).
 
 Routing is drawn by hand, block by block: every source/drain and gate contact ends in a metal-1
 stub; metal-2 tracks run along a block; metal-3 lines join blocks. Each block's tracks are
@@ -49,6 +54,10 @@ rect, box, snap = k.rect, k.box, k.snap
 # via3 0.2 square, met3 around it 0.06 [via3.4], met4 around it 0.065 [m4.3], met4 0.3 wide
 VIA3 = (70, 44)
 MET4 = (71, 20)
+# low-Vt implant over the pfet_01v8_lvt devices (the detector's first PMOS, the trim switches):
+# 0.18 round their gates [lvtn.4b], 0.235 from other pfets' diffusions [lvtn.3b]
+LVTN = (125, 44)
+LVTN_ENC = 0.18
 
 
 # --------------------------------------------------------------------------------------------
@@ -96,9 +105,9 @@ def gate_x(ch, net, i=0):
 # --------------------------------------------------------------------------------------------
 # column 15
 # --------------------------------------------------------------------------------------------
-def place_column(top, cell, x0):
-    """Sixteen copies of `cell` from y = 0 up at x0, row r mirrored when r is odd."""
-    for r in range(ROWS):
+def place_column(top, cell, x0, rows=ROWS):
+    """`rows` copies of `cell` from y = 0 up at x0, row r mirrored when r is odd."""
+    for r in range(rows):
         if r % 2 == 0:
             top.add(gdstk.Reference(cell, (x0, r * H)))
         else:
@@ -371,7 +380,10 @@ def place_sa(top, wd, pre):
             if (lab.layer, lab.texttype) == k.MET3_LABEL}
     x0 = snap((wd["dl"] + wd["dlb"]) / 2 - (lab3["DL"][0] + lab3["DLB"][0]) / 2)
     y0 = SA_TOP - h
-    top.add(gdstk.Reference(cell, (x0, y0)))
+    ref = gdstk.Reference(cell, (x0, y0))
+    top.add(ref)
+    # the drawn extent, which may stick out of the (w, h) box (wells, edge shapes)
+    (bx0, _), (bx1, _) = ref.bounding_box()
     ports, rails = {}, {}
     for lab in cell.labels:
         x, y = lab.origin
@@ -423,14 +435,16 @@ def place_sa(top, wd, pre):
     for net in ("SAE", "Q"):
         k.label(top, net, "m3", *ports[net])
     return {"cell": cell, "vss": rails["VSS"], "vdd": rails["VDD"], "w": w, "h": h, "x0": x0,
-            "y0": y0}
+            "y0": y0, "bx0": min(bx0, x0), "bx1": max(bx1, x0 + w)}
 
 
 # --------------------------------------------------------------------------------------------
-# replica column (cells/rt_replica.spice): sixteen places at the cell pitch, each rt_cell's
+# replica column (cells/rt_replica.spice): eight places at the cell pitch, each rt_cell's
 # n-side (access devices and pull-downs, same shapes) without the pull-ups: both storage nodes
 # RQ/RQB are held low by pull-downs whose gates (the cell's cross-coupled poly, kept) go to a
-# metal-1 RDONEB line where the cell has VDD. Both bitlines are RBL (joined above the column
+# metal-1 line where the cell has VDD, tied to VDDR at the foot (the pull-downs' gate line,
+# called RDONEB in the shapes below after the version that fed it from the detector). Both
+# bitlines are RBL (joined above the column
 # and run down on metal 1); the wordline rows are RWL, joined by a metal-1 line on the right
 # edge. rt_cell.half_shapes() indices that are left out: the pull-up diffusion, its implants,
 # n-tap, n-well and hvtp (5-11), the pull-up gate (22), the p-side contacts and li (31-33,
@@ -462,30 +476,35 @@ def rep_cell():
 
 
 # Replica periphery under the replica column, x from XR; three strips, top to bottom:
-#  R1 (rail style): VDD rail; pfets (gates down): XPRE, the four detector inverters, the three
-#     trim-bit inverters, the loads' precharge chain(s); middle tracks PREB, then y_a/y_b links;
-#     nfets (gates up); VSS rail. Each inverter is a pfet and an nfet chain at one x: the gates
-#     share a metal-1 strap, the drains a metal-3 jumper (via stacks above and below the rows).
-#  R2 (facing rows): the transmission gates, one chain a bit (CLb |TRIMb| RBL |TRIMb| CLb ...),
-#     pfet copy above with TBb; each source/drain's nfet and pfet share a metal-1 strap;
-#     tracks RBL, CL0..CL2 in the middle; TB tracks above (to the inverters' jumpers), TRIM
-#     tracks below (to metal-3 lines from the inverters' input straps); VDD rail on top (n-well
-#     tap), VSS rail under the TRIM tracks.
+#  R1 (rail style): VDDR rail; pfets (gates down): XPRE, the three detector inverters, the three
+#     trim-bit inverters, the three keepers; middle tracks PREB, then y_a/y_b links (the
+#     keepers' TRIM gates use PREB's track right of XPRE, y_b and y_a); nfets (gates up); VSS
+#     rail. Each inverter is a pfet and an nfet chain at one x: the gates share a metal-1
+#     strap, the drains a metal-3 jumper (via stacks above and below the rows).
+#  R2: the PMOS trim switches (pfet_01v8_lvt under one LVTN), one chain a bit
+#     (CLb |TBb| RBL |TBb| CLb ...), gates up; each source/drain's metal-1 strap runs down
+#     across the middle tracks RBL, CL0..CL2; TB tracks above (to the inverters' jumpers); VDDR
+#     rail on top (n-well tap), a VSS rail (p-tap) at the bottom.
 #  R3: the MOS loads, one nfet chain (gates CLb up, sources/drains VSS down to a VSS rail)
 #     under R2's VSS rail and right of the SA, in the corner that the SA leaves free; CL
 #     tracks R3_TRK above its gate contacts, fed by metal-3 drops from R2's CL mid tracks.
 R1 = dict(vdd=-1.2, pt=-1.75, pe=-3.8, preb=-4.615, ya=-5.035, yb=-5.455, ng=-5.905,
           nb=-8.7, vss=-9.3)
 R2 = dict(vdd=-10.3, tb=[-11.0, -11.42, -11.84], pg=-12.3, mid=[-15.2, -15.62, -16.04, -16.46],
-          ntop=-16.9, trim=[-19.95, -20.37, -20.79], vss=-21.4)
-FOOT = -0.5           # via stacks under the replica column (RBL, RDONEB)
+          ntop=-16.9, vss=-21.4)
+FOOT = -0.5           # via stack under the replica column (RBL)
 
 
-def draw_replica(top, sz, sa_x1):
-    """Draw the replica column and its periphery; returns rails and right extent."""
+NW_SP = 1.27          # n-well to n-well of another net [nwell.2a]
+
+
+def draw_replica(top, sz, sa_x1, xw_vdd):
+    """Draw the replica column and its periphery; returns rails and right extent. xw_vdd: the
+    right edge of the VDD n-wells (rt_pre, mux) that R1's VDDR well keeps NW_SP from."""
     rc = rep_cell()
-    place_column(top, rc, XR)
-    ytop = ROWS * H
+    nrows = len([d for d in sz if re.fullmatch(r"XRA\d+", d)])     # K = 2 nrows
+    place_column(top, rc, XR, nrows)
+    ytop = nrows * H
     xbl, xblb, xrd = XR + rt_cell.XN, XR + W - rt_cell.XN, XR + rt_cell.XC
     # RBL: the two bitlines joined above the column; RBL runs down on the left one
     yj = ytop + 1.1
@@ -495,8 +514,8 @@ def draw_replica(top, sz, sa_x1):
     m2h(top, yj, xbl, xblb)
     m1v(top, xbl, FOOT - 0.16, 0.0, 0.23)
     v123(top, xbl, FOOT)
-    m1v(top, xrd, FOOT - 0.16, 0.0, 0.23)
-    v12(top, xrd, FOOT)
+    # the pull-downs' gate line (the cells' VDD line) down onto R1's VDDR rail
+    m1v(top, xrd, R1["vdd"], 0.0, 0.23)
     # RWL: the rows' poly contacts on the right edge, joined in metal 1
     rect(top, k.MET1, XR + W - 0.15, H / 2 - 0.16, XR + W + 0.15, ytop - H / 2 + 0.16)
     k.label(top, "RWL", "m1", XR + W, ytop / 2)
@@ -505,64 +524,65 @@ def draw_replica(top, sz, sa_x1):
     # between column 15's BLB and the replica's RBL (RBL swings 0.7-1 V during every read;
     # without it BLB15 took 0.89 fF from RBL)
     xsh = (W + XR) / 2
-    rect(top, k.MET1, xsh - 0.07, -0.16, xsh + 0.07, ytop + 0.16)
+    rect(top, k.MET1, xsh - 0.07, -0.16, xsh + 0.07, ROWS * H + 0.16)
     for r in range(ROWS + 1):
         rect(top, k.MET2, W + 0.1, r * H - 0.16, XR - 0.1, r * H + 0.16)
         v12(top, xsh, r * H)
 
     # ---------------- R1
-    def inv_pair(x0, wp, wn, gin, out):
-        pch = k.mos_chain(top, "pfet_01v8", x0, R1["pe"], wp, [(gin, 0.15)], [out, "VDD"],
+    def inv_pair(x0, wp, wn, gin, out, ln=0.15, lp=0.15):
+        pch = k.mos_chain(top, "pfet_01v8", x0, R1["pe"], wp, [(gin, lp)], [out, "VDD"],
                           "bottom")
-        nch = k.mos_chain(top, "nfet_01v8", x0, R1["ng"] - 0.365, wn, [(gin, 0.15)],
+        nch = k.mos_chain(top, "nfet_01v8", x0, R1["ng"] - 0.365, wn, [(gin, ln)],
                           [out, "VSS"], "top")
         return pch, nch
 
-    for dev in ("XDP", "XDN", "XD2P", "XD2N", "XOP", "XON", "XBP", "XBN", "XPRE"):
+    for dev in ("XD2P", "XD2N", "XD3P", "XD3N"):
         if sz[dev][1] != 0.15 or sz[dev][2] != 1:
             raise SystemExit(f"rt_col.py: {dev} is drawn as one 0.15 um finger")
+    if (sz["XD1N"][2] != 1 or sz["XD1P"][2] != 1 or sz["XPRE"][1] != 0.15
+            or sz["XPRE"][2] % 2):
+        raise SystemExit("rt_col.py: XD1P, XD1N are one finger, XPRE an even number of 0.15 um "
+                         "fingers")
     pchains, nchains = [], []
-    xpre = snap(xbl - 0.58)                 # XPRE's RBL drain under the replica's RBL line
-    pre_ch = k.mos_chain(top, "pfet_01v8", xpre, R1["pe"], sz["XPRE"][0], [("PREB", 0.15)],
-                         ["VDD", "RBL"], "bottom")
+    # XPRE first, its n-tap (0.1 left of it) in R1's well (0.18 around the tap), NW_SP from the
+    # VDD wells; its RBL drain joins the RBL line (xbl) on metal 2 at R1.pt
+    xpre = snap(xw_vdd + NW_SP + 0.1 + k.NWELL_ENC + 0.07)
+    # XPRE: fingers with RBL on the inner diffusions (VDD|RBL|VDD..)
+    nfp = sz["XPRE"][2]
+    pre_seq = ["VDD"] + ["RBL" if i % 2 == 0 else "VDD" for i in range(nfp)]
+    pre_ch = k.mos_chain(top, "pfet_01v8", xpre, R1["pe"], sz["XPRE"][0] / nfp,
+                         [("PREB", 0.15)] * nfp, pre_seq, "bottom")
     pchains.append(pre_ch)
-    invs = [("XDP", "XDN", "RBL", "RD1"), ("XD2P", "XD2N", "RD1", "RD2"),
-            ("XOP", "XON", "RD2", "RDONE"), ("XBP", "XBN", "RDONE", "RDONEB")]
-    nbits = len([d for d in sz if re.fullmatch(r"XTN\d+", d)])
+    # the detector, three inverters: RBL -> RD1 -> RDONEB -> RDONE
+    invs = [("XD1P", "XD1N", "RBL", "RD1"), ("XD2P", "XD2N", "RD1", "RDONEB"),
+            ("XD3P", "XD3N", "RDONEB", "RDONE")]
+    nbits = len([d for d in sz if re.fullmatch(r"XS\d+", d)])
     invs += [(f"XIP{b}", f"XIN{b}", f"TRIM{b}", f"TB{b}") for b in range(nbits)]
-    x = xpre + 0.73 + 0.45
+    x = pre_ch["x1"] + 0.45
     inv = {}
     for pd, nd, gin, out in invs:
-        pch, nch = inv_pair(x, sz[pd][0], sz[nd][0], gin, out)
+        pch, nch = inv_pair(x, sz[pd][0], sz[nd][0], gin, out, sz[nd][1], sz[pd][1])
+        if LVT.get(pd):
+            (a, b) = pch["ydiff"]
+            rect(top, LVTN, x - LVTN_ENC, a - LVTN_ENC, pch["x1"] + LVTN_ENC, b + LVTN_ENC)
         pchains.append(pch)
         nchains.append(nch)
         inv[out] = (x, gin)
-        x += 0.73 + (0.6 if out.startswith("TB") else 0.45)
-    # precharge of the loads: chains of unit fingers (one finger of XPC0), VDD shared between bits
-    unit = sz["XPC0"][0] / sz["XPC0"][2]
-    seqs, cur = [], None
-    for b in range(nbits):
-        n = round(sz[f"XPC{b}"][0] / unit)
-        if abs(n * unit - sz[f"XPC{b}"][0]) > 1e-6:
-            raise SystemExit(f"rt_col.py: XPC{b} is not a whole number of XPC0 units")
-        if cur is None:
-            cur = [f"CL{b}" if n % 2 else "VDD"]
-            for _ in range(n):
-                cur.append("VDD" if cur[-1] != "VDD" else f"CL{b}")
-        else:
-            for _ in range(n):
-                cur.append(f"CL{b}" if cur[-1] == "VDD" else "VDD")
-        if cur[-1] != "VDD":
-            seqs.append(cur)
-            cur = None
-    if cur:
-        seqs.append(cur)
+        # a longer NMOS gate (XD1N) shifts the chain's drain; the strap and jumper x below
+        # assume the 0.15 um layout, so the NMOS is drawn with its drain on the same x
+        if abs(nch["sd"][0][0] - pch["sd"][0][0]) > 1e-6:
+            raise SystemExit(f"rt_col.py: {nd}'s drain is not under {pd}'s")
+        x = max(pch["x1"], nch["x1"]) + (0.6 if out.startswith("TB") else 0.45)
+    # keepers of the loads, one finger each (VDD | TRIMb | CLb), bits 0, 1, 2 from the left
     x += 0.15                                 # room for the last TRIM line (see below)
-    pc_chains = []
-    for seq in seqs:
-        ch = k.mos_chain(top, "pfet_01v8", x, R1["pe"], unit,
-                         [("PREB", 0.15)] * (len(seq) - 1), seq, "bottom")
-        pc_chains.append(ch)
+    kp_chains = []
+    for b in range(nbits):
+        if sz[f"XK{b}"][2] != 1 or sz[f"XK{b}"][1] != 0.15:
+            raise SystemExit(f"rt_col.py: XK{b} is drawn as one 0.15 um finger")
+        ch = k.mos_chain(top, "pfet_01v8", x, R1["pe"], sz[f"XK{b}"][0],
+                         [(f"TRIM{b}", 0.15)], ["VDD", f"CL{b}"], "bottom")
+        kp_chains.append(ch)
         pchains.append(ch)
         x = ch["x1"] + 0.45
     x_r1 = x - 0.45
@@ -574,7 +594,9 @@ def draw_replica(top, sz, sa_x1):
                 m1v(top, xs, R1["pe"] + 0.1, R1["vdd"])
             else:
                 m1v(top, xs, R1["pe"] + 0.1, R1["pt"] + 0.16)
-                first = net not in cl_x
+                # a via stack up to metal 3 where a line comes down onto it (the first CL
+                # drain; RBL only where its drain sits under the RBL line)
+                first = net not in cl_x and net != "RBL"
                 (v123 if first else v12)(top, xs, R1["pt"])
                 if net.startswith("CL"):
                     cl_x.setdefault(net, []).append(xs)
@@ -596,27 +618,25 @@ def draw_replica(top, sz, sa_x1):
         m3v(top, xo, R1["nb"], R1["pt"])
         m1v(top, xg, R1["ng"], R1["pe"] - 0.365)
     # PREB gates to the PREB track
-    gx = [g[0] for ch in [pre_ch] + pc_chains for g in ch["gates"]]
+    gx = [g[0] for g in pre_ch["gates"]]
     for xg in gx:
         m1v(top, xg, R1["preb"] - 0.16, R1["pe"] - 0.365)
         v12(top, xg, R1["preb"])
     # links: RBL to the first inverter's strap (y_b), RDn to the next strap
-    links = [("RBL", xbl, "yb"), ("RD1", jx["RD1"], "ya"), ("RD2", jx["RD2"], "yb"),
-             ("RDONE", jx["RDONE"], "ya")]
+    links = [("RBL", xbl, "yb"), ("RD1", jx["RD1"], "ya"), ("RDONEB", jx["RDONEB"], "yb")]
     for net, xa, yk in links:
-        xg = snap(inv[{"RBL": "RD1", "RD1": "RD2", "RD2": "RDONE", "RDONE": "RDONEB"}[net]][0]
-                  + 0.365)
+        xg = snap(inv[{"RBL": "RD1", "RD1": "RDONEB", "RDONEB": "RDONE"}[net]][0] + 0.365)
         y = R1[yk]
         v23(top, xa, y)
         v12(top, xg, y)
         m2h(top, y, xa, xg)
     k.label(top, "RDONE", "m3", jx["RDONE"], (R1["pt"] + R1["nb"]) / 2)
-    # RDONEB up to the column's RDONEB line (metal 2 under the column's foot)
-    m3v(top, jx["RDONEB"], FOOT, R1["pt"])
-    v23(top, jx["RDONEB"], FOOT)
-    m2h(top, FOOT, xrd, jx["RDONEB"])
-    # TRIMb: from the input strap (y_a) across to a metal-3 line 0.45 right of the strap
+    # TRIMb: from the input strap (y_a) across to a metal-3 line 0.45 right of the strap, which
+    # carries the port's label; the keepers' gates reach the lines on metal 2: bit 0 on the
+    # PREB track (XPRE's part of it ends left of the trim inverters), bit 1 on y_b, bit 2 on
+    # y_a (its own jog continued)
     tx = {}
+    ykp = {0: R1["preb"], 1: R1["yb"], 2: R1["ya"]}
     for b in range(nbits):
         x0 = inv[f"TB{b}"][0]
         xg, xt = snap(x0 + 0.365), snap(x0 + 0.815)
@@ -624,13 +644,28 @@ def draw_replica(top, sz, sa_x1):
         v23(top, xt, R1["ya"])
         m2h(top, R1["ya"], xg, xt)
         tx[b] = xt
+        (xk, yk_g, _), = kp_chains[b]["gates"]
+        yk = ykp[b]
+        m1v(top, xk, yk - 0.16, yk_g)
+        v12(top, xk, yk)
+        if yk != R1["ya"]:
+            v23(top, xt, yk)
+        m2h(top, yk, xt, xk)
+        ylab = (R1["vss"] + R2["vdd"]) / 2
+        m3v(top, xt, max(yk, R1["ya"]), ylab - 0.2)
+        k.label(top, f"TRIM{b}", "m3", xt, ylab)
     # rails and wells of R1
     xl = xpre - 0.1
     k.tap(top, "ntap", xl, x_r1 + 0.1, R1["vdd"])
     k.tap(top, "ptap", jx["RD1"] - 0.25, x_r1 + 0.1, R1["vss"])
     ptop = max(ch["ydiff"][1] for ch in pchains)
     nbot = min(ch["ydiff"][0] for ch in nchains)
-    rect(top, k.NWELL, 4.1, R1["pe"] - k.NWELL_ENC, x_r1 + 0.3, R1["vdd"] + 0.205 + 0.18)
+    rect(top, k.NWELL, xl - k.NWELL_ENC - 0.02, R1["pe"] - k.NWELL_ENC, x_r1 + 0.3,
+         R1["vdd"] + 0.205 + 0.18)
+    # XPRE's RBL drains to the RBL line
+    xd_rbl = [x_ for x_, n_ in pre_ch["sd"] if n_ == "RBL"]
+    v23(top, xbl, R1["pt"])
+    m2h(top, R1["pt"], xbl, max(xd_rbl))
     rect(top, k.PSDM, xpre - k.IMPL_ENC, R1["pe"] - k.IMPL_ENC, x_r1 + k.IMPL_ENC,
          ptop + k.IMPL_ENC)
     n_x0 = min(ch["sd"][0][0] for ch in nchains) - 0.15
@@ -639,25 +674,26 @@ def draw_replica(top, sz, sa_x1):
     # PREB: rt_pre's track continues right, down on metal 3 at PREB_R to R1's PREB track
     m2h(top, R1["preb"], PREB_R, max(gx))
 
-    # ---------------- R2: transmission gates
+    # ---------------- R2: the trim switches
     tg_chains = []
     x = R2X
     for b in range(nbits):
-        wn_, ln_, nf = sz[f"XTN{b}"]
-        wp_, lp_, nfp = sz[f"XTP{b}"]
-        if (wn_, ln_, nf) != (wp_, lp_, nfp):
-            raise SystemExit(f"rt_col.py: XTN{b} and XTP{b} are drawn as copies")
+        wn_, ln_, nf = sz[f"XS{b}"]
+        if nf % 2:
+            raise SystemExit(f"rt_col.py: XS{b} has an even number of fingers (CL at both ends)")
         # CL at the chain's ends, RBL on inner diffusions only: fewer RBL junctions (C_RBL0)
         seq = [f"CL{b}"]
         for _ in range(nf):
             seq.append(f"CL{b}" if seq[-1] == "RBL" else "RBL")
         pch = k.mos_chain(top, "pfet_01v8", x, R2["pg"] - 0.365, wn_ / nf,
                           [(f"TB{b}", ln_)] * nf, seq, "top")
-        nch = k.mos_chain(top, "nfet_01v8", x, R2["ntop"] - wn_ / nf, wn_ / nf,
-                          [(f"TRIM{b}", ln_)] * nf, seq, "bottom")
-        tg_chains.append((b, pch, nch))
+        tg_chains.append((b, pch, None))
         x = pch["x1"] + 0.45
     x_r2 = x - 0.45
+    if any(LVT.get(f"XS{b}") for b in range(nbits)):
+        pb = min(p["ydiff"][0] for _, p, _ in tg_chains)
+        pt_ = max(p["ydiff"][1] for _, p, _ in tg_chains)
+        rect(top, LVTN, R2X - LVTN_ENC, pb - LVTN_ENC, x_r2 + LVTN_ENC, pt_ + LVTN_ENC)
     straps = {}
     for b, pch, nch in tg_chains:
         for xs, net in pch["sd"]:
@@ -683,16 +719,6 @@ def draw_replica(top, sz, sa_x1):
         m1v(top, xg, yg, y + 0.16)
         v12(top, xg, y)
         m2h(top, y, xg, xj)
-        # TRIMb: metal-3 line from R1 down to its TRIM track, across to the nfet gate contact
-        y = R2["trim"][b]
-        xt = tx[b]
-        m3v(top, xt, R1["ya"], y)
-        v23(top, xt, y)
-        (xg, yg, _), = nch["gates"]
-        m1v(top, xg, y - 0.16, yg)
-        v12(top, xg, y)
-        m2h(top, y, xg, xt)
-        k.label(top, f"TRIM{b}", "m3", xt, (R1["vss"] + R2["vdd"]) / 2)
     # R2 rails, wells, implants
     pbot = min(p["ydiff"][0] for _, p, _ in tg_chains)
     k.tap(top, "ntap", R2X, x_r2, R2["vdd"])
@@ -700,9 +726,6 @@ def draw_replica(top, sz, sa_x1):
     rect(top, k.NWELL, R2X - 0.3, pbot - k.NWELL_ENC, x_r2 + 0.3, R2["vdd"] + 0.205 + 0.18)
     rect(top, k.PSDM, R2X - k.IMPL_ENC, pbot - k.IMPL_ENC, x_r2 + k.IMPL_ENC,
          R2["pg"] - 0.365 + k.IMPL_ENC)
-    nb2 = min(n["ydiff"][0] for _, _, n in tg_chains)
-    rect(top, k.NSDM, R2X - k.IMPL_ENC, R2["ntop"] - (R2["ntop"] - nb2) - k.IMPL_ENC,
-         x_r2 + k.IMPL_ENC, R2["ntop"] + k.IMPL_ENC)
 
     # ---------------- R3: MOS loads (nfet, gate CLb, source, drain, body VSS), in the free
     # corner under R2's VSS rail and right of the SA (sa_x1: its right edge), gates up. Each
@@ -740,13 +763,13 @@ def draw_replica(top, sz, sa_x1):
         m1v(top, xg, yg, y + 0.16)
     k.tap(top, "ptap", r3x, cch["x1"], yvss3)
     x_right = max(x_r1, x_r2, cch["x1"], x_d + 0.3) + 0.3
-    rails = [("VDD", R1["vdd"], xl), ("VSS", R1["vss"], jx["RD1"] - 0.25),
-             ("VDD", R2["vdd"], R2X), ("VSS", R2["vss"], R2X), ("VSS", yvss3, r3x)]
+    rails = [("VDDR", R1["vdd"], xl), ("VSS", R1["vss"], jx["RD1"] - 0.25),
+             ("VDDR", R2["vdd"], R2X), ("VSS", R2["vss"], R2X), ("VSS", yvss3, r3x)]
     return {"rails": rails, "x_right": x_right, "ybot": yvss3 - 0.5, "cell": rc}
 
 
 PREB_R = 4.65         # rt_pre's PREB down to R1's PREB track (0.63 right of BLB15's line)
-R2X = 5.9             # R2's first transmission gate
+R2X = 5.9             # R2's first trim switch
 R3_TRK = [-22.0, -22.42, -22.84]   # R3's CL tracks (metal 2), under R2's VSS rail at -21.4
 R3_TOP = -23.6        # R3's diffusion top (gate contacts above it, under the CL tracks)
 
@@ -754,6 +777,9 @@ R3_TOP = -23.6        # R3's diffusion top (gate contacts above it, under the CL
 # --------------------------------------------------------------------------------------------
 # schematic sizes
 # --------------------------------------------------------------------------------------------
+LVT = {}            # devices drawn as pfet_01v8_lvt (read_sizes fills it)
+
+
 def read_sizes(name):
     """{device: (w, l, nf)} of .subckt name in cells/name.spice."""
     out, inside = {}, False
@@ -769,6 +795,8 @@ def read_sizes(name):
         if inside and t[0][0] in "Xx" and "=" in line:
             p = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
             out[t[0]] = (float(p["w"]), float(p["l"]), int(float(p.get("nf", 1))))
+            if name == "rt_replica":
+                LVT[t[0]] = "pfet_01v8_lvt" in line
     return out
 
 
@@ -799,7 +827,8 @@ def build():
     k.label(top, "DL", "m3", wd["dl"], (WD["pt"] + MUX["mid"]) / 2)
     k.label(top, "DLB", "m3", wd["dlb"], (WD["pt"] + MUX["mid"]) / 2)
     sa = place_sa(top, wd, pre)
-    rep = draw_replica(top, read_sizes("rt_replica"), sa["x0"] + sa["w"])
+    xw_vdd = max(mux["x"][1] + 0.1, 3.985 + k.NWELL_ENC)    # the mux's and rt_pre's wells
+    rep = draw_replica(top, read_sizes("rt_replica"), sa["bx1"], xw_vdd)
     # rt_pre's PREB track on to the replica's precharge devices
     yp = pre["preb_y"]
     m2h(top, yp, pre["preb_x"][1], PREB_R)
@@ -807,26 +836,28 @@ def build():
     m3v(top, PREB_R, yp, R1["preb"])
     v23(top, PREB_R, R1["preb"])
 
-    # ---- supplies. Left spines: rt_pre's VDD track, the rails of the mux, the write driver
-    # and the SA, the cells' VSS rows at both ends of the column and the VDD strap over it.
-    # Right spines: the replica's rails, the same VSS rows and strap, and the SA's VSS rail.
+    # ---- supplies. Left spines: VSS (the mux's, the write driver's and the SA's VSS rails, the
+    # cells' VSS rows at both ends of the column), VDD (rt_pre's VDD track, the write driver's
+    # rail, the VDD strap over the column) and VDDS (the SA's VDD rail alone). Right spines:
+    # VSS (the replica's VSS rails, the same VSS rows, the SA's VSS rail) and VDDR (the
+    # replica's VDD rails alone).
     ytop = ROWS * H
     ystrap = ytop + 0.6
-    xl = min(sa["x0"], MUX_X["A"] - 0.2)
-    ls, lv = snap(xl - 0.6), snap(xl - 1.4)
+    xl = min(sa["bx0"], MUX_X["A"] - 0.2)
+    ls, lv, lsd = snap(xl - 0.6), snap(xl - 1.4), snap(xl - 2.2)
     rs, rv = snap(rep["x_right"] + 0.6), snap(rep["x_right"] + 1.4)
     m2h(top, PRE["vdd"], lv, 0.2)
     v23(top, lv, PRE["vdd"])
     left = [("VSS", MUX["vss"], mux["x"][0]), ("VDD", WD["vdd"], wd["x"][0]),
             ("VSS", WD["vss"], wd["x"][0]), ("VSS", sa["vss"], sa["x0"]),
-            ("VDD", sa["vdd"], sa["x0"])]
+            ("VDDS", sa["vdd"], sa["x0"])]
     for net, y, xend in left:
-        xsp = lv if net == "VDD" else ls
+        xsp = {"VDD": lv, "VDDS": lsd, "VSS": ls}[net]
         rect(top, k.MET1, xsp - 0.2, y - 0.24, xend + 0.1, y + 0.24)
         v123(top, xsp, y)
     right = rep["rails"] + [("VSS", sa["vss"], sa["x0"] + sa["w"] - 0.1)]
     for net, y, x0 in right:
-        xsp = rv if net == "VDD" else rs
+        xsp = rv if net == "VDDR" else rs
         rect(top, k.MET1, x0, y - 0.24, xsp + 0.2, y + 0.24)
         v123(top, xsp, y)
     for y in (0.0, ytop):
@@ -835,11 +866,10 @@ def build():
         v23(top, rs, y)
     rect(top, k.MET1, rt_cell.XC - 0.215, ytop, rt_cell.XC + 0.215, ystrap + 0.16)
     v12(top, rt_cell.XC, ystrap)
-    m2h(top, ystrap, lv, rv)
+    m2h(top, ystrap, lv, rt_cell.XC)
     v23(top, lv, ystrap)
-    v23(top, rv, ystrap)
     ybot = min(y for _, y, _ in left + right) - 1.0
-    for x in (ls, lv, rs, rv):
+    for x in (ls, lv, lsd, rs, rv):
         rect(top, k.MET3, x - 0.25, ybot, x + 0.25, ystrap + 0.4)
 
     # ---- labels: ports and the inner nets that benches probe (BL15 BLB15 DL DLB RBL)
@@ -849,6 +879,8 @@ def build():
     k.label(top, "BLB15", "m1", W - rt_cell.XN, H / 2)
     k.label(top, "VDD", "m3", lv, ytop)
     k.label(top, "VSS", "m3", ls, ytop)
+    k.label(top, "VDDS", "m3", lsd, ytop)
+    k.label(top, "VDDR", "m3", rv, ytop)
     k.label(top, "PREB", "m2", (pre["preb_x"][0] + pre["preb_x"][1]) / 2, pre["preb_y"])
     return top, [cellc, sa["cell"], rep["cell"]]
 

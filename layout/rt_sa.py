@@ -4,31 +4,35 @@
     from rt_sa import build            build() -> (gdstk.Cell, (width, height)) for a column
 
 Floorplan, bottom to top: VSS rail | nfet row R2 (gates up) | nfet row R1 (gates down) |
-VSS and VDD rails | pfet row P3, the precharge (gates up) | VDD rail | pfet row P2 (gates up) |
-pfet row P1 (gates down) | VDD rail. Each source or drain is brought to a met1 stub away from
-its row's gates, each poly contact to a met1 stub toward them; met2 tracks run along the ten
-channels between rows and rails, and met3 jumpers join a net's channels. PREB, SAE and Q
-leave on met3 at the top edge; DL and DLB are labelled on their met3 jumpers inside the cell
-(layout/rt_col.py lands on them from metal 4). VSS and VDD are labelled on the bottom and top
-rails; met1 straps at both edges join the middle rails to them.
+VSS and VDD rails | pfet row P3, the precharge (gates up) | pfet row P1 (gates down) | VDD
+rail. P3 and P1 face each other across one gate channel, as R2 and R1 do. Each source or
+drain is brought to a met1 stub away from its row's gates, each poly contact to a met1 stub
+toward them; met2 tracks run along the eight channels between rows and rails, and met3
+jumpers join a net's channels. PREB, SAE and Q leave on met3 at the top edge; DL and DLB are
+labelled on their met3 jumpers inside the cell (layout/rt_col.py lands on them from metal 4).
+VSS and VDD are labelled on the bottom and top rails; met1 straps at both edges join the
+middle rails to them.
 
-The StrongARM with its strong tail, the latch pfets, the resets, the ON/OP inverters and the
+The StrongARM with its tail, the latch pfets, the resets, the ON/OP inverters and the
 precharge form a core in the middle of the rows that is mirror-symmetric with the A and B
 sides exchanged (ON<->OP, X1<->X2, DL<->DLB, SN<->RN), wires included: matched tracks share a
 row as mirror halves, or take rows placed mirror-wise about the channel's middle with equal
-spans; jumpers sit at mirrored places about the axis. The matched devices are cross-quads,
-common-centroid in both axes, with a dummy at each diffusion end:
+spans; jumpers sit at mirrored places about the axis. The input pair and the latch nfets are
+cross-quads, common-centroid in both axes, with a dummy at each diffusion end:
 
-    R1  dummy ON |M3| X1 |M1| T | M0B VSS M0B | T |M2| X2 |M4| OP dummy
+    R1  dummy ON |M3| X1 |M1| T | M0 VSS M0 | T |M2| X2 |M4| OP dummy
     R2  dummy OP |M4| X2 |M2| T |M1| X1 |M3| ON dummy
-        (2 um fingers: M1/M2 4/0.5 and M3/M4 4/0.3, one finger of each a row;
-         the strong tail M0B in two 2 um fingers on the axis, islands of their own)
-    P2  dummy OP |M6| VDD |M5| ON dummy                    (1 um fingers; M5/M6 2/0.15)
-    P1  dummy ON |M5| VDD |M6| OP dummy
+        (2 um fingers: M1/M2 4/0.3 and M3/M4 4/0.3, one finger of each a row;
+         the tail M0 3/0.15 in two 1.5 um fingers on the axis, a diffusion of its own)
+    P1  ... XIA1 | XR1 | dummy ON |M5| VDD |M6| OP dummy | XR2 | XIB1 ...
+        (M5/M6 1/0.15, one finger each)
 
 A dummy's gate is joined in li1 to its outer source/drain, which is the chain's end net:
-source, drain and gate on one net (LVS drops it). The SAE delay (nfets in R1, pfets in P3,
-across the middle rails), the NOR latch, the Q driver and the weak tail sit right of the core.
+source, drain and gate on one net (LVS drops it). The NOR latch and the Q driver sit right of
+the core (nfets in R1, pfets in P1).
+The first cut had five rows (a second latch-pfet row P2 with the X resets, and the SAE delay's
+devices right of the core); with the delay and the X resets gone from the schematic the cell
+is 4.6 um lower and 1.2 um narrower, and SAE, ON and OP shorter.
 
 Sizes come from cells/rt_sa.spice when this runs (W, L per device; a device drawn in n
 fingers gets W/n each), and every finger is checked against the schematic's terminals, so a
@@ -47,7 +51,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE = os.path.join(ROOT, "cells", "rt_sa.spice")
 PORTS = ["PREB", "SAE", "Q"]                       # on met3 at the top edge
 SIDE_PORTS = ["DL", "DLB"]                          # on their met3 jumpers inside the cell
-INNER_LABELS = ["ON", "OP", "X1", "X2", "T", "SN", "RN", "QL", "QLB", "SAED"]
+INNER_LABELS = ["ON", "OP", "X1", "X2", "T", "SN", "RN", "QL", "QLB"]
 
 PITCH = 0.42          # met2 track pitch: 0.26 track, 0.28 via2 pad, 0.14 space
 GAP = 0.45            # between two diffusions of a row (difftap.3 0.27)
@@ -67,7 +71,7 @@ PAIRS = [("ON", "OP"), ("X1", "X2"), ("DL", "DLB"), ("SN", "RN")]
 # fF from DL (extraction of run a3), so PREB's rise left DLB 10 mV above DL before every read
 # (sa_timing dd_start_mv 10.6 at tt); run from the gate contact to its jumper only, it takes
 # 0.030 and 0.037 fF
-SELFS = ["T", "SAE", "SAED"]
+SELFS = ["T", "SAE"]
 # order of the shared rows in a channel: SN/RN swing against ON/OP, so X1/X2 sit between
 MIDDLE_ORDER = ["SN", "X1", "ON", "DL"]
 # where a core net crosses to the blocks right of the core: SN (left) and RN (right) reach the
@@ -78,35 +82,27 @@ SWAP = {a: b for a, b in PAIRS}
 SWAP.update({b: a for a, b in PAIRS})
 
 # Rows, bottom to top: (name, n/p, gates 'up'/'down', left chains, core chains, right
-# chains). A chain is [region nets], [finger devices or 'dummy']. The SAE delay's nfets
-# and pfets face each other across the middle rails (R1, P3), near the strong tail's two
-# fingers at R1's ends, to keep SAEB and SAED short.
+# chains). A chain is [region nets], [finger devices or 'dummy']. The tail's two fingers
+# sit on the axis of R1, under SAE's jumper.
 ROWS = [
     ("R2", "n", "up",
      [],
      [[["OP", "OP", "X2", "T", "X1", "ON", "ON"],
        ["dummy", "XM4", "XM2", "XM1", "XM3", "dummy"]]],
-     [[["T", "VSS", "T"], ["XM0", "XM0"]]]),
+     []),
     ("R1", "n", "down",
      [],
      [[["SN", "VSS"], ["XIA2"]],
       [["ON", "ON", "X1", "T", "VSS", "T", "X2", "OP", "OP"],
-       ["dummy", "XM3", "XM1", "XM0B", "XM0B", "XM2", "XM4", "dummy"]],
+       ["dummy", "XM3", "XM1", "XM0", "XM0", "XM2", "XM4", "dummy"]],
       [["VSS", "RN"], ["XIB2"]]],
-     [[["SAEB", "VSS", "SAED"], ["XS2", "XS4"]],
-      [["QL", "VSS", "QL", "VSS", "QLB", "VSS", "QLB"],
+     [[["QL", "VSS", "QL", "VSS", "QLB", "VSS", "QLB"],
        ["XLA3", "XLA3", "XLA4", "XLB4", "XLB3", "XLB3"]],
       [["VSS", "Q", "VSS", "Q", "VSS"], ["XD2", "XD3", "XD3", "XD3"]]]),
     ("P3", "p", "up",
      [],
      [[["DL", "VDD", "DL", "DLB", "VDD", "DLB"], ["XP1", "XP1", "XPE", "XP2", "XP2"]]],
-     [[["SAEB", "VDD", "SAED"], ["XS1", "XS3"]]]),
-    ("P2", "p", "up",
-     [],
-     [[["X1", "VDD"], ["XR3"]],
-      [["OP", "OP", "VDD", "ON", "ON"], ["dummy", "XM6", "XM5", "dummy"]],
-      [["VDD", "X2"], ["XR4"]]],
-     [[["T", "VDD"], ["XR5"]]]),                      # drawn only if the schematic has it
+     []),
     ("P1", "p", "down",
      [],
      [[["VDD", "SN", "VDD"], ["XIA1", "XIA1"]],
@@ -119,17 +115,18 @@ ROWS = [
 ]
 # channels: a row's source/drain channel and gate channel; (row, 'sd'|'g') -> name
 CHAN = {("R2", "sd"): "C0", ("R2", "g"): "C1a", ("R1", "g"): "C1b", ("R1", "sd"): "C2a",
-        ("P3", "sd"): "C2b", ("P3", "g"): "C2c", ("P2", "sd"): "C2d", ("P2", "g"): "C3a",
+        ("P3", "sd"): "C2b", ("P3", "g"): "C2c",
         ("P1", "g"): "C3b", ("P1", "sd"): "C4"}
-CHANNELS = ["C0", "C1a", "C1b", "C2a", "C2b", "C2c", "C2d", "C3a", "C3b", "C4"]
+CHANNELS = ["C0", "C1a", "C1b", "C2a", "C2b", "C2c", "C3b", "C4"]
 # which member of each split pair takes the row nearer the devices, by channel. A split
 # pair's members sit at mirrored rows (row i and n-1-i), so their stubs differ in length in
 # each channel; these choices were made by extracting the layout with each one toggled and
 # running the offset bench without mismatch at tt (single toggles moved it by -5 .. +9 mV);
 # with these the extraction's offset without mismatch was 0.43 mV (the schematic's 0.08 mV) for
-# the first sizes, and is 0.78 mV (the schematic's 0.31 mV) for the present ones (run f1).
+# the first sizes of the five-row cell. They are kept for the four-row cell (its channels C2d
+# and C3a are gone) and were not toggled again.
 FLIP = {"C0": True, "C1a": True, "C1b": True, "C2a": False, "C2b": True, "C2c": False,
-        "C2d": True, "C3a": True, "C3b": False, "C4": True}
+        "C3b": False, "C4": True}
 
 
 def read_devices(path=SPICE):
@@ -158,8 +155,6 @@ def plan_chain(nets, names, devs, count):
     real = [n for n in names if n != "dummy"]
     missing = [n for n in real if n not in devs]
     if missing:
-        if names == ["XR5"]:
-            return []
         raise SystemExit(f"rt_sa.py: {missing} not in {SPICE}: redraw the chain")
     fingers, widths = [], []
     for j, n in enumerate(names):
@@ -427,15 +422,7 @@ def build(spice=SPICE):
     yrow["P3"] = edge
     gc = edge + k.PC_DIFF + k.CT / 2
     ych["C2c"] = lambda r, g=gc: g + (r + 1) * PITCH
-    vddm2 = gc + max(nrows["C2c"], 1) * PITCH + 0.36 + 0.24
-    base = vddm2 + 0.24 + 0.36
-    n2d = max(nrows["C2d"], 1)
-    ych["C2d"] = lambda r, b=base, n=n2d: b + (n - 1 - r) * PITCH
-    edge = base + (n2d - 1) * PITCH + 0.45 + maxw("P2")
-    yrow["P2"] = edge
-    gc = edge + k.PC_DIFF + k.CT / 2
-    ych["C3a"] = lambda r, g=gc: g + (r + 1) * PITCH
-    top3a = gc + nrows["C3a"] * PITCH
+    top3a = gc + nrows["C2c"] * PITCH
     gc1 = top3a + 0.55 + nrows["C3b"] * PITCH
     ych["C3b"] = lambda r, g=gc1: g - (r + 1) * PITCH
     yrow["P1"] = gc1 + k.PC_DIFF + k.CT / 2
@@ -444,7 +431,7 @@ def build(spice=SPICE):
     vddt = p1top + 0.45 + (max(nrows["C4"], 1) - 1) * PITCH + 0.36 + 0.24
     height = k.snap(vddt + 0.24 + 0.5)
     rail_of = {("R2", "VSS"): vss0, ("R1", "VSS"): vssm, ("P3", "VDD"): vddm,
-               ("P2", "VDD"): vddm2, ("P1", "VDD"): vddt}
+               ("P1", "VDD"): vddt}
 
     cell = gdstk.Cell("rt_sa")
     for name in yrow:
@@ -455,9 +442,8 @@ def build(spice=SPICE):
     k.tap(cell, "ptap", 0.3, width - 0.3, vss0)
     k.tap(cell, "ptap", 0.3, width - 0.3, vssm)
     k.tap(cell, "ntap", 0.3, width - 0.3, vddm)
-    k.tap(cell, "ntap", 0.3, width - 0.3, vddm2)
     k.tap(cell, "ntap", 0.3, width - 0.3, vddt)
-    for y in (vss0, vssm, vddm, vddm2, vddt):
+    for y in (vss0, vssm, vddm, vddt):
         rect(cell, k.MET1, 0, y - 0.24, width, y + 0.24)
     for x in (0.05, width - 0.55):
         rect(cell, k.MET1, x, vss0, x + 0.5, vssm)
@@ -473,6 +459,19 @@ def build(spice=SPICE):
              y1 + k.IMPL_ENC)
         yc = yrow[name] + (1 if gates == "up" else -1) * (k.PC_DIFF + k.CT / 2)
         rect(cell, k.NPC, bx[0][0], yc - 0.185, bx[-1][2], yc + 0.185)
+        # hvtp over the high-threshold pfets' diffusions, 0.18 past them; neighbouring hvt
+        # chains of a row share one shape (two shapes would be closer than 0.38 apart)
+        groups = []
+        for b in bx:
+            if b[4].endswith("_hvt"):
+                if groups and groups[-1][1] is not None and groups[-1][1] == bx.index(b) - 1:
+                    g = groups[-1][0]
+                    groups[-1] = ((g[0], min(g[1], b[1]), b[2], max(g[3], b[3])), bx.index(b))
+                else:
+                    groups.append(((b[0], b[1], b[2], b[3]), bx.index(b)))
+        for (x0, ya, x1, yb), _ in groups:
+            rect(cell, k.HVTP, x0 - k.HVTP_ENC, yrow[name] + ya - k.HVTP_ENC,
+                 x1 + k.HVTP_ENC, yrow[name] + yb + k.HVTP_ENC)
 
     # stubs and vias
     half = k.M1_W / 2

@@ -1,21 +1,24 @@
 * rt_rowdec: the row decoder of ratiotimed-sram (a level, .included by the benches, never listed).
-* Ports: A5 A4 A3 A2 ACTW ACTWR WL0..WL15 RWL VDD VSS.
+* Ports: A5 A4 A3 A2 ACTW ACTN RDONE WL0..WL15 RWL VDD VDDL VSS (VDDL: the replica wordline's
+* driver alone, a line of the architecture's energy budget).
 * Row r = 4 A[5:4] + A[3:2]. A[3:2] feeds a predecoder gated by ACTW (active-high access enable,
 * the address settled before it rises, DR15) giving PA0..3; A[5:4] feeds one with EN tied to
 * VDD giving PB0..3. WL r = NOR(PA[r mod 4], PB[r div 4]), so every wordline rises and falls
-* with ACTW. The replica wordline RWL is built like a wordline, gate for gate (DR4): ACTWR
-* drives a copy of the gated predecoder (its output PR3, with the address inputs at VDD, is
-* selected whenever ACTWR is high, and carries a PA line's load), and PR3 drives a copy of the
-* wordline driver with its PB input at VSS (a selected row's PB), into RWL, which carries a
-* row's load (the dummy row in rt_macro and the replica's access gates).
+* with ACTW. The replica wordline RWL is driven by a copy of the wordline driver, RWL =
+* NOR(RDONE, ACTN): it rises with the control's ACT, ahead of the wordlines by the copy of the
+* detector in their lead, and ends at RBL's trip (DR26). Its last stage is a wordline's and RWL
+* carries a wordline's load (the replica's access gates and its wire in rt_macro), so it rises
+* like the far wordline (DR25). The version before drove RWL through a copy of the gated
+* predecoder too (two stages more; CLK to RWL 1.53 ns at ss, DR28) and ended it with the
+* wordlines, after the SAE set (RBL kicked to -0.59 V, DR26).
 *
 * Predecoded lines run vertically along the 16 rows of driver, 16 x 2.2 um of cell height plus
 * the turn into the predecoder: about 40 um on met1/met2 at about 0.14 fF/um with neighbours
 * (the rate rt_cell uses for its own wires), 6 fF on each line, until the decoder is drawn.
 .include ../cells/rt_predec.spice
 .include ../cells/rt_wldrv.spice
-.subckt rt_rowdec A5 A4 A3 A2 ACTW ACTWR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+ WL12 WL13 WL14 WL15 RWL VDD VSS
+.subckt rt_rowdec A5 A4 A3 A2 ACTW ACTN RDONE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 RWL VDD VDDL VSS
 * predecoder of A[3:2], gated by the access enable: active-low PA0..3
 XPDA A3 A2 ACTW PA0 PA1 PA2 PA3 VDD VSS rt_predec
 * predecoder of A[5:4], always enabled: active-low PB0..3
@@ -46,10 +49,7 @@ XWL12 PA0 PB3 WL12 VDD VSS rt_wldrv
 XWL13 PA1 PB3 WL13 VDD VSS rt_wldrv
 XWL14 PA2 PB3 WL14 VDD VSS rt_wldrv
 XWL15 PA3 PB3 WL15 VDD VSS rt_wldrv
-* replica wordline: predecoder copy (PR3 active), PR3 loaded as a PA line (its wire, and the
-* three NOR inputs of the other drivers on a PA line, 3 x 4.8 fF), then a wordline driver copy
-XPDR VDD VDD ACTWR PR0 PR1 PR2 PR3 VDD VSS rt_predec
-CWPR3 PR3 VSS 6f
-CLPR3 PR3 VSS 14.4f
-XRWL PR3 VSS RWL VDD VSS rt_wldrv
+* replica wordline: a wordline driver, RWL = NOR(RDONE, ACTN) (RDONE on the NOR's output-side
+* input, the one that ends it)
+XRWL RDONE ACTN RWL VDDL VSS rt_wldrv
 .ends rt_rowdec

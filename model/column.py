@@ -8,8 +8,8 @@ deck holds or loads is reached at its inner net through the instance's name (xdu
     det_ramp   RBL ramped down and up at VDD and VDD +- 30 mV: where the detector's trip lies
     det        the detector's DC transfer over that window (V_trip, Vsw = VDD - V_trip)
     dc         DC currents at each line's level and each wordline level, on slow ramps of the
-               line's source: I_rep(v, w) of the k replica cells (their pull-downs' gate RDONEB
-               held at VDD, as it is until the trip), I_cell(v, w) of row 15's cell on BL15,
+               line's source: I_rep(v, w) of the k replica cells (their pull-downs' gate tied
+               to VDD in rt_replica), I_cell(v, w) of row 15's cell on BL15,
                BLB15's own; the selected mux legs' currents I_mux(v_BL, v_BL - v_DL) with DL
                held by a source that follows BL
     ramps      charge over swing: a constant current from a line from TW on: RBL at the k
@@ -59,7 +59,7 @@ VB13 bl13 0 {{vdd}}
 VB14 bl14 0 {{vdd}}
 VWL14 wl14 0 0
 XDUT bl12 bl12 bl13 bl13 bl14 bl14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 preb sel3 sel0 sel0
-+ sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd 0 rt_col
++ sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd vdd vdd 0 rt_col
 CQ q 0 20f
 """
 
@@ -135,13 +135,12 @@ def detector(sp, vdds):
     bracket the DC trip (its output is late both ways), and the DC sweep covers them and, beyond
     them, a time step's travel and a grid step.
     """
-    rbl, rdoneb = sp.node("xrep.rbl"), sp.node("xrep.rdoneb")
+    rbl = sp.node("xrep.rbl")
     tstop = THOLD + 2 * TDET
     body = ports_param() + f"""VPREB preb 0 {{vdd}}
 VRWL rwl 0 0
 VWL wl15 0 0
 VR {rbl} 0 PWL(0 {{0.75*vdd}} {THOLD:.4g} {{0.75*vdd}} {THOLD + TDET:.4g} {{0.25*vdd}} {tstop:.4g} {{0.75*vdd}})
-VFB {rdoneb} 0 DC {{vdd}}
 """
     ctl = []
     for k, v in enumerate(vdds):
@@ -163,7 +162,7 @@ VFB {rdoneb} 0 DC {{vdd}}
         n_hi = int(np.floor((0.75 * v - max(cross) - pad) / 0.002))
         n_lo = int(np.ceil((0.75 * v - min(cross) + pad) / 0.002))
         windows.append((0.75 * v - 0.002 * max(n_hi, 0), 0.75 * v - 0.002 * min(n_lo, int(0.5 * v / 0.002))))
-    body = body.replace(body[body.index("VR "):body.index("VFB")], f"VR {rbl} 0 DC {{vdd}}\n")
+    body = body.replace(body[body.index("VR "):body.index("\n", body.index("VR ")) + 1], f"VR {rbl} 0 DC {{vdd}}\n")
     ctl = []
     for k, v in enumerate(vdds):
         ctl += [f"alterparam vdd={v:.6f}", "reset",
@@ -192,8 +191,8 @@ def dc(sp, vdd, vdds):
     Row 15's QB is held at VDD, as its pull-up holds it through a read: at ff, BL15 held 0.3 V
     above VDD with the wordline fully on flipped the cell in the sweep, and every later point
     read 8.5 uA instead of the cell's current.
-    Currents (at vdd): I_rep(v, w) of the K replica cells (their pull-downs' gate RDONEB held at
-    VDD, as it is until the trip), I_cell(v, w) of row 15's cell on BL15 and BLB15's own current,
+    Currents (at vdd): I_rep(v, w) of the K replica cells (their pull-downs' gate tied to VDD
+    in rt_replica), I_cell(v, w) of row 15's cell on BL15 and BLB15's own current,
     each line from 0.6 V above VDD (the wordlines' edges lift the lines there) down past where
     the reads take it, wordline 0..VDD in NW steps; the selected mux legs' currents
     I_mux(v_BL, v_BL - v_DL), DL held at BL - d, d = -DMUX .. DMUX, wordlines low. The current
@@ -217,8 +216,7 @@ def dc(sp, vdd, vdds):
     Returns (V_trip at each supply, {"rep", "bl", "blb": Table2, "mux", "muxb": MuxTable}).
     """
     trips = detector(sp, vdds)
-    rbl, bl, blb, rdoneb, dl, dlb = (sp.node(n) for n in ("xrep.rbl", "bl15", "blb15", "xrep.rdoneb",
-                                                          "dl", "dlb"))
+    rbl, bl, blb, dl, dlb = (sp.node(n) for n in ("xrep.rbl", "bl15", "blb15", "dl", "dlb"))
     dw = vdd / (NW - 1)
     wl = [j * dw for j in range(NW)]
     dmux = np.linspace(-DMUX, DMUX, 2 * NMUX + 1)
@@ -252,7 +250,6 @@ def dc(sp, vdd, vdds):
 VRWL rwl 0 {pwl(wpts)}
 VWL wl15 0 {pwl(wpts)}
 VR {rbl} 0 {pwl(src['VR'])}
-VFB {rdoneb} 0 DC {{vdd}}
 VBL {bl} 0 {pwl(src['VBL'])}
 VBLB {blb} 0 {pwl(src['VBLB'])}
 EDL ndl 0 {bl} 0 1
@@ -367,7 +364,7 @@ VB13 bl13 0 {vdd}
 VB14 bl14 0 {vdd}
 VWL14 wl14 0 0
 XDUT bl12 bl12 bl13 bl13 bl14 bl14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl14 wl15 preb sel3 sel0 sel0
-+ sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd 0 rt_col
++ sel0 selb3 selb0 selb0 selb0 we sae d q rwl t2 t1 t0 rdone vdd vdd vdd 0 rt_col
 CQ q 0 20f
 """
 
@@ -379,13 +376,12 @@ def kick(sp, vdd, v0):
     TK = 20 ps. Returns the time from the wordlines' start and each held source's current
     (positive: charge pushed into the line).
     """
-    rbl, bl, blb, rdoneb = (sp.node(n) for n in ("xrep.rbl", "bl15", "blb15", "xrep.rdoneb"))
+    rbl, bl, blb = (sp.node(n) for n in ("xrep.rbl", "bl15", "blb15"))
     tk = 20e-12
     body = ports(0) + f"""VPREB preb 0 {{vdd}}
 VRWL rwl 0 PWL(0 0 {tk:.4g} 0 {tk + TR:.4g} {{vdd}})
 VWL wl15 0 PWL(0 0 {tk:.4g} 0 {tk + TR:.4g} {{vdd}})
 VR {rbl} 0 DC {v0['rbl']:.6f}
-VFB {rdoneb} 0 DC {vdd}
 VBL {bl} 0 DC {v0['bl']:.6f}
 VBLB {blb} 0 DC {v0['blb']:.6f}
 """ + cells_ic(sp)

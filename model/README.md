@@ -41,7 +41,7 @@ mostly at code 0 and at the high codes. What the model adds, each from its own s
 - each line's current at its own level and at each wordline level during the edge, I(v, w)
   (DC tables, taken on slow triangular ramps of each line's held source, 200 ns each way, the
   mean of the falling and the rising ramp, in which the line's own C dv/dt cancels; the replica
-  cells' pull-down gate RDONEB held at VDD as it is until the trip, row 15's QB held at VDD as
+  cells' pull-down gate tied to VDD in rt_replica, row 15's QB held at VDD as
   its pull-up holds it);
 - the wordlines' kick: RWL's edge pushes 62-83 fC into RBL (it rises up to 0.5 V above its
   precharged level at code 0), WL15's 1.8-2.4 fC into BL15; measured with each line held at its
