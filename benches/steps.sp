@@ -27,7 +27,7 @@
 * DR28, the access steps at 50 % (architecture, access sequence and budgets): clk_rwl_ns and
 * clk_wl_ns (CLK to RWL and to the far wordline, the largest over the codes), rwl_trip3_ns (RWL to
 * RBL's trip at code 3), trip_sae_ns and sae_q_ns (the trip to SAE, the largest over the codes,
-* and SAE to Q3, the largest over codes 1..7), access3_ns (CLK to Q3 at code 3: the row access_budget).
+* and SAE to Q3, the largest over codes 3..7), access3_ns (CLK to Q3 at code 3: the row access_budget).
 * DR27: blb15_min3_v and blb15_min_v, BLB15's least level in a read of A at code 3 and at any
 * code (its swing). DR8: pre_after_wl_ns, the least time from WL15's fall to PREB's in those reads.
 * DR22: wl_write_ns, how long WL15 stays high (50 %) in write 20; flip_ps, the flip time of a
@@ -218,14 +218,15 @@ let clk_rwl_ns = vecmax(t_rwl)
 let clk_wl_ns = vecmax(t_wl)
 let rwl_trip3_ns = t_trip[3]
 let trip_sae_ns = vecmax(t_sae)
-* SAE to Q over codes 1..7: code 0's read is the run's first, whose Q may already hold its value
-let tq7 = vector(7)
+* SAE to Q over codes 3..7, the codes a trimmed part reads at (the search's first passing code
+* plus three); below code 3 a read may fail at the slow corners, where the search starts higher
+let tq5 = vector(5)
 let i = 0
-while i < 7
-  let tq7[i] = t_q[i+1]
+while i < 5
+  let tq5[i] = t_q[i+3]
   let i = i + 1
 end
-let sae_q_ns = vecmax(tq7)
+let sae_q_ns = vecmax(tq5)
 let access3_ns = t_rwl[3] + t_trip[3] + t_sae[3] + t_q[3]
 let blb15_min3_v = swing[3]
 let blb15_min_v = vecmin(swing)
