@@ -87,15 +87,12 @@ XRWA ACT VSS VSS VDDL VDDL ACTN sky130_fd_sc_hd__inv_2
 * the copy of the detector in the wordline's lead (DR4, DR25): ACT through an inverter falls as
 * RBL does, then the detector's three stages as in rt_replica (an lvt pfet 2.0/0.35 against an
 * nfet 0.84/0.5, then 0.42/0.42 and 1.68/0.84), CSD loaded as RDONE is (the SAE set NAND3's
-* input and RWL's NOR input, about 7 fF with the and3's input); CSD rises with the copy's RDONE
+* input and RWL's NOR input, about 7 fF with the and3's input); CSD rises with the copy's RDONE.
+* Nothing is added to the copy's first stage: a gate load on CD1 that centred t_res at tt made
+* the wordline late at ss, and code 3 lost a bit under ripple there (doc/failures.md)
 XCPI ACT VSS VSS VDDR VDDR CPN sky130_fd_sc_hd__inv_2
 XCD1P CD1 CPN VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCD1N CD1 CPN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* the detector's first stage rises slowly on RBL's ramp, the copy's on CPN's sharp edge: this
-* gate load on CD1 (nfet W=2 L=1, about 17 fF) slows the copy so that the wordline rises later
-* against RWL, t_res centred over the codes (steps on the extraction at tt: without it t_res ran
-* from +32 ps at code 0 to +107 at code 7, and split(0) was 170 mV)
-XCD1C VSS CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCD2P CD2 CD1 VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD3P CSD CD2 VDDR VDDR sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
