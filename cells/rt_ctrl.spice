@@ -56,11 +56,12 @@ XFD3 GCLKD D3 VSS VSS VDD VDD DQ3 sky130_fd_sc_hd__dfxtp_1
 XFD2 GCLKD D2 VSS VSS VDD VDD DQ2 sky130_fd_sc_hd__dfxtp_1
 XFD1 GCLKD D1 VSS VSS VDD VDD DQ1 sky130_fd_sc_hd__dfxtp_1
 XFD0 GCLKD D0 VSS VSS VDD VDD DQ0 sky130_fd_sc_hd__dfxtp_1
-* start: ENL = not CEN, caught while CLK is low (held while it is high, like the flops' D);
-* TXN = NAND3(CLKB, ENL, CLKDN) is low from CLKB's rise until CLKDN, CLKB through five own
-* inverters (two of them long-channel, L=0.5), falls: about 0.4 ns at tt and 0.3 ns at ff (doc/failures.md), long enough for the ACT latch to hold itself, short
-* against the quickest access's end. Both clock edges run through it; own inverters take about
-* a fifth of the energy of the kit's delay cells (doc/failures.md).
+* start: ENL = not CEN, caught while CLK is low (held while it is high, like the flops' D); TXN =
+* NAND3(CLKB, ENL, CLKDN) is low from CLKB's rise until CLKDN, CLKB through five own inverters
+* (two of them long-channel, L=0.5), falls: about 0.4 ns at tt and 0.3 ns at ff (doc/failures.md),
+* long enough for the ACT latch to hold itself, short against the quickest access's end. Both
+* clock edges run through it; own inverters take about a fifth of the energy of the kit's delay
+* cells (doc/failures.md).
 XENI CEN VSS VSS VDD VDD CENN sky130_fd_sc_hd__inv_1
 XENL CENN CLKB VSS VSS VDD VDD ENL sky130_fd_sc_hd__dlxtn_1
 XPD1N CKD1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -103,9 +104,10 @@ XCDLN CDL CSD VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=
 * the wordline enable: ACTW = CSD and SSETB and ACT (and3_2 into the gated predecoder's four
 * enable gates and its wire, about 30 fF)
 XAW CSD SSETB ACT VSS VSS VDDW VDDW ACTW sky130_fd_sc_hd__and3_2
-* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset
-* while PREB is low (precharge on, DR6, DR18). SAE is the set nand2_8 itself, into the four
-* amplifiers' SAE inputs (about 20 fF each as drawn, rt_sa's own wire included) and the wire and the END NOR; SAEN (nand2_2) into the four SELB NAND3s
+* SAE latch (NAND pair, active-low inputs): set by RDONE in a read access (SSETB low), reset while
+* PREB is low (precharge on, DR6, DR18). SAE is the set nand2_8 itself, into the four amplifiers'
+* SAE inputs (about 20 fF each as drawn, rt_sa's own wire included) and the wire and the END NOR;
+* SAEN (nand2_2) into the four SELB NAND3s
 XSS RDONE ACT WENQ VSS VSS VDDS VDDS SSETB sky130_fd_sc_hd__nand3_2
 XSA1 SSETB SAEN VSS VSS VDDS VDDS SAE sky130_fd_sc_hd__nand2_8
 XSA2 PREB SAE VSS VSS VDDS VDDS SAEN sky130_fd_sc_hd__nand2_2
@@ -149,10 +151,10 @@ XSEN ACTW ACTWD VSS VSS VDDP VDDP SELENN sky130_fd_sc_hd__nor2_1
 * the precharge turns back on (DR8)
 XWE WENQ SELENN VSS VSS VDDP VDDP WEI sky130_fd_sc_hd__nor2_1
 XWEB WEI VSS VSS VDDP VDDP WE sky130_fd_sc_hd__buf_2
-* column select: SELBc = NAND3(decoded c, PREB, SAEN), a nand3_2 into 8 PMOS legs and the
-* inverter SELc (inv_2 into 8 NMOS legs and wire, about 15 fF). SEL rises two gates after PREB,
-* well before the wordline (a NOR3 with its three-high PMOS stack is too slow at ss,
-* doc/failures.md), and falls three gates after SAE rises (SAEN, SELB, SEL; DR23). While the column address settles a
+* column select: SELBc = NAND3(decoded c, PREB, SAEN), a nand3_2 into 8 PMOS legs and the inverter
+* SELc (inv_2 into 8 NMOS legs and wire, about 15 fF). SEL rises two gates after PREB, well before
+* the wordline (a NOR3 with its three-high PMOS stack is too slow at ss, doc/failures.md), and
+* falls three gates after SAE rises (SAEN, SELB, SEL; DR23). While the column address settles a
 * wrong SEL may rise for a moment: in a read every bitline and DL sit at VDD, and in a write WE
 * waits for ACTW
 XA1N AQ1 VSS VSS VDDP VDDP AQ1N sky130_fd_sc_hd__inv_1

@@ -76,14 +76,15 @@ XRE7 RQB7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.160 as=0.160 pd
 * Precharge to VDD on PREB low, a PMOS as in rt_pre (DR5): eight fingers of 2.0 um with RBL on
 * the four inner diffusions. It restores RBL from about -0.6 V and the selected loads from about
 * 0.5 V, C_RBL(7) about 450 fF: 4 um left 173 mV at the next edge at ss (a copy of col on the
-* schematic with the extraction's wire added, by hand; PREB low from 3.6 to 5.0 ns); 8 um leaves
+* schematic with the extraction's wire added, not committed; PREB low from 3.6 to 5.0 ns); 8 um leaves
 * 5-33 mV at code 7 on the extraction (col's restore_mv: ss and sf 33 mV, tt and fs 14 mV; 6 um
 * left 38-79 mV). In the macro at ss 8 um left RBL 29 mV short at the edges of the trim bench's
 * timed reads at code 5 (the control's precharge window about 1.9 ns; restore time constant
 * about 0.36 ns with C_RBL(5) near 290 fF): 16 um, about half the time constant.
 XPRE RBL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 nf=8 ad=2.24 as=2.9 pd=18.24 ps=22.9
 * Detector, three inverters (RBL falls, RDONE rises; an odd count keeps RDONE's sense, so two
-* stages cannot give it). The lead's copy in RWL's path is these three stages, sizes as here.
+* stages cannot give it). The control's copy in the wordlines' lead (rt_ctrl) is these three
+* stages, sizes as here.
 * Stage 1, RD1: skewed to a high trip, PMOS pfet_01v8_lvt 2.0/0.35 against NMOS 0.84/0.5: Vsw =
 * VDD - trip = 0.53-0.87 V (DC, five corners, the ratio of 1.0/0.35 against 0.42/0.5), DC gain
 * 16-26. Skewed with a pfet_01v8 (1.0/0.15) the gain was 11-18, and on the drawn column that chain
@@ -116,9 +117,9 @@ XD3N RDONE RDONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 * ground after the trip. Below about |Vtp| the switch opens, so a selected load stops there
 * (DR24). The low-Vt device keeps it closed down to the trip at ss and sf, where pfet_01v8 at
 * -40 C opened above it (dC 19 fF at ss and sf on the extraction against 37-49 at tt, ff, fs;
-* 36-50 fF with lvt in a copy of col by hand). CLn at the chain's ends, RBL on the inner diffusions:
+* 36-50 fF with lvt in a copy of col, not committed). CLn at the chain's ends, RBL on the inner diffusions:
 * fingers of 2.0 um, 2, 4, 6 for 1, 2, 4 units. Bit 0's R_on (4 um) is 1.1-2.2 kOhm at tt, 1.3-4.0
-* kOhm at ss over RBL's working range (DC, by hand), so R_on dC is 57-110 ps at tt against a
+* kOhm at ss over RBL's working range (DC sweeps), so R_on dC is 57-110 ps at tt against a
 * window step of about 84 ps (col, tt): the review's fifth of a step would take switches four to
 * six times wider, 10-20 fF more on RBL. The lag shows as a smaller effective dC, which the
 * least step (46.7 mV at fs) already counts.

@@ -20,8 +20,8 @@
 *  [O] benches/offset.sp, 30 mismatch samples at tt on the schematic (sigma);
 *  [E] sa_timing's energy a read (e_core_pj, the Q load's share apart).
 *  Runs: `signoff sim signoff/sram.toml sa_timing --corner C [--schematic]` and `signoff sim
-*  signoff/sram.toml offset --corner tt --samples 30 --schematic` with the sizes edited, scratch
-*  folders build/sa-helper-*; the first cut before this one (two tails and an SAE delay, pair
+*  signoff/sram.toml offset --corner tt --samples 30 --schematic` with the sizes edited (scratch
+*  run folders, not committed); the first cut before this one (two tails and an SAE delay, pair
 *  4/0.5, latch 4/0.3, X resets, SN/RN 3.36 um, Q driver 6 um) gave [O] 5.5 mV, [T] 0.37 ns on
 *  the schematic and 0.77 ns on its extraction, [E] 0.68 pJ at ss on its extraction.
 * These sizes: [O] 8.73 mV on the schematic (30 samples), 9.07 mV on the extraction (`signoff run

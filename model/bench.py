@@ -24,9 +24,10 @@ from model.spice import SimError, Spice                    # noqa: E402
 
 CODES = range(8)
 TRIMMED = 3            # the least trimmed code (architecture, trim: first passing code + 3)
-# The offset bench's sigma over 30 fixed-seed samples at tt on the extracted rt_sa:
-# `signoff sim signoff/sram.toml offset --corner tt --samples 30` at commit 47763da: 7.345 mV.
-OFFSET_RUN_MV = 7.345
+# The offset bench's sigma over 30 fixed-seed samples at tt on the extracted rt_sa, the row
+# sa_offset of `signoff run signoff/sram.toml` in the CI run of 6a41702 (the re-sized amplifier):
+# 9.157 mV (7.345 mV for the amplifier before it, commit 47763da).
+OFFSET_RUN_MV = 9.157
 RIPPLE_PP = 0.060      # specification: 60 mV peak to peak ...
 RIPPLE_F = 200e6       # ... at 200 MHz on VDD
 PREB_TO_WL = 0.1e-9    # architecture, access step 2: precharge off to the wordlines' rise

@@ -332,7 +332,7 @@ off; the rows not met are on signoff/pending with their reasons.
 | A[5:0] | in | A[1:0] column group, A[5:2] row |
 | D[3:0] | in | write data |
 | Q[3:0] | out | read data; holds the last read through writes and idle cycles; rated for 20 fF each |
-| TRIM[2:0] | in | replica load code, 0 fastest .. 7 slowest; change it only between accesses |
+| TRIM[2:0] | in | replica load code, 0 fastest .. 7 slowest; change it only in an idle cycle (CEN high), as the trim state machine does |
 | VDD, VSS | supply | one supply, 1.62-1.98 V |
 
 Inputs are sampled on CLK's rise: hold them steady from half a period before to half a period
@@ -351,8 +351,9 @@ Q      ======== last read ==============X== word x =========== (holds through th
             |<------ read access (CLK to Q), at most 4.0 ns ---->|
 ```
 
-A read: CLK's rise with CEN low and WEN high starts the access; the wordline and the replica
-wordline rise, the replica bitline's trip fires sense enable, and Q changes within the read
+A read: CLK's rise with CEN low and WEN high starts the access; the replica wordline rises, then
+the wordline; the replica bitline's trip ends the replica wordline and fires sense enable, which
+ends the wordline and cuts the data lines off from the bitlines; Q changes within the read
 access time. Q then holds until the next read. A write: CLK's rise with CEN and WEN low; the
 write timer holds the wordline for at least three flip times of the cell; Q holds.
 

@@ -14,15 +14,18 @@ around them (sixteen cells, precharge, bit 3's mux slice, write driver, sense am
 replica column beside column 15). Each drawn block is signed off on its own extraction (DRC in
 KLayout and Magic, LVS, the capacitance extraction and its own row), and every macro bench
 simulates the extractions of the three with the rest of the macro as schematics. The replica
-is sized from its equation (32 replica devices, a bounded RBL swing, a four-inverter detector),
-RWL is built gate for gate like a wordline and leads the other wordlines by a copy of the
-detector and SAE path, and the benches start from a supply ramp and write the inverse of what
-they read. The control was re-timed in this issue for 1.62 V (fewer stages from CLK to the
-wordline, a faster end of the access), so that the access fits the 5 ns cycle at the slow
-corners. What is not met or not built yet is on `signoff/pending`, with its figure and reason:
-above all the review's targets for the replica (split at codes 0 and 7, t_res), the restore of
-RBL before the next edge at ss, the read energy, RWL and SAE during a supply ramp, and the
-model's agreement at ff and sf.
+is sized from its equation (16 replica devices, a three-inverter detector skewed to trip early,
+PMOS-switched loads held by keepers). In this issue the read path was re-dimensioned against the
+architecture's access and energy budgets (design review DR23-DR28): a clock pulse sets the
+access two gates after the clock buffer; RWL, a wordline driver's copy, rises from it and ends
+at the replica's trip; the wordlines rise behind a copy of the detector and end at the sense
+enable's set, and the column select falls with sense enable, so the amplifier decides on data
+lines cut off from the bitlines; the amplifier was re-sized and re-drawn; every line of the
+energy budget has its own supply pins and ammeter. What is not met or not built yet is on
+`signoff/pending`, with its figure and reason: above all the read energy (6 pJ against 3), the
+review's targets for the replica (split at codes 0 and 7, t_res), the restore after a trim code
+change, the read history at sf and fs, RWL and SAE during a supply ramp, the model's agreement
+at ff, and three of the access steps' budgets.
 
 Around the macro: the trim search is a synthesisable SystemVerilog state machine
 (`rtl/rt_trim.sv`) with its own bench (Icarus Verilog against a behavioural macro) and its
@@ -39,7 +42,7 @@ from a sign-off run.
 ```
  rt_trim (SystemVerilog, sky130_fd_sc_hd): start -> search -> CEN WEN A D TRIM to the macro; Q back
  A[5:2] -> flops -> rt_predec x2 -> rt_wldrv x16 -> WL[15:0] ---------------------------------+
- CLK CEN WEN -> rt_ctrl: ACT, PREB, SEL/SELB, WE, SAE latch -> RWL (copy of the WL path) --+  |
+ CLK CEN WEN -> rt_ctrl: ACT, PREB, SEL/SELB, WE, SAE latch -> RWL (a WL driver, ends at RDONE) +  |
  A[1:0] -'                                                                                 v  v
  D[3:0] -> rt_wdrv x4 -> DL/DLB <- rt_mux x4 (4:1 legs) <- 16 x rt_bitcol (rt_pre + 16 rt_cell)
                           |                                  rt_replica: RBL -> detector -> RDONE
@@ -49,7 +52,8 @@ from a sign-off run.
 
 Ports: CLK, CEN (active low), WEN (active low), A[5:0] (A[1:0] the column group, A[5:2] the
 row), D[3:0], Q[3:0] (holds the last read; 20 fF each), TRIM[2:0] (0 fastest .. 7 slowest,
-changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
+changed only in an idle cycle, CEN high, as the trim state machine does), VDD, VSS. Bit i lives
+in columns 4i..4i+3.
 
 | level | file | what it holds |
 |---|---|---|
@@ -68,7 +72,7 @@ changed only between accesses), VDD, VSS. Bit i lives in columns 4i..4i+3.
 
 Every figure below is from one run unless another is named: `.ci/run` (which calls `make test`:
 the three drawn blocks' own sign-off, then `signoff run signoff/sram.toml`) on a clean clone of
-commit d4c7ca2 with ../shared beside it, on 2026-12-26, 8 cores; called "the CI run". Its
+commit c3c3344 with ../shared beside it, on 2026-12-26, 8 cores; called "the CI run". Its
 verdict was **SIGNOFF OPEN**: every check that failed is on `signoff/pending`, and the three
 planted faults were caught (faults PASS). Not signed off: only SIGNOFF PASS is. The three drawn
 blocks each ended in **SIGNOFF PASS** on their own configuration in the same run. The datasheet
@@ -82,34 +86,36 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 |---|---|---|---|---|---|---|---|
 | pattern.bits_ok (init_ok 64 at each) | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
 | ripple.bits_ok | >= 128 bits | 128 | 128 | 128 | 128 | 128 | met |
-| trim.first / trim.code (the state machine in the loop; init_ok 16 at each) | - | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | 0 / 3 | - |
-| trim.access_ns | <= 4.0 ns | 2.625 | 3.878 | 1.867 | 3.370 | 3.350 | met |
-| trim.split_mv BL / DL | >= 110 mV | 376 / 258 | 343 / 201 | 476 / 295 | 442 / 222 | 254 / 191 | met |
-| trim.sae_high_ns (DR6) | - | 1.05 | 1.57 | 0.77 | 1.36 | 1.33 | - |
-| trim.shortfall_mv (DR17, timed read) | <= 10 mV (project) | 0.013 | 101.5 | 0.001 | 3.76 | 0.382 | **not met** at ss (pending) |
-| steps.min_step_mv | >= 35 mV; >= 45 (review) | 69.31 | 92.60 | 88.97 | 58.47 | 45.88 | met |
-| steps.split0_mv / split7_mv | <= 80 / <= 600 mV (review) | 139 / 685 | 106 / 856 | 165 / 849 | 153 / 984 | 95 / 465 | **not met** (pending) |
-| steps.tres_max_ps | <= 15 ps (review) | 66.4 | 190.9 | 46.5 | 86.6 | 97.3 | **not met** (pending) |
-| steps.shortfall_mv (DR17) | <= 10 mV (project) | 8.93 | 743.7 | 3.13 | 158.5 | 16.9 | **not met** at ss, sf, fs (pending) |
-| steps.rbl_min_v | - | -0.568 | -0.591 | -0.600 | -0.557 | -0.519 | - |
-| steps.dr18_mv (DR18) | <= 10 mV (project) | 3.27 | 4.29 | 4.48 | 4.57 | 2.48 | met |
-| steps.write_ratio (WL high over flip, DR22) | >= 3 (project) | 4.32 | 6.54 | 5.24 | 7.46 | 3.31 | met |
-| steps.wl_write_ns / flip_ps | - | 1.39 / 322 | 2.03 / 311 | 1.00 / 191 | 1.82 / 244 | 1.80 / 544 | - |
-| steps.vsw_v | - | 1.016 | 0.998 | 1.155 | 1.022 | 0.810 | - |
-| snm.snm_mv (extracted cell) | >= 140 mV | 499.7 | 446.8 | 527.5 | 397.8 | 485.0 | met |
-| model.split_err_mv (extracted column) | <= 15 mV | 7.97 | 5.20 | 18.57 | 55.06 | 7.45 | **not met** at ff, sf (pending) |
-| model.pfail_ppm (stretch) | <= 1 ppm | 8e-284 | 5e-166 | 0 | 2e-215 | 2e-158 | met |
+| trim.first / trim.code (the state machine in the loop; init_ok 16 at each) | - | 0 / 3 | 1 / 4 | 0 / 3 | 1 / 4 | 0 / 3 | - |
+| trim.access_ns | <= 4.0 ns | 1.798 | 2.650 | 1.257 | 2.256 | 2.394 | met |
+| trim.split_mv BL / DL | >= 110 mV | 345 / 238 | 350 / 209 | 397 / 226 | 372 / 184 | 234 / 174 | met |
+| trim.sae_high_ns (DR6) | - | 1.02 | 1.52 | 0.73 | 1.37 | 1.28 | - |
+| trim.shortfall_mv (DR17, timed read) | <= 10 mV (project) | 0.01 | 1.81 | 0.006 | 0.381 | 0.048 | met |
+| steps.min_step_mv | >= 35 mV; >= 45 (review) | 70.19 | 58.10 | 69.88 | 66.19 | 49.06 | met |
+| steps.split0_mv / split7_mv | <= 80 / <= 600 mV (review) | 163 / 722 | 137 / 652 | 165 / 736 | 158 / 727 | 113 / 512 | **not met** at tt, ss, ff, sf, fs (pending) |
+| steps.tres_max_ps | <= 15 ps (review) | 86.2 | 67.5 | 43.1 | 47.4 | 145.4 | **not met** at tt, ss, ff, sf, fs (pending) |
+| steps.shortfall_mv (DR17) | <= 10 mV (project) | 10.49 | 9.57 | 4.55 | 5.05 | 12.66 | **not met** at tt, fs (pending) |
+| steps.rbl_min_v | - | -0.599 | -0.564 | -0.631 | -0.550 | -0.498 | - |
+| steps.dr18_mv (DR18) | <= 10 mV (project) | 8.88 | 1.61 | 3.39 | 14.05 | 11.20 | **not met** at sf, fs (pending) |
+| steps.write_ratio (WL high over flip, DR22) | >= 3 (project) | 3.93 | 5.90 | 4.53 | 6.68 | 3.06 | met |
+| steps.wl_write_ns / flip_ps | - | 1.27 / 322 | 1.83 / 310 | 0.86 / 190 | 1.63 / 243 | 1.67 / 544 | - |
+| steps.vsw_v | - | 0.783 | 0.769 | 0.878 | 0.822 | 0.564 | - |
+| steps.access3_ns (access_budget, DR28) | <= 3.4 ns (project) | 1.827 | 2.593 | 1.294 | 2.230 | 2.373 | met |
+| steps.blb15_min3_v (BLB15's least level at code 3, DR27) | - | 0.58 | 0.40 | 0.51 | 0.26 | 0.75 | - |
+| snm.snm_mv (extracted cell) | >= 140 mV | 499.6 | 446.8 | 527.5 | 397.8 | 485.0 | met |
+| model.split_err_mv (extracted column) | <= 15 mV | 7.93 | 4.55 | 25.04 | 4.15 | 4.93 | **not met** at ff (pending) |
+| model.pfail_ppm (stretch) | <= 1 ppm | 1e-239 | 1e-201 | 0e+00 | 2e-232 | 2e-116 | met |
 | standby.bits_ok (10 us stopped, DR1) | >= 64 bits (project) | 64 | 64 | 64 | 64 | 64 | met |
 | power_up.bits_ok | >= 12 (project) | 12 | 12 | 12 | 12 | 12 | met |
-| power_up.lines_max_pct | <= 10 % (project) | 84.9 | 100.7 | 78.1 | 88.9 | 90.3 | **not met** (pending) |
+| power_up.lines_max_pct | <= 10 % (project) | 23.0 | 30.0 | 23.3 | 26.0 | 27.6 | **not met** at tt, ss, ff, sf, fs (pending) |
 
 | figure | limit | value | status |
 |---|---|---|---|
-| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 7.35 mV, samples -13.2 .. +22.6 mV | met |
+| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 9.16 mV | met |
 | snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
-| trim, 4 fixed-seed mismatch samples at tt (DR9), the state machine in the loop | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3 each); access 2.622-2.681 ns; split (BL, DL) 357-370, 243-258 mV | met |
-| energy.read_pj at tt, code 3 | <= 3.0 pJ | 9.34 pJ | **not met** (pending) |
-| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 5.81 uA after 10 us with the clock stopped: control 0.374, row 0.011, slices of bits 0-2 3.414, bit 3's columns 12-14 0.003, the read column 2.007 | stretch, **not met** (four attempts, doc/failures.md) |
+| trim, 4 fixed-seed mismatch samples at tt (DR9), the state machine in the loop | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3, 3, 3, 3); access 1.786-1.820 ns; split (BL, DL) 322-363, 215-255 mV | met |
+| energy.read_pj at tt, code 3 | <= 3.0 pJ | 6.02 pJ (9.34 before this issue; by line below) | **not met** (pending) |
+| leakage.standby_ua at ff 105 C (stretch) | <= 1.0 uA | 6.49 uA after 10 us with the clock stopped: amplifiers 3.662, replica 2.776, RWL 0.001, decode 0.011, columns 0.016, clock and flops 0.015, PREB and SEL 0.009 | stretch, **not met** (attempts, doc/failures.md) |
 | fsm.cases / fsm.failures (the state machine's own bench) | failures 0, cases >= 26 | 26 / 0 | met |
 | flow: setup / hold slack, slow corner (ss_n40C_1v60) | >= 0 | 0.130 / 0.258 ns | met |
 | flow: setup / hold slack, fast corner (ff_n40C_1v95) | >= 0 | 0.680 / 0.103 ns | met |
@@ -117,24 +123,61 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | flow: cells (with fill and taps) / logic cells / registers | - | 679 / 195 / 32 | - |
 | planted faults: bit 0's write enable cut (wflip), RDONE wired to RWL (trim search at tt), TRIM in the gap's first cycle (fsm) | each caught | wflip.bits_ok below 8; trim.fail = 1 with no split or access printed; fsm.failures 26 | caught (faults PASS) |
 | rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
-| rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | 7.31 mV over 30 samples; 760.6 um2 | SIGNOFF PASS |
-| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 48.3-83.0 mV at the five corners; 3403.7 um2 | SIGNOFF PASS |
+| rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | sigma 9.07 mV over 30 samples; 538.9 um2 | SIGNOFF PASS |
+| rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 46.8-72.3 mV at the five corners; 3074.5 um2 | SIGNOFF PASS |
 
-The model at each corner (its terms, `make model`, the CI run): Vsw 0.997 / 0.910 / 1.138 /
-0.959 / 0.802 V, C_RBL0 100.5 / 102.3 / 96.9 / 97.5 / 104.9 fF, C_col 37.0 / 35.5 / 37.1 / 34.3 /
-38.1 fF, Icell 33.7 / 27.4 / 63.6 / 35.8 / 18.6 uA (tt / ss / ff / sf / fs), k = 32; the split
-at every code against the extracted column's own read with WL15 and RWL rising together (t_res
-= 0), and the read-failure probability at code 3 from the split less the offset (7.35 mV, the
-offset run) and the cell and replica spreads (`model/README.md`).
+Read energy by the lines of the architecture's energy budget (energy at tt, code 3, all Q rising,
+the CI run; each line through its own ammeter in rt_macro, its supply pins split in rt_col and
+drawn apart):
 
-The drawn column against the schematic (DR3; col, the column helper's runs): Cbit 15.5 fF
-extracted at tt against 5.1 fF on the schematic, C_DL 23.6 against 10.0, C_col 39.1 against
-15.1; C_RBL0 101.6 fF, dC 93.8 fF, Vsw 1.04 V at tt. Cword against the architecture's 64 fF a
-row (about 2 fF a gate): one cell's share of a wordline on the extraction is 6.21-6.78 fF at the
-five corners, 99-108 fF for the sixteen cells of a row (col in rt_col's own sign-off, the CI run
-of ad5e3cd). The wordline driver was sized for 80 fF (rt_wldrv), so its last stage drives a
-fan-out of about 6.3 on the drawn cell instead of 4.9; the macro benches simulate the extracted
-cell, so their figures include it.
+| line | pJ | budget | before this issue |
+|---|---|---|---|
+| amplifiers, their Q and SAE (energy.sa_pj) | 2.20 | 0.45 | 3.55 |
+| replica, its loads, detector and the copy of its path (energy.replica_pj) | 0.76 | 0.25 | 1.98 |
+| RWL's path (energy.rwl_pj) | 0.49 | 0.25 | 0.86 |
+| decode and wordlines (energy.dec_pj) | 0.64 | 0.45 | 0.82 |
+| the sixteen columns, mux legs and write drivers (energy.cols_pj) | 0.71 | 0.35 | 0.76 |
+| flops, clock, pulse and latches (energy.clk_pj) | 0.61 | 0.3 | 0.79 |
+| PREB and SEL (energy.ps_pj) | 0.61 | 0.15 | 0.58 |
+| read_pj | 6.02 | 2.2 (limit 3.0) | 9.34 |
+
+("Before this issue": the review of the drawn column's copy of the energy bench with 27
+ammeters, design-review record DR23-DR27.) The four drawn amplifiers alone take about 1.76 pJ
+(0.440 pJ a read each on the extraction at tt, 0.23 on the schematic: half of it their wire;
+`signoff sim signoff/sram.toml sa_timing --corner tt` at commit c3c3344) and the four Q 0.26.
+
+The access steps at every corner, tt / ss / ff / sf / fs (steps, the CI run; the architecture's
+budget at ss in brackets):
+
+| step | ns | budget at ss |
+|---|---|---|
+| CLK to RWL | 0.556 / 0.849 / 0.434 / 0.763 / 0.671 | 1.1, met |
+| CLK to the far wordline (WL15) | 0.995 / 1.522 / 0.753 / 1.332 / 1.238 | 1.6, met |
+| RWL to RBL's trip, code 3 | 0.426 / 0.508 / 0.264 / 0.407 / 0.582 | 0.2-0.4, over at ss and fs |
+| the trip to SAE (largest over the codes) | 0.525 / 0.741 / 0.362 / 0.616 / 0.712 | 0.45, not met (the detector 0.29-0.32 ns at ss, col) |
+| SAE to Q (codes 3-7) | 0.353 / 0.531 / 0.255 / 0.466 / 0.461 | 0.5, not met at ss |
+| access at code 3 (access_budget) | 1.827 / 2.593 / 1.294 / 2.230 / 2.373 | 3.4, met (3.977 ns at ss before this issue) |
+
+PREB falls 0.24 / 0.33 / 0.16 / 0.30 / 0.33 ns after WL15 (DR8), and BLB15's least level in a
+read at code 3 is 0.58 / 0.40 / 0.51 / 0.26 / 0.75 V (DR27; 0.742 V at tt before this issue: the
+swing grew, since the wordline still falls about 0.3 ns after SAE and the bitline falls faster
+without its data line once SEL is off).
+
+The model at each corner (its terms, `make model`, the CI run): Vsw 0.751 / 0.724 / 0.850 /
+0.776 / 0.542 V, C_RBL0 48.9 / 48.3 / 47.5 / 47.9 / 70.4 fF (fs: the off switches' leakage at
+105 C against the probe current), dC 58.2 / 54.1 / 59.6 / 51.1 / 55.0 fF, C_col 35.5 / 34.2 /
+35.4 / 33.0 / 36.5 fF, Icell 33.7 / 27.4 / 63.6 / 35.8 / 18.6 uA (tt / ss / ff / sf / fs), k =
+16; the split at every code against the extracted column's own read with WL15 and RWL rising
+together (t_res = 0), and the read-failure probability at code 3 from the split less the offset
+(7.345 mV in this run's model, the amplifier before this issue; model/bench.py takes the re-sized
+amplifier's 9.157 mV, the CI run's offset row, after this run) and the cell and replica spreads (`model/README.md`).
+
+The drawn column (col in rt_col's own sign-off, the CI run): Cbit 15.0-16.1 fF, C_DL 20.5-22.1
+fF, C_col 35.6-38.2 fF; C_RBL0 48.0-49.5 fF (142 fF at fs, leakage as above), dC 44.5-60.1 fF, Vsw
+0.58-0.92 V; RWL and WL15 rise (10-90 %) in 159 / 166 ps at tt and 242 / 262 ps at ss, WL15 12-28
+ps after RWL (both driven by copies of the wordline driver); one cell's share of a wordline
+99-109 fF for a row of sixteen. The replica's supply draws 0.53-0.91 pJ a read at code 3 (col's
+rep_pj, RBL from VDD to -0.5..-0.63 V).
 
 The trim bench now runs the state machine, `rtl/rt_trim.sv`, in Icarus Verilog under ngspice's
 d_cosim against the transistor macro (one input vector, CLK and Q; one output vector; 10 ps
@@ -145,12 +188,11 @@ state machine's CEN, WEN, A and D change after CLK's rise (decoded from its stat
 version registered them on the fall and missed the half cycle by 0.59 ns at the slow corner),
 TRIM on the fall and only in idle cycles, 2.5 periods after a code's last read.
 
-CI's time: the CI run took 37 min 26 s of wall clock on 8 cores and 188.8 CPU-minutes (user
-11,199 s + sys 126 s, /usr/bin/time), against the budget of 200; the run of ad5e3cd before
-this issue took 175.1. This issue added the replica fault's search (56.5 periods at tt, about
-10 CPU-minutes), the model at five corners (about 6), the flow (about 2) and the state
-machine's bench (seconds). On a 2-core machine the same CPU time is at least 95 minutes of wall
-clock, inside CI's 120.
+CI's time: the CI run took 30 min 47 s of wall clock on 8 cores and 164.3 CPU-minutes (user
+9,724 s + sys 131 s, /usr/bin/time), against the budget of 200; the CI run of d4c7ca2 before this
+issue took 188.8. The smaller replica and amplifier shortened every macro transient; this issue
+added no macro bench. On a 2-core machine the same CPU time is at least 83 minutes of wall clock,
+inside CI's 120.
 
 ## Use
 
@@ -193,7 +235,7 @@ prints.
 - `doc/datasheet.md`: the datasheet, generated by `make datasheet` from the sign-off run it
   names: ports, timing of a read and a write, every row at the five corners, the trim
   procedure, the drawn blocks' area and the main curves.
-- `doc/review.md`: each finding of the design review (DR1..DR22), the run that shows it and its
+- `doc/review.md`: each finding of the design review (DR1..DR28), the run that shows it and its
   status.
 - `model/README.md`: the model's equations, its terms and where each comes from.
 - `doc/failures.md`: each design failure met on the way, its cause and its fix.

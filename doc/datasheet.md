@@ -7,7 +7,7 @@ scratchpad of a small processor: 1.62-1.98 V, -40 to 105 C, a 5 ns cycle (200 MH
 timing comes from a replica bitline whose load is set by a 3-bit trim code, chosen after
 manufacture by the trim state machine (rtl/rt_trim.sv).
 
-Every figure below is from one run: the CI run: .ci/run (make test, signoff run signoff/sram.toml) on a clean clone of commit d4c7ca2 with ../shared beside it, 2026-12-26. Only a run whose verdict is SIGNOFF PASS is signed
+Every figure below is from one run: .ci/run (make test: signoff run signoff/sram.toml) on a clean clone of commit c3c3344, 2026-12-26. Only a run whose verdict is SIGNOFF PASS is signed
 off; the rows not met are on signoff/pending with their reasons.
 
 ## Ports
@@ -20,7 +20,7 @@ off; the rows not met are on signoff/pending with their reasons.
 | A[5:0] | in | A[1:0] column group, A[5:2] row |
 | D[3:0] | in | write data |
 | Q[3:0] | out | read data; holds the last read through writes and idle cycles; rated for 20 fF each |
-| TRIM[2:0] | in | replica load code, 0 fastest .. 7 slowest; change it only between accesses |
+| TRIM[2:0] | in | replica load code, 0 fastest .. 7 slowest; change it only in an idle cycle (CEN high), as the trim state machine does |
 | VDD, VSS | supply | one supply, 1.62-1.98 V |
 
 Inputs are sampled on CLK's rise: hold them steady from half a period before to half a period
@@ -39,8 +39,9 @@ Q      ======== last read ==============X== word x =========== (holds through th
             |<------ read access (CLK to Q), at most 4.0 ns ---->|
 ```
 
-A read: CLK's rise with CEN low and WEN high starts the access; the wordline and the replica
-wordline rise, the replica bitline's trip fires sense enable, and Q changes within the read
+A read: CLK's rise with CEN low and WEN high starts the access; the replica wordline rises, then
+the wordline; the replica bitline's trip ends the replica wordline and fires sense enable, which
+ends the wordline and cuts the data lines off from the bitlines; Q changes within the read
 access time. Q then holds until the next read. A write: CLK's rise with CEN and WEN low; the
 write timer holds the wordline for at least three flip times of the cell; Q holds.
 
@@ -61,29 +62,30 @@ on the bitline, then on the data line); "elsewhere": mismatch samples and other 
 |---|---|---|---|---|---|---|---|---|---|---|
 | pattern | pattern.bits_ok | >= 128 | bits | 128 | 128 | 128 | 128 | 128 |  | met |
 | ripple | ripple.bits_ok | >= 128 | bits | 128 | 128 | 128 | 128 | 128 |  | met |
-| read_access | trim.access_ns | <= 4.0 | ns | 2.62 | 3.88 | 1.87 | 3.37 | 3.35 |  | met |
-| bitline_split | trim.split_mv | >= 110 | mV | 376 / 258 | 343 / 201 | 476 / 295 | 442 / 222 | 254 / 191 |  | met |
-| trim_step | steps.min_step_mv | >= 35 | mV | 69.3 | 92.6 | 89 | 58.5 | 45.9 |  | met |
-| sa_offset | offset.offset_mv | <= 15 | mV | - | - | - | - | - | tt, sigma of 30 samples: 7.35 | met |
+| read_access | trim.access_ns | <= 4.0 | ns | 1.8 | 2.65 | 1.26 | 2.26 | 2.39 |  | met |
+| bitline_split | trim.split_mv | >= 110 | mV | 345 / 238 | 350 / 209 | 397 / 226 | 372 / 184 | 234 / 174 |  | met |
+| trim_step | steps.min_step_mv | >= 35 | mV | 70.2 | 58.1 | 69.9 | 66.2 | 49.1 |  | met |
+| sa_offset | offset.offset_mv | <= 15 | mV | - | - | - | - | - | tt, sigma of 30 samples: 9.16 | met |
 | read_snm | snm.snm_mv | >= 140 | mV | 500 | 447 | 528 | 398 | 485 |  | met |
-| read_energy | energy.read_pj | <= 3.0 | pJ | 9.34 | - | - | - | - |  | not met |
-| model_split | model.split_err_mv | <= 15 | mV | 7.97 | 5.2 | 18.6 | 55.1 | 7.45 |  | not met |
-| standby_leakage | leakage.standby_ua | <= 1.0 (stretch) | uA | - | - | - | - | - | ff temp=105: 5.81 | not met (stretch) |
-| read_fail | model.pfail_ppm | <= 1.0 (stretch) | ppm | 8.11e-284 | 4.81e-166 | 0 | 2.46e-215 | 1.6e-158 |  | met |
+| read_energy | energy.read_pj | <= 3.0 | pJ | 6.02 | - | - | - | - |  | not met |
+| model_split | model.split_err_mv | <= 15 | mV | 7.93 | 4.55 | 25 | 4.15 | 4.93 |  | not met |
+| standby_leakage | leakage.standby_ua | <= 1.0 (stretch) | uA | - | - | - | - | - | ff temp=105: 6.49 | not met (stretch) |
+| read_fail | model.pfail_ppm | <= 1.0 (stretch) | ppm | 1.29e-239 | 1.31e-201 | 0 | 1.52e-232 | 1.56e-116 |  | met |
 | read_snm_samples | snm.snm_mv | >= 140 | mV | - | - | - | - | - | 30 values, 425 .. 504 | met |
-| replica_split0 | steps.split0_mv | <= 80 | mV | 139 | 106 | 165 | 152 | 95.5 |  | not met |
-| replica_split7 | steps.split7_mv | <= 600 | mV | 685 | 856 | 849 | 984 | 465 |  | not met |
-| replica_step_budget | steps.min_step_mv | >= 45 | mV | 69.3 | 92.6 | 89 | 58.5 | 45.9 |  | met |
-| replica_t_res | steps.tres_max_ps | <= 15 | ps | 66.3 | 191 | 46.5 | 86.6 | 97.3 |  | not met |
-| cycle_closes | steps.shortfall_mv | <= 10 | mV | 8.93 | 744 | 3.12 | 159 | 16.9 |  | not met |
-| cycle_closes_timed | trim.shortfall_mv | <= 10 | mV | 0.013 | 102 | 0.001 | 3.76 | 0.382 |  | not met |
-| read_history | steps.dr18_mv | <= 10 | mV | 3.27 | 4.29 | 4.48 | 4.57 | 2.48 |  | met |
-| write_margin | steps.write_ratio | >= 3 | x | 4.32 | 6.54 | 5.24 | 7.46 | 3.31 |  | met |
-| trim_mismatch_split | trim.split_mv | >= 110 | mV | - | - | - | - | - | tt sample 1: 361 / 248; tt sample 2: 365 / 251; tt sample 3: 357 / 243; tt sample 4: 370 / 258 | met |
-| trim_mismatch_access | trim.access_ns | <= 4.0 | ns | - | - | - | - | - | tt sample 1: 2.65; tt sample 2: 2.68; tt sample 3: 2.66; tt sample 4: 2.62 | met |
+| replica_split0 | steps.split0_mv | <= 80 | mV | 163 | 137 | 165 | 158 | 113 |  | not met |
+| replica_split7 | steps.split7_mv | <= 600 | mV | 722 | 652 | 736 | 727 | 512 |  | not met |
+| replica_step_budget | steps.min_step_mv | >= 45 | mV | 70.2 | 58.1 | 69.9 | 66.2 | 49.1 |  | met |
+| replica_t_res | steps.tres_max_ps | <= 15 | ps | 86.2 | 67.5 | 43.1 | 47.4 | 145 |  | not met |
+| cycle_closes | steps.shortfall_mv | <= 10 | mV | 10.5 | 9.57 | 4.55 | 5.05 | 12.7 |  | not met |
+| cycle_closes_timed | trim.shortfall_mv | <= 10 | mV | 0.01 | 1.81 | 0.006 | 0.381 | 0.048 |  | met |
+| read_history | steps.dr18_mv | <= 10 | mV | 8.88 | 1.61 | 3.39 | 14.1 | 11.2 |  | not met |
+| write_margin | steps.write_ratio | >= 3 | x | 3.93 | 5.9 | 4.53 | 6.68 | 3.06 |  | met |
+| access_budget | steps.access3_ns | <= 3.4 | ns | 1.83 | 2.59 | 1.29 | 2.23 | 2.37 |  | met |
+| trim_mismatch_split | trim.split_mv | >= 110 | mV | - | - | - | - | - | tt sample 1: 363 / 255; tt sample 2: 322 / 215; tt sample 3: 323 / 216; tt sample 4: 353 / 244 | met |
+| trim_mismatch_access | trim.access_ns | <= 4.0 | ns | - | - | - | - | - | tt sample 1: 1.82; tt sample 2: 1.81; tt sample 3: 1.79; tt sample 4: 1.8 | met |
 | standby_retention | standby.bits_ok | >= 64 | bits | 64 | 64 | 64 | 64 | 64 |  | met |
 | power_up | power_up.bits_ok | >= 12 | bits | 12 | 12 | 12 | 12 | 12 |  | met |
-| power_up_lines | power_up.lines_max_pct | <= 10 | % | 84.9 | 101 | 78.1 | 88.9 | 90.3 |  | not met |
+| power_up_lines | power_up.lines_max_pct | <= 10 | % | 23 | 30 | 23.3 | 26 | 27.6 |  | not met |
 | fsm_failures | fsm.failures | <= 0 | cases | 0 | - | - | - | - |  | met |
 | fsm_cases | fsm.cases | >= 26 | cases | 26 | - | - | - | - |  | met |
 | flow_setup_slow | flow.setup_slack_slow_ns | >= 0 | ns | 0.13 | - | - | - | - |  | met |
@@ -114,9 +116,9 @@ Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 ## Area of the drawn blocks
 
 - bit cell rt_cell: 4.55 x 2.92 um = 13.29 um2
-- sense amplifier rt_sa: 20.62 x 36.89 um = 761 um2
+- sense amplifier rt_sa: 19.78 x 27.25 um = 539 um2
 - read column rt_col (sixteen cells, precharge, bit 3's mux slice, write driver, sense amplifier
-  and the replica column): 34.99 x 97.28 um = 3404 um2
+  and the replica column): 35.19 x 87.38 um = 3074 um2
 
 ## Curves
 
@@ -126,6 +128,6 @@ Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 
 ![Read butterfly of the bit cell, tt and sf](ds_butterfly.png)
 
-![Sense amplifier offset, 30 fixed-seed samples at tt: mean -0.22 mV, sigma 7.35 mV](ds_offset.png)
+![Sense amplifier offset, 30 fixed-seed samples at tt: mean 6.66 mV, sigma 9.16 mV](ds_offset.png)
 
 ![Reads under 60 mV peak-to-peak supply ripple at ss](ds_ripple.png)

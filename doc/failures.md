@@ -561,8 +561,10 @@ edit those devices in the netlist that signoff generates (the extraction's wires
 old sizes; unchanged, the edit reproduces 5.8088 uA and the trim bench's 3.8785 ns at ss), since
 the bench with rt_sa and rt_col as schematics had not finished after 28 and 32 minutes (against
 1 min 49 s on the extraction; cause not found). None is kept in this issue: each needs rt_sa and
-rt_col re-drawn with the hvt implant (layout/rt_sa.py draws no hvtp layer, and rt_col.py draws
-its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
+rt_col re-drawn with the hvt implant (layout/rt_sa.py then drew no hvtp layer, and rt_col.py
+drew its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes. (It did:
+layout/rt_sa.py now draws hvtp where the netlist asks; its hvt sets were measured and not taken,
+the note on the re-sized amplifier below.)
 - Attempt 1: every PMOS that is off in standby in pfet_01v8_hvt, same size (rt_sa XIA1, XIB1,
   XD1, XLA1/2, XLB1/2, XS3; rt_wdrv XDBP, XWBP; the replica's XDP, XOP, XIP0-2; rt_ctrl's copy
   XCD1P, XCD3P): 0.078 uA, but the access at ss 4.181 ns (+302 ps: SAE +191, SAE to Q +116) and
@@ -612,3 +614,119 @@ its PMOS as pfet_01v8), which the issue that re-sizes the amplifier takes.
   corner from +0.130 to -0.045 ns (`signoff sim signoff/sram.toml flow --corner tt`): synthesis
   and placement changed, 671 cells against 679. Not kept. The slow corner's setup margin is
   about 0.1 ns and follows such changes; the flow's repair aims only 0.1 ns past zero.
+
+## The access started through a toggle flop: CLK to RWL 1.53 ns at ss (DR28)
+- **What failed:** the review of the drawn column: CLK to RWL 1.53 ns at ss against the revised
+  1.1 ns budget; the toggle flop's clock-to-Q alone is 0.41 ns after its clock buffer at ss
+  (a scratch deck of a clkbuf_8 and a dfxtp_1 into 6 fF), and RWL then went through ACTWN, ACTWR,
+  a copy of the gated predecoder and three driver stages.
+- **Cause:** every stage from the clock to RWL was in series with the flops' clock-to-Q.
+- **Fix:** ACT is set by a pulse NAND3(CLKB, ENL, CLKDN) two gates after the clock buffer (ENL:
+  not CEN caught by a latch open while CLK is low); RWL = NOR(RDONE, ACTN) through a wordline
+  driver's three stages. The address flops settle behind the copy of the detector in the
+  wordline's lead, and WE waits for the wordline enable (DR15). CLK to RWL 0.849 ns at ss
+  (steps on the extracted column, the CI run of c3c3344).
+
+## SEL from a NOR3 rose after the wordline at ss
+- **What failed:** with SEL = NOR3(decoded column low, enable low, SAE) (one gate, so that SEL
+  falls one gate after SAE), SEL rose 1.40 ns after CLK at ss when enabled from ACTW and 1.19 ns
+  when enabled from PREB, against WL15 at 1.37 and 1.33 ns (the same scratch copy at ss): DL split
+  391 mV against BL's 615 at SAE.
+- **Cause:** the nor3_2's rise runs through three PMOS in series, about 0.45 ns at ss, -40 C.
+- **Fix:** SELB = NAND3(decoded column, PREB, SAEN) and SEL its inverter: SEL rises 0.26 ns after
+  PREB at ss, and falls three gates after SAE.
+
+## The kit's delay cells took 0.30 pJ a cycle in the start pulse
+- **What failed:** the clock line's share of the read energy (the same scratch copy with an ammeter on
+  each group of rt_ctrl): 0.30 pJ in the CEN latch, five dlymetal6s2s cells, an inverter and the
+  pulse NAND3, out of 0.79 pJ, at tt; both clock edges run through the delay.
+- **Fix:** five own inverters, two of them with L=0.5 (0.06 pJ). With L=1.0 the pulse was 0.81
+  ns at tt and 1.31 ns at ss, long against the quickest access; with L=0.5 0.41 ns at tt and
+  0.28 at ff. The same four-inverter delay replaces four delay cells in ACTWD.
+
+## The re-sized amplifier: drawn wire set its speed and energy (DR23)
+- **What failed:** the old five-row generator at the smaller sizes: SAE to Q 2.5 ns and wrong
+  reads at ss on the extraction (sa_timing on the extraction); 15 fF of wire on ON/OP and 10 fF
+  on SN/RN and SAE against the smaller devices.
+- **Fix:** the SAE delay (SAEB, SAED and the strong tail) and the X1/X2 resets removed, one tail
+  on SAE; four rows; sizes re-chosen on the extraction. SAE to Q 0.550 ns at ss extracted (0.302
+  on the schematic), 0.44 pJ a read at tt extracted (0.23 on the schematic): half of each is wire
+  (ON/OP about 12.5 fF each, SAE 11, SN 8.5, QLB 8.2, QL 6.4). Not met: the 0.5 ns step budget at
+  ss and the energy line; a compact hand placement is the next step. A four-row variant with
+  every device centred was LVS and DRC clean but slower (0.671 ns).
+- **Seen on the way:** the standby bench's output latch sat balanced at QL = QLB = 0.8 V (47 uA
+  at ss): `.nodeset` on the latch in each state, a second instance for the Q = 0 state; i(vddl)
+  was missing because the transient's save list held for the operating point (an explicit save
+  before it); a centred variant shorted QL to VSS through an edge VSS strap (DRC clean, LVS
+  caught it); a scratch script that ran layout/rt_sa.py as a module overwrote the shared GDS with
+  that variant for four minutes (rebuilt from layout/rt_sa.py, the extraction identical to the
+  final runs).
+- **hvt (standby leakage, stretch):** on an earlier sizing, hvt on the latch pfets, the Q pfet
+  and the inverter pfets took the amplifier's standby current at ff 105 C from 1.07 uA to 0.92,
+  0.61 and 0.32 uA for 0, +50 and +80 ps of SAE to Q at ss; all seven 2 nA for +131 ps: not
+  taken. layout/rt_sa.py draws hvt where the netlist asks for it.
+
+## The replica re-dimensioned (DR24-DR26)
+- **Wells:** the replica's n-well was merged with rt_pre's and the mux's, which tied VDDR to VDD
+  when the supplies were split: the replica's periphery moved 1.27 um right [nwell.2a]; a lone
+  metal-3 pad left on XPRE's moved drain [m3.6] was removed by stopping that via stack at metal 2.
+- **Detector and switches:** a skewed pfet_01v8 first stage with pfet_01v8 switches tripped 0.4-0.6
+  V late at ss and sf, below the switches' threshold: the loads dropped off, dC 19 fF and a step
+  of 35.6 mV. Fix: an lvt pfet in the detector's first stage and lvt switches.
+- **Feedback into the pull-downs (RDONEB):** it arrived after RBL had fallen 0.6 V below the trip
+  and left the storage nodes floating, so RBL still reached -0.6 to -0.8 V: removed; the
+  pull-downs' gates are tied to VDD and RWL's end (at RDONE, rt_rowdec) stops the replica.
+- **Equal load units:** the step from code 3 to 4 was the least at every corner (29.9 mV at fs):
+  bit 2's units L = 1.22 (1.16 gave 39.4 mV at fs, 1.22 gives 47.8 mV).
+- **Precharge:** 6 um left RBL 38-79 mV short at the next edge in col; 8 um left 29 mV at ss in
+  the macro's timed read at code 5 (trim at ss): 16 um.
+- **Spines:** the left spines placed from the amplifier's origin touched its metal 3, which
+  sticks 0.53 um out of its box (SN shorted to VSS in LVS): placed from the drawn outline.
+- **Not met:** C_RBL0 43-45 fF on the extraction (budget 35): split(0) over 80 mV at tt and ff;
+  split(7) over 600 mV at tt, ff and sf (Vsw spreads 1.6 times over the corners, least at fs,
+  where the steps must still hold 45 mV); RBL is not stopped within 150 mV of its trip (its
+  slope is Vsw/split times the bitline's, about 11 mV/ps at code 0: a stop within about 10 ps,
+  which no gate path gives; RWL's fall leaves RBL near -0.6 V); R_on dC 57-110 ps at tt against
+  a fifth of a code's window step (switches 4-6 times wider would add 10-20 fF to RBL).
+
+## A load on the copy's first stage centred t_res at tt and cost a bit under ripple at ss
+- **What failed:** with the new detector copied stage for stage into the wordline's lead, t_res
+  ran from +32 ps at code 0 to +107 at code 7 at tt and split(0) was 170 mV (steps on the
+  extraction). A gate load on the copy's first stage (nfet W=2 L=1, about 17 fF) centred tt
+  (-45..+30 ps, split(0) 95 mV) but moved ss to -92..-10 ps: the wordline rose 0.48 ns after
+  RBL's trip at code 0, codes 0-2 read wrong at ss and sf in steps, and ripple at ss read 127 of
+  128 bits (read 58, bit 3; the CI run of 6a41702). Half that load (W=1) still read 127 at ss.
+- **Cause:** the load slows the copy more at ss (-40 C, 1.62 V) than at tt; the detector's own
+  delay on RBL's ramp does not scale the same way, so no single load centres every corner.
+- **Fix:** no load: ripple 128 bits at all five corners in the CI run of c3c3344. t_res stays
+  pending (43-145 ps there), and read_history rose to 11.20 mV at fs and 14.05 at sf (9.98 and
+  7.49 with the load): pending.
+
+## The B word (BL15 falling) splits about 100 mV less than the A word
+- **What was seen:** steps prints ab_mv, the largest difference of the two words' splits at one
+  code: 54-117 mV at the five corners in the CI run of 6a41702 (61-112 mV before this issue).
+  With the wordline late at ss (above) the B word read wrong at codes 0-2 while the A word's
+  split was 73-218 mV. Not analysed further in this issue; the trim's search reads both words.
+
+## Steps left RBL 10-13 mV short after a trim code change
+- **What failed:** cycle_closes at tt and fs, RBL at the edge of the read after a code change
+  that switches a load in (steps changes TRIM 0.5 ns before that edge).
+- **Cause:** the PMOS switch's channel forms when its gate falls and takes its charge from RBL
+  and the load (about 36 fF of channel on bit 2's 12 um switch); the precharge has 0.5 ns to
+  restore it.
+- **Left:** the timed read, with no code change, closes within 1.8 mV at ss (trim bench); the
+  trim state machine sets TRIM 2.5 periods before the next read. A dummy switch that cancels the
+  channel charge, or a wider precharge, is not built; cycle_closes stays pending.
+
+## The read energy after the re-dimensioned read path: 6.02 pJ against 3.0
+- **What failed:** energy at tt, the CI run of c3c3344: 6.02 pJ (9.34 before), by the budget's
+  lines: amplifiers, Q and SAE 2.20 (0.45), replica 0.76 (0.25), RWL 0.49 (0.25), decode and
+  wordlines 0.64 (0.45), columns 0.71 (0.35), clock, flops and latches 0.61 (0.3), PREB and SEL
+  0.61 (0.15).
+- **Cause:** the four drawn amplifiers take 1.76 pJ (0.44 each on the extraction, 0.23 on the
+  schematic: their wire); the bitlines still swing 0.4-1.2 V, because the wordline falls about
+  0.3 ns after SAE and a column without its data line falls twice as fast once SEL is off; PREB
+  drives about 0.12 pF; RBL swings from VDD to -0.6 V.
+- **Left:** pending. The limit needs the amplifier near a fifth of its drawn energy (a compact
+  hand placement, smaller devices at the offset budget's 12 mV), the wordline ended earlier and
+  RBL stopped near its trip.

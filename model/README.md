@@ -59,11 +59,12 @@ Then split(code) = BLB_eff - BL15 when RBL reaches V_trip (`replica.py` has the 
 
 ## Offset, spreads, ripple, P_fail (at the trimmed code 3)
 
-- Offset: Pelgrom on the amplifier's input pair as drawn (two fingers of 2/0.5 a side; kit:
-  sw_mm_vth0 3.356 mV um times the nfet's size factor): 4.31 mV. The offset bench gives 7.35 mV
-  (`signoff sim signoff/sram.toml offset --corner tt --samples 30`, commit 47763da; 7.345 mV):
-  the latch and the other StrongARM devices carry the rest. P_fail takes the larger, 7.345 mV,
-  at every corner (the kit's mismatch constants do not change with the corner; the gains do, and
+- Offset: Pelgrom on the amplifier's input pair as drawn (two fingers of 2/0.3 a side, read
+  from the netlist; kit: sw_mm_vth0 3.356 mV um times the nfet's size factor): 6.20 mV (the
+  model's offset_pelgrom_mv). The offset bench gives 9.157 mV (the row sa_offset of `signoff run
+  signoff/sram.toml`, 30 samples at tt on the extracted rt_sa, the CI run of 6a41702): the latch
+  and the other StrongARM devices carry the rest. P_fail takes the larger, 9.157 mV, at every
+  corner (the kit's mismatch constants do not change with the corner; the gains do, and
   are not simulated here).
 - Cell spread: sigma_Vt of the access device (0.42/1.5: 7.37 mV) times its dI/dw / I from the DC
   table: 0.8-1.2 % of the split. Replica: the k cells average (/ sqrt(k)) and the detector's trip
@@ -78,35 +79,30 @@ Then split(code) = BLB_eff - BL15 when RBL reaches V_trip (`replica.py` has the 
 
 ## Figures
 
-`/usr/bin/time signoff sim signoff/sram.toml model --corner C --out build/modelfast-C`, on the
-working tree of commit 1054e02 with model/ as here (the DC tables on ramps); tt and ff, then
-ss and sf, two at a time, then fs alone, beside other runs (load about 9 on 8 cores; an
-earlier round of the same runs took 64-81 s). CPU: user + sys of the whole command
-(/usr/bin/time), and in brackets the bench's own count of ngspice's time.
+The model bench in the CI run of commit c3c3344 (`.ci/run`: `signoff run signoff/sram.toml`,
+the row model_split at five corners; each corner's command.log), on the re-drawn column (K = 16,
+PMOS-switched loads); CPU: the bench's own count of ngspice's time. P_fail there took the offset
+as 7.345 mV (the amplifier before; model/bench.py now takes 9.157 mV).
 
 | corner | Vsw (V) | C_RBL0 / dC (fF) | Cbit / C_DL (fF) | Icell (uA) | split(0) / (3) / (7), model / column (mV) | split_err_mv | pfail_ppm | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.997 | 100.5 / 93.9 | 15.5 / 21.5 | 33.7 | 118 / 121, 308 / 314, 632 / 633 | 8.0 | 8e-284 | 66 (60) |
-| ss | 0.910 | 102.3 / 60.6 | 15.8 / 19.7 | 27.4 | 116 / 115, 231 / 230, 399 / 394 | 5.2 | 5e-166 | 78 (71) |
-| ff | 1.138 | 96.9 / 95.3 | 15.0 / 22.0 | 63.6 | 150 / 155, 420 / 423, 828 / 810 | **18.6** | 0 | 80 (75) |
-| sf | 0.958 | 97.5 / 91.2 | 15.1 / 19.2 | 35.8 | 132 / 133, 267 / 276, 674 / 703 | **55.1** | 2e-215 | 70 (63) |
-| fs | 0.802 | 104.9 / 89.3 | 16.1 / 21.9 | 18.6 | 77 / 84, 227 / 234, 447 / 450 | 7.4 | 2e-158 | 74 (65) |
+| tt | 0.751 | 48.9 / 58.2 | 15.5 / 20.0 | 33.7 | 96 / 103, 287 / 286, 571 / 563 | 7.93 | 1e-239 | 47 |
+| ss | 0.724 | 48.3 / 54.1 | 15.8 / 18.4 | 27.4 | 103 / 105, 269 / 268, 543 / 538 | 4.55 | 1e-201 | 47 |
+| ff | 0.850 | 47.5 / 59.6 | 15.0 / 20.4 | 63.6 | 124 / 131, 350 / 342, 690 / 664 | **25.04** | 0 | 48 |
+| sf | 0.776 | 47.9 / 51.1 | 15.1 / 17.9 | 35.8 | 122 / 124, 289 / 287, 584 / 580 | 4.15 | 2e-232 | 54 |
+| fs | 0.542 | 70.4 / 55.0 | 16.1 / 20.4 | 18.6 | 59 / 61, 200 / 202, 398 / 393 | 4.93 | 2e-116 | 57 |
 
-The DC sweeps of commit 1054e02's model/ gave (its table: `--out build/model-run-C`, on the
-working tree of commit 47763da with model/ added; CPU by the bench's own count):
-split_err_mv 8.0, 5.2, 18.5, 55.2, 7.2 and 116, 102, 939, 124, 113 CPU-s at tt, ss, ff, sf, fs.
-The column's own splits are the same to 0.1 mV; the model's move by at most 0.3 mV (fs: its
-cell current on the ramps reads 0.43 % below the DC sweep at BL15 = VDD, at 105 C, the same on
-50, 100 and 1000 ns ramps: what leaks into the column's unheld nodes differs from their DC
-level).
+C_RBL0 at fs reads high: at 105 C the off switches leak into RBL against the probe's current.
+Before this issue (the column with K = 32 and transmission-gate switches, the CI run of d4c7ca2)
+split_err_mv was 7.97, 5.20, 18.57, 55.06 and 7.45 mV at tt, ss, ff, sf, fs.
 
 ## Not met, known limits
 
-- sf: split_err_mv 55 mV (code 6) and ff 18.6 mV (code 7) over the 15 mV row: at the high codes
-  the trim switches' lag depends on RBL's path (the kick, then the fall), which a C(v) taken on a
-  constant-current ramp does not follow; at sf the switches are nearly off near V_trip (about
-  40 kOhm for bit 0 at 0.9 V, DC table). A model of each load behind its switch (the switch's DC
-  table and the load's own charge over swing) was tried and was worse (sf 100 mV, tt 27 mV): the
-  switches' channel charge sits on neither node's measured capacitance.
+- ff: split_err_mv 25 mV over the 15 mV row (sf 55 mV and ff 18.6 mV on the column before this
+  issue): at the high codes the trim switches' lag depends on RBL's path (the kick, then the
+  fall), which a C(v) taken on a constant-current ramp does not follow. A model of each load
+  behind its switch (the switch's DC table and the load's own charge over swing) was tried on
+  the column before and was worse (sf 100 mV, tt 27 mV): the switches' channel charge sits on
+  neither node's measured capacitance.
 - The offset's gains beyond the input pair are not simulated; the offset bench's tt sigma stands
   in at every corner.
