@@ -27,7 +27,8 @@
 * DR28, the access steps at 50 % (architecture, access sequence and budgets): clk_rwl_ns and
 * clk_wl_ns (CLK to RWL and to the far wordline, the largest over the codes), rwl_trip3_ns (RWL to
 * RBL's trip at code 3), trip_sae_ns and sae_q_ns (the trip to SAE, the largest over the codes,
-* and SAE to Q3, the largest over codes 3..7), access3_ns (CLK to Q3 at code 3: the row access_budget).
+* and SAE to Q3, the largest over codes 3..7), access3_ns (CLK to Q3 at code 3: the row
+* access_budget).
 * DR27: blb15_min3_v and blb15_min_v, BLB15's least level in a read of A at code 3 and at any
 * code (its swing). DR8: pre_after_wl_ns, the least time from WL15's fall to PREB's in those reads.
 * DR22: wl_write_ns, how long WL15 stays high (50 %) in write 20; flip_ps, the flip time of a

@@ -8,9 +8,8 @@
 * NOR(RDONE, ACTN): it rises with the control's ACT, ahead of the wordlines by the copy of the
 * detector in their lead, and ends at RBL's trip (DR26). Its last stage is a wordline's and RWL
 * carries a wordline's load (the replica's access gates and its wire in rt_macro), so it rises
-* like the far wordline (DR25). The version before drove RWL through a copy of the gated
-* predecoder too (two stages more; CLK to RWL 1.53 ns at ss, DR28) and ended it with the
-* wordlines, after the SAE set (RBL kicked to -0.59 V, DR26).
+* like the far wordline (DR25). No copy of the gated predecoder stands in its path: two gates
+* fewer from CLK to RWL (DR28; doc/failures.md).
 *
 * Predecoded lines run vertically along the 16 rows of driver, 16 x 2.2 um of cell height plus
 * the turn into the predecoder: about 40 um on met1/met2 at about 0.14 fF/um with neighbours
