@@ -137,11 +137,12 @@ def detector(sp, vdds):
     """
     rbl = sp.node("xrep.rbl")
     tstop = THOLD + 2 * TDET
-    body = ports_param() + f"""VPREB preb 0 {{vdd}}
+    held = ports_param() + """VPREB preb 0 {vdd}
 VRWL rwl 0 0
 VWL wl15 0 0
-VR {rbl} 0 PWL(0 {{0.75*vdd}} {THOLD:.4g} {{0.75*vdd}} {THOLD + TDET:.4g} {{0.25*vdd}} {tstop:.4g} {{0.75*vdd}})
 """
+    body = held + (f"VR {rbl} 0 PWL(0 {{0.75*vdd}} {THOLD:.4g} {{0.75*vdd}} {THOLD + TDET:.4g} "
+                   f"{{0.25*vdd}} {tstop:.4g} {{0.75*vdd}})\n")
     ctl = []
     for k, v in enumerate(vdds):
         ctl += [f"alterparam vdd={v:.6f}", "reset", f"save v(rdone) v({rbl})",
@@ -162,7 +163,7 @@ VR {rbl} 0 PWL(0 {{0.75*vdd}} {THOLD:.4g} {{0.75*vdd}} {THOLD + TDET:.4g} {{0.25
         n_hi = int(np.floor((0.75 * v - max(cross) - pad) / 0.002))
         n_lo = int(np.ceil((0.75 * v - min(cross) + pad) / 0.002))
         windows.append((0.75 * v - 0.002 * max(n_hi, 0), 0.75 * v - 0.002 * min(n_lo, int(0.5 * v / 0.002))))
-    body = body.replace(body[body.index("VR "):body.index("\n", body.index("VR ")) + 1], f"VR {rbl} 0 DC {{vdd}}\n")
+    body = held + f"VR {rbl} 0 DC {{vdd}}\n"
     ctl = []
     for k, v in enumerate(vdds):
         ctl += [f"alterparam vdd={v:.6f}", "reset",
