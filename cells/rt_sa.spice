@@ -7,9 +7,10 @@
 * data line's own 12 fF or so each); PREB falls 0.3-0.5 ns after SAE's rise and SAE falls after
 * PREB, so the StrongARM's reset kick on DL goes into the DL precharge.
 * Blocks: DL/DLB precharge and equalizer on PREB (DR2: released with the bitlines, SAE never
-* touches DL); NMOS-input StrongARM with one tail on SAE (outputs ON OP reset high on SAE low);
-* two equal inverters SN = not ON, RN = not OP; a NOR SR latch that holds through SAE low
-* (SN = RN = 0); the Q driver. Node names that benches probe: ON OP X1 X2 T SN RN QL QLB.
+* touches DL); NMOS-input StrongARM with one tail on SAE (ON, OP, X1 and X2 reset to VDD on SAE
+* low; T follows the higher data line less a threshold through the pair); two equal inverters
+* SN = not ON, RN = not OP; a NOR SR latch that holds through SAE low (SN = RN = 0); the Q driver.
+* Node names that benches probe: ON OP X1 X2 T SN RN QL QLB.
 * SAE's load: the tail's gate and the two resets' gates, 4 um of 0.15 um gate, about 5 fF on
 * the schematic and 20-21 fF with the drawn wire (sa_timing c_sae_ff); the SA's share of C_DL is
 * 3.9 fF on the schematic and 11.2-11.6 fF drawn (c_dl_ff).
@@ -82,14 +83,24 @@ XM4 OP ON X2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 * slower than 1 um with the pair at 4/0.3.
 XM5 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* resets of ON/OP on SAE low, 0.5/0.15: ON/OP carry about 12 fF each drawn; they are back at VDD
-* well within the 0.5 ns from SAE's fall to the next PREB rise. X1/X2 have no reset: the latch
-* nfets charge them to VDD - Vt through ON/OP; without XR3/XR4 (1 um) [O] fell from 8.6 to 7.3 mV,
-* [T] from 0.354 to 0.350 ns and [E] from 0.175 to 0.161 pJ (ss, schematic). T is not reset
-* either: the pair charges it (a pfet on T put every terminal of the pair at VDD and stalled the
-* trim bench, doc/failures.md).
-XR1 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XR2 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* resets of ON, OP, X1 and X2 on SAE low, 1.0/0.15 each: a decision leaves one output, both X
+* nodes and T at 0 V, and all must be back before the next SAE rise (3.4 ns after SAE's fall at
+* ss with a 5 ns clock: altread window_ns). With ON/OP reset alone (0.5 um) the losing output
+* also charged its X node and T through the latch and the pair and came back only as SAE rose
+* again: 49 mV between ON and OP at SAE's rise at ss (altread onop_mv), reads wrong with mismatch
+* (doc/failures.md). With these four: ON and OP within 20 mV of VDD 1.15 ns after SAE's fall at
+* ss, within 1.7 mV of each other at SAE's rise (altread reset_ns, onop_mv); X resets of 0.5 um
+* took 1.26 ns and left 13 mV between X1 and X2 (6.6 with 1.0). The X nodes' rise to VDD lifts
+* DL/DLB through the pair's gates into the DL precharge: 131 mV above VDD at ss, 187 at tt
+* (sa_timing dl_over_mv; 49 and 55 without the X resets), common to DL and DLB and gone by the next
+* read (dl_rest_mv, dd_start_mv). Cost: SAE's load 26 fF drawn (21 before), the energy a read
+* 0.47 pJ at tt (0.44). T has no reset: with the pair's drains at VDD it charges to about
+* VDD - 0.7 V (0.91 V at ss, altread t_min_v); a pfet on T put every terminal of the pair at VDD
+* and stalled the trim bench (doc/failures.md).
+XR1 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3 X1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR4 X2 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * --- SN/RN inverters: equal loads on ON and OP whatever the latch holds (a NAND latch on ON/OP
 * loads them by its state). The pfet 3/0.15 against a minimum nfet that only resets SN: at ss

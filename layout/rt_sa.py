@@ -4,8 +4,8 @@
     from rt_sa import build            build() -> (gdstk.Cell, (width, height)) for a column
 
 Floorplan, bottom to top: VSS rail | nfet row R2 (gates up) | nfet row R1 (gates down) |
-VSS and VDD rails | pfet row P3, the precharge (gates up) | pfet row P1 (gates down) | VDD
-rail. P3 and P1 face each other across one gate channel, as R2 and R1 do. Each source or
+VSS and VDD rails | pfet row P3, the precharge between the X1 and X2 resets (gates up) | pfet
+row P1 (gates down) | VDD rail. P3 and P1 face each other across one gate channel, as R2 and R1 do. Each source or
 drain is brought to a met1 stub away from its row's gates, each poly contact to a met1 stub
 toward them; met2 tracks run along the eight channels between rows and rails, and met3
 jumpers join a net's channels. PREB, SAE and Q leave on met3 at the top edge; DL and DLB are
@@ -24,15 +24,15 @@ cross-quads, common-centroid in both axes, with a dummy at each diffusion end:
     R2  dummy OP |M4| X2 |M2| T |M1| X1 |M3| ON dummy
         (2 um fingers: M1/M2 4/0.3 and M3/M4 4/0.3, one finger of each a row;
          the tail M0 3/0.15 in two 1.5 um fingers on the axis, a diffusion of its own)
+    P3  X1 |XR3| VDD  DL |XP1| VDD |XP1| DL |XPE| DLB |XP2| VDD |XP2| DLB  VDD |XR4| X2
     P1  ... XIA1 | XR1 | dummy ON |M5| VDD |M6| OP dummy | XR2 | XIB1 ...
-        (M5/M6 1/0.15, one finger each)
+        (M5/M6 1/0.15, one finger each; the resets XR1..XR4 one finger each)
 
 A dummy's gate is joined in li1 to its outer source/drain, which is the chain's end net:
 source, drain and gate on one net (LVS drops it). The NOR latch and the Q driver sit right of
 the core (nfets in R1, pfets in P1).
-The first cut had five rows (a second latch-pfet row P2 with the X resets, and the SAE delay's
-devices right of the core); with the delay and the X resets gone from the schematic the cell
-is 4.6 um lower and 1.2 um narrower, and SAE, ON and OP shorter.
+The X1 and X2 resets sit in the precharge's row, each in a diffusion of its own at the row's
+ends, mirror images of each other; their gates take SAE's track in that row's gate channel.
 
 Sizes come from cells/rt_sa.spice when this runs (W, L per device; a device drawn in n
 fingers gets W/n each), and every finger is checked against the schematic's terminals, so a
@@ -101,7 +101,9 @@ ROWS = [
       [["VSS", "Q", "VSS", "Q", "VSS"], ["XD2", "XD3", "XD3", "XD3"]]]),
     ("P3", "p", "up",
      [],
-     [[["DL", "VDD", "DL", "DLB", "VDD", "DLB"], ["XP1", "XP1", "XPE", "XP2", "XP2"]]],
+     [[["X1", "VDD"], ["XR3"]],
+      [["DL", "VDD", "DL", "DLB", "VDD", "DLB"], ["XP1", "XP1", "XPE", "XP2", "XP2"]],
+      [["VDD", "X2"], ["XR4"]]],
      []),
     ("P1", "p", "down",
      [],
