@@ -11,9 +11,9 @@
 * low; T follows the higher data line less a threshold through the pair); two equal inverters
 * SN = not ON, RN = not OP; a NOR SR latch that holds through SAE low (SN = RN = 0); the Q driver.
 * Node names that benches probe: ON OP X1 X2 T SN RN QL QLB.
-* SAE's load: the tail's gate and the two resets' gates, 4 um of 0.15 um gate, about 5 fF on
-* the schematic and 20-21 fF with the drawn wire (sa_timing c_sae_ff); the SA's share of C_DL is
-* 3.9 fF on the schematic and 11.2-11.6 fF drawn (c_dl_ff).
+* SAE's load: the tail's gate and the four resets' gates, 7 um of 0.15 um gate, 8.1-9.0 fF on
+* the schematic and 25.6-26.3 fF with the drawn wire (sa_timing c_sae_ff); the SA's share of C_DL
+* is 4.0-4.1 fF on the schematic and 11.9-12.3 fF drawn (c_dl_ff).
 *
 * Sizing basis (the runs named below, sa_timing and offset with the conditions above):
 *  [T] benches/sa_timing.sp at ss, SAE 50 % to Q 50 % with a 110 mV split into 20 fF, on the
@@ -25,19 +25,19 @@
 *  run folders, not committed); the first cut before this one (two tails and an SAE delay, pair
 *  4/0.5, latch 4/0.3, X resets, SN/RN 3.36 um, Q driver 6 um) gave [O] 5.5 mV, [T] 0.37 ns on
 *  the schematic and 0.77 ns on its extraction, [E] 0.68 pJ at ss on its extraction.
-* These sizes: [O] 8.73 mV on the schematic (30 samples), 9.07 mV on the extraction (`signoff run
-* signoff/rt_sa.toml`, 30 samples; 8.47 mV with 100); [T] on the extraction 0.39 ns at tt, 0.55
-* at ss, 0.27 at ff, 0.48 at sf, 0.50 at fs (0.20, 0.30, 0.14, 0.27, 0.25 on the schematic);
-* [E] 0.44 pJ at tt on the extraction, 0.23 on the schematic (`signoff sim signoff/sram.toml
-* sa_timing --corner tt,ss,ff,sf,fs [--schematic]`, and `signoff sim signoff/sram.toml offset
-* --corner tt --samples 30 --schematic`). SAE must stay high at least 0.4 ns: with PREB 0.3 ns
+* These sizes, at commit 5f3d487: [O] 9.21 mV on the schematic (30 samples), 7.23 mV on the
+* extraction (`signoff run signoff/rt_sa.toml`, 30 samples); [T] on the extraction 0.39 ns at tt,
+* 0.55 at ss, 0.28 at ff, 0.48 at sf, 0.54 at fs (0.21, 0.29, 0.15, 0.26, 0.28 on the
+* schematic); [E] 0.47 pJ at tt on the extraction, 0.25 on the schematic (`signoff sim
+* signoff/sram.toml sa_timing --corner tt,ss,ff,sf,fs [--schematic]`, and `signoff sim
+* signoff/sram.toml offset --corner tt --samples 30 --schematic`). SAE must stay high at least 0.4 ns: with PREB 0.3 ns
 * and SAE's fall 0.1 ns after it every read is right at every corner; with 0.2 + 0.1 ns the
 * latch is not set at ss (the run deck with tpd and tsd edited).
 * Pelgrom from the kit: sigma(dVt) of one nfet_01v8 = 3.356 mV um / sqrt(W L) times its size
 * factor (about 1.19 at 0.5 um), of one pfet_01v8 = 5.856 mV um / sqrt(W L).
 * Energy: each read resets ON, OP, X1, X2 and T and switches SN or RN, the latch and Q; the drawn
 * wire on ON/OP (about 12 fF each), SN/RN, QL/QLB (6-8 fF) and SAE (11 fF) is about half of it
-* (0.44 against 0.23 pJ at tt), so the devices are sized to what the offset and the wire need.
+* (0.47 against 0.25 pJ at tt), so the devices are sized to what the offset and the wire need.
 * Standby (SAE and PREB low, 105 C, sa_timing i_stby): 1.07 uA at ff with Q = 0, 0.75 uA with
 * Q = 1, nearly all subthreshold current of the SN/RN inverters' pfets, the NOR latch's pfets and
 * the Q driver's pfet. With pfet_01v8_hvt on all seven it was 2 nA, but SAE to Q at ss rose by
@@ -46,10 +46,9 @@
 .subckt rt_sa DL DLB PREB SAE Q VDD VSS
 *
 * --- DL/DLB precharge and equalizer (PREB low). Layout VDD|XP1|DL|XPE|DLB|XP2|VDD. 0.84 um:
-* restores a written 0 V to VDD-10 mV in 0.58 ns at ss on the schematic, 0.83 ns on the extraction
-* [T pre_ns] (the window is about 2.9 ns); the reset kick on DL is now small (one tail, no X
-* resets: DL at most 48 mV above VDD at ss, 55 mV on the extraction [T dl_over_mv]). The
-* equalizer only evens out the pair.
+* restores a written 0 V to VDD-10 mV in 0.57 ns at ss on the schematic, 0.87 ns on the extraction
+* [T pre_ns] (the window is about 2.9 ns), and takes the reset's kick on DL (see XR3, XR4) back
+* to VDD within the window. The equalizer only evens out the pair.
 XP1 DL PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
 XPE DL PREB DLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71
 XP2 DLB PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26
@@ -84,19 +83,16 @@ XM4 OP ON X2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 XM5 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * resets of ON, OP, X1 and X2 on SAE low, 1.0/0.15 each: a decision leaves one output, both X
-* nodes and T at 0 V, and all must be back before the next SAE rise (3.4 ns after SAE's fall at
-* ss with a 5 ns clock: altread window_ns). With ON/OP reset alone (0.5 um) the losing output
-* also charged its X node and T through the latch and the pair and came back only as SAE rose
-* again: 49 mV between ON and OP at SAE's rise at ss (altread onop_mv), reads wrong with mismatch
-* (doc/failures.md). With these four: ON and OP within 20 mV of VDD 1.15 ns after SAE's fall at
-* ss, within 1.7 mV of each other at SAE's rise (altread reset_ns, onop_mv); X resets of 0.5 um
-* took 1.26 ns and left 13 mV between X1 and X2 (6.6 with 1.0). The X nodes' rise to VDD lifts
-* DL/DLB through the pair's gates into the DL precharge: 131 mV above VDD at ss, 187 at tt
-* (sa_timing dl_over_mv; 49 and 55 without the X resets), common to DL and DLB and gone by the next
-* read (dl_rest_mv, dd_start_mv). Cost: SAE's load 26 fF drawn (21 before), the energy a read
-* 0.47 pJ at tt (0.44). T has no reset: with the pair's drains at VDD it charges to about
-* VDD - 0.7 V (0.91 V at ss, altread t_min_v); a pfet on T put every terminal of the pair at VDD
-* and stalled the trim bench (doc/failures.md).
+* nodes and T at 0 V, and all must be back before the next SAE rise, 3.33-3.37 ns after SAE's
+* fall at ss with a 5 ns clock (altread window_ns). With these ON and OP are within 20 mV of VDD
+* 1.17-1.19 ns after SAE's fall at ss and within 1.8 mV of each other at SAE's rise, X1 and X2
+* within 7 mV (altread reset_ns, onop_mv, x12_mv; 4 fixed seeds); X resets of 0.5 um took 1.26 ns
+* and left 13 mV between X1 and X2 (doc/failures.md). The X nodes' rise to VDD lifts DL/DLB
+* through the pair's gates into the DL precharge, 131 mV above VDD at ss and 213 at ff (sa_timing
+* dl_over_mv), common to both and back at VDD by the precharge's end (dl_rest_mv, dd_start_mv).
+* T has no reset: with the pair's drains at VDD it charges to about VDD - 0.7 V (0.91 V at ss,
+* altread t_min_v); a pfet on T put every terminal of the pair at VDD and stalled the trim bench
+* (doc/failures.md).
 XR1 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR2 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR3 X1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
