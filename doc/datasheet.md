@@ -7,7 +7,7 @@ scratchpad of a small processor: 1.62-1.98 V, -40 to 105 C, a 5 ns cycle (200 MH
 timing comes from a replica bitline whose load is set by a 3-bit trim code, chosen after
 manufacture by the trim state machine (rtl/rt_trim.sv).
 
-Every figure below is from one run: .ci/run (make test: signoff run signoff/sram.toml) on a clean clone of commit c3c3344, 2026-12-26. Only a run whose verdict is SIGNOFF PASS is signed
+Every figure below is from one run: .ci/run (make test: signoff run signoff/sram.toml) on a clean clone of commit e323976, 2026-12-26. Only a run whose verdict is SIGNOFF PASS is signed
 off; the rows not met are on signoff/pending with their reasons.
 
 ## Ports
@@ -62,30 +62,32 @@ on the bitline, then on the data line); "elsewhere": mismatch samples and other 
 |---|---|---|---|---|---|---|---|---|---|---|
 | pattern | pattern.bits_ok | >= 128 | bits | 128 | 128 | 128 | 128 | 128 |  | met |
 | ripple | ripple.bits_ok | >= 128 | bits | 128 | 128 | 128 | 128 | 128 |  | met |
-| read_access | trim.access_ns | <= 4.0 | ns | 1.8 | 2.65 | 1.26 | 2.26 | 2.39 |  | met |
-| bitline_split | trim.split_mv | >= 110 | mV | 345 / 238 | 350 / 209 | 397 / 226 | 372 / 184 | 234 / 174 |  | met |
-| trim_step | steps.min_step_mv | >= 35 | mV | 70.2 | 58.1 | 69.9 | 66.2 | 49.1 |  | met |
-| sa_offset | offset.offset_mv | <= 15 | mV | - | - | - | - | - | tt, sigma of 30 samples: 9.16 | met |
+| read_access | trim.access_ns | <= 4.0 | ns | 1.85 | 2.65 | 1.3 | 2.28 | 2.46 |  | met |
+| bitline_split | trim.split_mv | >= 110 | mV | 364 / 254 | 308 / 178 | 432 / 243 | 343 / 164 | 267 / 209 |  | met |
+| trim_step | steps.min_step_mv | >= 35 | mV | 71.6 | 65.5 | 70.7 | 67.5 | 49.6 |  | met |
+| sa_offset | offset.offset_mv | <= 15 | mV | - | - | - | - | - | tt, sigma of 30 samples: 7.22 | met |
 | read_snm | snm.snm_mv | >= 140 | mV | 500 | 447 | 528 | 398 | 485 |  | met |
-| read_energy | energy.read_pj | <= 3.0 | pJ | 6.02 | - | - | - | - |  | not met |
-| model_split | model.split_err_mv | <= 15 | mV | 7.93 | 4.55 | 25 | 4.15 | 4.93 |  | not met |
+| read_energy | energy.read_pj | <= 3.0 | pJ | 6.22 | - | - | - | - |  | not met |
+| model_split | model.split_err_mv | <= 15 | mV | 8.11 | 4.81 | 24.7 | 4.4 | 5.33 |  | not met |
 | standby_leakage | leakage.standby_ua | <= 1.0 (stretch) | uA | - | - | - | - | - | ff temp=105: 6.49 | not met (stretch) |
-| read_fail | model.pfail_ppm | <= 1.0 (stretch) | ppm | 1.29e-239 | 1.31e-201 | 0 | 1.52e-232 | 1.56e-116 |  | met |
+| read_fail | model.pfail_ppm | <= 1.0 (stretch) | ppm | 4.51e-166 | 2.27e-141 | 2.84e-245 | 4.46e-164 | 5.48e-79 |  | met |
 | read_snm_samples | snm.snm_mv | >= 140 | mV | - | - | - | - | - | 30 values, 425 .. 504 | met |
-| replica_split0 | steps.split0_mv | <= 80 | mV | 163 | 137 | 165 | 158 | 113 |  | not met |
-| replica_split7 | steps.split7_mv | <= 600 | mV | 722 | 652 | 736 | 727 | 512 |  | not met |
-| replica_step_budget | steps.min_step_mv | >= 45 | mV | 70.2 | 58.1 | 69.9 | 66.2 | 49.1 |  | met |
-| replica_t_res | steps.tres_max_ps | <= 15 | ps | 86.2 | 67.5 | 43.1 | 47.4 | 145 |  | not met |
-| cycle_closes | steps.shortfall_mv | <= 10 | mV | 10.5 | 9.57 | 4.55 | 5.05 | 12.7 |  | not met |
-| cycle_closes_timed | trim.shortfall_mv | <= 10 | mV | 0.01 | 1.81 | 0.006 | 0.381 | 0.048 |  | met |
-| read_history | steps.dr18_mv | <= 10 | mV | 8.88 | 1.61 | 3.39 | 14.1 | 11.2 |  | not met |
+| replica_split0 | steps.split0_mv | <= 80 | mV | 183 | 166 | 198 | 200 | 124 |  | not met |
+| replica_split7 | steps.split7_mv | <= 600 | mV | 751 | 714 | 771 | 807 | 529 |  | not met |
+| replica_step_budget | steps.min_step_mv | >= 45 | mV | 71.6 | 65.5 | 70.7 | 67.5 | 49.6 |  | met |
+| replica_t_res | steps.tres_max_ps | <= 15 | ps | 109 | 106 | 63.3 | 86.4 | 169 |  | not met |
+| cycle_closes | steps.shortfall_mv | <= 10 | mV | 10.5 | 9.47 | 4.55 | 5 | 12.7 |  | not met |
+| cycle_closes_timed | trim.shortfall_mv | <= 10 | mV | 0.01 | 1.59 | 0.006 | 0.074 | 0.063 |  | met |
+| read_history | steps.dr18_mv | <= 10 | mV | 2 | 1.19 | 1.26 | 2.24 | 5.79 |  | met |
 | write_margin | steps.write_ratio | >= 3 | x | 3.93 | 5.9 | 4.53 | 6.68 | 3.06 |  | met |
-| access_budget | steps.access3_ns | <= 3.4 | ns | 1.83 | 2.59 | 1.29 | 2.23 | 2.37 |  | met |
-| trim_mismatch_split | trim.split_mv | >= 110 | mV | - | - | - | - | - | tt sample 1: 363 / 255; tt sample 2: 322 / 215; tt sample 3: 323 / 216; tt sample 4: 353 / 244 | met |
-| trim_mismatch_access | trim.access_ns | <= 4.0 | ns | - | - | - | - | - | tt sample 1: 1.82; tt sample 2: 1.81; tt sample 3: 1.79; tt sample 4: 1.8 | met |
+| access_budget | steps.access3_ns | <= 3.4 | ns | 1.88 | 2.68 | 1.33 | 2.3 | 2.43 |  | met |
+| trim_mismatch_split | trim.split_mv | >= 110 | mV | - | - | - | - | - | tt sample 1: 332 / 224; tt sample 2: 365 / 249; tt sample 3: 342 / 238; tt sample 4: 358 / 243 | met |
+| trim_mismatch_access | trim.access_ns | <= 4.0 | ns | - | - | - | - | - | tt sample 1: 1.85; tt sample 2: 1.87; tt sample 3: 1.84; tt sample 4: 1.86 | met |
+| sa_history | altread.bits_ok | >= 28 | bits | - | - | - | - | - | ss sample 1: 28; ss sample 2: 28; ss sample 3: 28; ss sample 4: 28 | met |
+| sa_reset | altread.onop_mv | <= 10 | mV | - | - | - | - | - | ss sample 1: 1.7; ss sample 2: 1.74; ss sample 3: 1.7; ss sample 4: 1.8 | met |
 | standby_retention | standby.bits_ok | >= 64 | bits | 64 | 64 | 64 | 64 | 64 |  | met |
 | power_up | power_up.bits_ok | >= 12 | bits | 12 | 12 | 12 | 12 | 12 |  | met |
-| power_up_lines | power_up.lines_max_pct | <= 10 | % | 23 | 30 | 23.3 | 26 | 27.6 |  | not met |
+| power_up_lines | power_up.lines_max_pct | <= 10 | % | 29.1 | 37.1 | 28.8 | 32 | 35.9 |  | not met |
 | fsm_failures | fsm.failures | <= 0 | cases | 0 | - | - | - | - |  | met |
 | fsm_cases | fsm.cases | >= 26 | cases | 26 | - | - | - | - |  | met |
 | flow_setup_slow | flow.setup_slack_slow_ns | >= 0 | ns | 0.13 | - | - | - | - |  | met |
@@ -116,9 +118,9 @@ Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 ## Area of the drawn blocks
 
 - bit cell rt_cell: 4.55 x 2.92 um = 13.29 um2
-- sense amplifier rt_sa: 19.78 x 27.25 um = 539 um2
+- sense amplifier rt_sa: 19.78 x 29.09 um = 575 um2
 - read column rt_col (sixteen cells, precharge, bit 3's mux slice, write driver, sense amplifier
-  and the replica column): 35.19 x 87.38 um = 3074 um2
+  and the replica column): 35.19 x 89.22 um = 3139 um2
 
 ## Curves
 
@@ -128,6 +130,6 @@ Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 
 ![Read butterfly of the bit cell, tt and sf](ds_butterfly.png)
 
-![Sense amplifier offset, 30 fixed-seed samples at tt: mean 6.66 mV, sigma 9.16 mV](ds_offset.png)
+![Sense amplifier offset, 30 fixed-seed samples at tt: mean 4.15 mV, sigma 7.22 mV](ds_offset.png)
 
 ![Reads under 60 mV peak-to-peak supply ripple at ss](ds_ripple.png)

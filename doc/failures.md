@@ -730,3 +730,33 @@ the note on the re-sized amplifier below.)
 - **Left:** pending. The limit needs the amplifier near a fifth of its drawn energy (a compact
   hand placement, smaller devices at the offset budget's 12 mV), the wordline ended earlier and
   RBL stopped near its trip.
+
+## The amplifier's reset did not finish within the cycle at ss
+- **What failed:** with fixed mismatch seeds at ss (1.62 V, -40 C) and code 3, a trimmed part
+  read wrong: one amplifier returned its previous output on reads that should change it, with
+  190 mV on its data lines (the sixteen-word pattern and back-to-back reads of two complementary
+  words, from the report on the amplifier's reset). Without mismatch, ss read wrong the same way
+  at codes 0 and 1, which the trim search at ss had taken for a split shortfall.
+- **Cause:** a decision leaves one output, both X nodes and T at 0 V. Only ON and OP had resets
+  (0.5/0.15), so the losing output also charged its X node through the latch nfet and T through
+  the pair; at ss it came back to within 20 mV of VDD 3.37 ns after SAE's fall, against a
+  3.36 ns window to the next SAE rise, and each decision started up to 49 mV (94 with
+  mismatch) toward the last one (altread at ss on the amplifier before the fix, without mismatch
+  and with 4 fixed seeds: reset_ns, onop_mv; sa_reset would fail there). In that run every bit
+  still read right: this bench's mismatch draws are not the report's, whose deck differs. The
+  offset bench starts each decision from rest and the macro ran with mismatch only at tt, so no
+  bench saw it.
+- **Fix:** ON, OP, X1 and X2 each reset by a 1.0/0.15 pfet on SAE low (the X resets in the
+  precharge row, mirror images). Back within 20 mV 1.15 ns after SAE's fall at ss, ON and OP
+  within 1.7 mV of each other at SAE's rise; X resets of 0.5 um took 1.26 ns and left 13 mV
+  between X1 and X2, all four at 0.5 um 2.15 ns (altread at ss, scratch copies). The altread
+  bench and the rows sa_history and sa_reset (ss, 4 fixed seeds) now run in CI. The same reset
+  brought read_history (DR18) within 10 mV at every corner (5.79 mV at most, fs; 14.05 at sf
+  before), and the trim search at ss and sf now passes code 0 and latches 3 (it latched 4).
+- **Cost:** SAE's load 26 fF drawn for each amplifier (21 before), 0.47 pJ a read at tt (0.44);
+  the X nodes' rise lifts DL and DLB by 131 mV above VDD at ss and 213 at ff (sa_timing
+  dl_over_mv; 49 and about 55 before), common to both and back to VDD before the next read
+  (dl_rest_mv). In the macro (CI run of e323976 against that of c3c3344): read energy 6.22 pJ
+  (6.02), the trip to SAE 0.78 ns at ss (0.74) and SAE to Q 0.58 (0.53), split(0) 124-200 mV
+  (113-165), t_res up to 169 ps (145), SAE up to 37 % of VDD during the supply ramp (30): all
+  pending rows before, still pending.

@@ -79,21 +79,23 @@ Then split(code) = BLB_eff - BL15 when RBL reaches V_trip (`replica.py` has the 
 
 ## Figures
 
-The model bench in the CI run of commit c3c3344 (`.ci/run`: `signoff run signoff/sram.toml`,
-the row model_split at five corners; each corner's command.log), on the re-drawn column (K = 16,
-PMOS-switched loads); CPU: the bench's own count of ngspice's time. P_fail there took the offset
-as 7.345 mV (the amplifier before; model/bench.py now takes 9.157 mV).
+The model bench in the CI run of commit e323976 (`.ci/run`: `signoff run signoff/sram.toml`,
+the row model_split at five corners; each corner's command.log), on the drawn column (K = 16,
+PMOS-switched loads) with the amplifier's four resets; CPU: the bench's own count of ngspice's
+time. P_fail takes the offset as 9.157 mV (model/bench.py: the offset row of the amplifier before
+its X resets; the same run's offset row gives 7.22 mV, so P_fail is taken against a larger
+offset than the amplifier's).
 
 | corner | Vsw (V) | C_RBL0 / dC (fF) | Cbit / C_DL (fF) | Icell (uA) | split(0) / (3) / (7), model / column (mV) | split_err_mv | pfail_ppm | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.751 | 48.9 / 58.2 | 15.5 / 20.0 | 33.7 | 96 / 103, 287 / 286, 571 / 563 | 7.93 | 1e-239 | 47 |
-| ss | 0.724 | 48.3 / 54.1 | 15.8 / 18.4 | 27.4 | 103 / 105, 269 / 268, 543 / 538 | 4.55 | 1e-201 | 47 |
-| ff | 0.850 | 47.5 / 59.6 | 15.0 / 20.4 | 63.6 | 124 / 131, 350 / 342, 690 / 664 | **25.04** | 0 | 48 |
-| sf | 0.776 | 47.9 / 51.1 | 15.1 / 17.9 | 35.8 | 122 / 124, 289 / 287, 584 / 580 | 4.15 | 2e-232 | 54 |
-| fs | 0.542 | 70.4 / 55.0 | 16.1 / 20.4 | 18.6 | 59 / 61, 200 / 202, 398 / 393 | 4.93 | 2e-116 | 57 |
+| tt | 0.751 | 48.9 / 58.2 | 15.5 / 20.8 | 33.7 | 98 / 103, 286 / 284, 566 / 558 | 8.11 | 5e-166 | 72 |
+| ss | 0.724 | 48.3 / 54.1 | 15.8 / 19.1 | 27.4 | 105 / 105, 269 / 267, 539 / 534 | 4.81 | 2e-141 | 69 |
+| ff | 0.850 | 47.5 / 59.6 | 15.0 / 21.3 | 63.6 | 125 / 131, 349 / 340, 684 / 660 | **24.69** | 3e-245 | 68 |
+| sf | 0.776 | 47.9 / 51.1 | 15.1 / 18.6 | 35.8 | 124 / 124, 289 / 287, 580 / 576 | 4.40 | 4e-164 | 68 |
+| fs | 0.542 | 70.4 / 55.0 | 16.1 / 21.2 | 18.6 | 60 / 62, 200 / 201, 395 / 390 | 5.33 | 5e-79 | 62 |
 
 C_RBL0 at fs reads high: at 105 C the off switches leak into RBL against the probe's current.
-Before this issue (the column with K = 32 and transmission-gate switches, the CI run of d4c7ca2)
+With the column before (K = 32 and transmission-gate switches, the CI run of d4c7ca2)
 split_err_mv was 7.97, 5.20, 18.57, 55.06 and 7.45 mV at tt, ss, ff, sf, fs.
 
 ## Not met, known limits
