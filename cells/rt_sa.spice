@@ -18,7 +18,9 @@
 * Sizing basis (the runs named below, sa_timing and offset with the conditions above):
 *  [T] benches/sa_timing.sp at ss, SAE 50 % to Q 50 % with a 110 mV split into 20 fF, on the
 *      schematic and on the extraction of layout/rt_sa.py drawn with the sizes tried;
-*  [O] benches/offset.sp, 30 mismatch samples at tt on the schematic (sigma);
+*  [O] benches/offset.sp, 30 mismatch samples at tt (sigma): DL and DLB at VDD - 0.1 V, cut off at
+*      SAE's rise with 12 fF each as in the macro, one decision from rest; not an offset on
+*      inputs held by sources;
 *  [E] sa_timing's energy a read (e_core_pj, the Q load's share apart).
 *  Runs: `signoff sim signoff/sram.toml sa_timing --corner C [--schematic]` and `signoff sim
 *  signoff/sram.toml offset --corner tt --samples 30 --schematic` with the sizes edited (scratch
@@ -30,9 +32,9 @@
 * 0.55 at ss, 0.28 at ff, 0.48 at sf, 0.54 at fs (0.21, 0.29, 0.15, 0.26, 0.28 on the
 * schematic); [E] 0.47 pJ at tt on the extraction, 0.25 on the schematic (`signoff sim
 * signoff/sram.toml sa_timing --corner tt,ss,ff,sf,fs [--schematic]`, and `signoff sim
-* signoff/sram.toml offset --corner tt --samples 30 --schematic`). SAE must stay high at least 0.4 ns: with PREB 0.3 ns
-* and SAE's fall 0.1 ns after it every read is right at every corner; with 0.2 + 0.1 ns the
-* latch is not set at ss (the run deck with tpd and tsd edited).
+* signoff/sram.toml offset --corner tt --samples 30 --schematic`). SAE must stay high at least
+* 0.4 ns: with PREB 0.3 ns and SAE's fall 0.1 ns after it every read is right at every corner;
+* with 0.2 + 0.1 ns the latch is not set at ss (the run deck with tpd and tsd edited).
 * Pelgrom from the kit: sigma(dVt) of one nfet_01v8 = 3.356 mV um / sqrt(W L) times its size
 * factor (about 1.19 at 0.5 um), of one pfet_01v8 = 5.856 mV um / sqrt(W L).
 * Energy: each read resets ON, OP, X1, X2 and T and switches SN or RN, the latch and Q; the drawn

@@ -21,6 +21,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 import gdstk
@@ -162,6 +163,61 @@ def plot_split(splits, doc):
     plt.close(fig)
 
 
+def trim_codes(run):
+    """{corner: the code that the trim search latched} from the trim bench's logs."""
+    return {c: int(printed(os.path.join(run, "spec", "trim", c, "run.log"), "code"))
+            for c in CORNERS}
+
+
+def model_note(run_values):
+    """The model_split row's condition, with the corners where it was met in the run."""
+    spec = next(r for r in rows() if r["name"] == "model_split")
+    got = run_values.get("model_split", {})
+    met = [c for c in CORNERS if c in got and all(within(spec, x) for x in got[c])]
+    tres = [x for v in run_values.get("replica_t_res", {}).values() for x in v]
+    where = ", ".join(met) if met else "no corner"
+    text = (f"- model_split: met at {where} only against a column read with t_res = 0, at RBL's "
+            "trip (the extracted column with WL15 and RWL rising together); not shown at sense "
+            "enable in the macro")
+    if tres:
+        text += f", where t_res is {min(tres):.0f}-{max(tres):.0f} ps (replica_t_res)"
+    return wrap_item(text + ".")
+
+
+def wrap_item(text):
+    """A list item wrapped to the datasheet's width, its later lines indented."""
+    return "\n".join(textwrap.wrap(text, 96, subsequent_indent="  "))
+
+
+def trim_conditions(run, run_values, codes):
+    """The trim procedure's paragraph on the search's conditions, from the run's own figures."""
+    firsts = {c: int(printed(os.path.join(run, "spec", "trim", c, "run.log"), "first"))
+              for c in CORNERS}
+    samples = sorted(glob.glob(os.path.join(run, "spec", "trim", "tt_sample_*", "run.log")))
+    sample_codes = [int(printed(log, "code")) for log in samples]
+    text = ("Conditions of the search: the trim bench runs it at each corner's own supply and "
+            "temperature; in the run named above it latched "
+            + " / ".join(str(codes[c]) for c in CORNERS) + " at tt / ss / ff / sf / fs (first "
+            "passing code " + " / ".join(str(firsts[c]) for c in CORNERS) + "), and "
+            + ", ".join(str(x) for x in sample_codes) + f" in {len(samples)} fixed-seed mismatch "
+            "samples at tt (1.80 V, 25 C).")
+    three = set(codes.values()) == {3}
+    bits = {row: run_values.get(row, {}) for row in ("pattern", "ripple")}
+    held = all(c in bits[r] and min(bits[r][c]) >= 128 for r in bits for c in CORNERS)
+    alt = [x for where, v in run_values.get("sa_history", {}).items() for x in v]
+    if three and held and alt and min(alt) >= 28:
+        text += (" Run it at 1.80 V and 25 C: the code it latches there, 3, held over the five "
+                 "corners (1.62-1.98 V, -40 to 105 C): the sixteen-word pattern and the ripple "
+                 "bench run at code 3 and read every bit at each corner, and at ss (1.62 V, -40 C) "
+                 f"seven alternating back-to-back reads at code 3 read right with each of {len(alt)} "
+                 "fixed mismatch seeds (altread). A search at 1.80 V and 25 C was run on the "
+                 "typical process only.")
+    else:
+        text += (" The codes differ between corners or code 3 did not read right at every corner "
+                 "in this run: no single condition for the search is stated.")
+    return "\n".join(textwrap.wrap(text, 96))
+
+
 def read_access(run_values):
     got = run_values.get("read_access", {})
     missing = [c for c in CORNERS if c not in got]
@@ -228,7 +284,8 @@ def plot_offset(samples, doc):
     ax.hist(samples, bins=10, color="tab:green", edgecolor="k")
     ax.set_xlabel("input offset (mV)")
     ax.set_ylabel("samples")
-    ax.set_title(f"Sense amplifier offset, {len(samples)} samples at tt (offset)", fontsize=9)
+    ax.set_title(f"Sense amplifier offset, {len(samples)} samples at tt (offset), DL and DLB at VDD - 0.1 V",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(doc, "ds_offset.png"))
     plt.close(fig)
@@ -287,6 +344,7 @@ def main(argv):
     samples = offsets(run)
     wave = read_ripple(run)
     access = read_access(run_values)
+    codes = trim_codes(run)
     col_w, col_h = area("rt_col")
     cell_w, cell_h = area("rt_cell")
     sa_w, sa_h = area("rt_sa")
@@ -303,6 +361,9 @@ def main(argv):
         cell=f"{cell_w:.2f} x {cell_h:.2f} um = {cell_w * cell_h:.2f} um2",
         sa=f"{sa_w:.2f} x {sa_h:.2f} um = {sa_w * sa_h:.0f} um2",
         nsamp=len(samples), mean=mean, sigma=sigma,
+        codes=" / ".join(str(codes[c]) for c in CORNERS),
+        trim_conditions=trim_conditions(run, run_values, codes),
+        model_note=model_note(run_values),
         corners="\n".join(f"- {c}: {t}" for c, t in CORNER_TEXT.items()))
     with open(os.path.join(doc, "datasheet.md"), "w") as handle:
         handle.write(text)
@@ -335,8 +396,14 @@ off; the rows not met are on signoff/pending with their reasons.
 | TRIM[2:0] | in | replica load code, 0 fastest .. 7 slowest; change it only in an idle cycle (CEN high), as the trim state machine does |
 | VDD, VSS | supply | one supply, 1.62-1.98 V |
 
-Inputs are sampled on CLK's rise: hold them steady from half a period before to half a period
-after it (the benches and the trim state machine change them on CLK's fall).
+CEN, WEN, A and D are sampled on CLK's rise (flops clocked through the macro's clock buffer).
+The window that the project uses at the macro's pins is a setup of 0.6 ns before CLK's rise and
+a hold of 0.3 ns after it (the trim state machine's constraints, flow/rt_trim.sdc); the input
+cells alone ask for setup 0.14-0.33 ns and hold 0.18 ns at the slow corner and less at the fast
+one (`sta -no_init -exit flow/macro_inputs.tcl`). The trim state machine changes CEN, WEN, A and
+D a clock-to-output after CLK's rise (400 ps in the trim bench), and TRIM on CLK's fall, only in
+idle cycles. The other macro benches change every input on CLK's fall, 2.5 ns from each rise.
+No bench drives the inputs at the window's own edges on the transistor macro.
 
 ## Timing of a read and a write
 
@@ -368,6 +435,15 @@ on the bitline, then on the data line); "elsewhere": mismatch samples and other 
 
 {rows}
 
+Conditions of these figures:
+- sa_offset: the offset bench holds DL and DLB at VDD - 0.1 V through switches that open at
+  SAE's rise, each line then carrying 12 fF as in the macro, and takes one decision from rest
+  (SAE low 1 ns before it). It is not an offset on inputs held by sources through the decision.
+- bitline_split and read_access: taken in the trim bench's timed read at the code that its
+  search latched at each corner, {codes} at tt / ss / ff / sf / fs; the pattern and ripple run
+  at code 3.
+{model_note}
+
 ## Trim procedure
 
 TRIM sets the replica bitline's load: 0 is the fastest (the least split at sense enable), 7 the
@@ -384,6 +460,8 @@ that samples start (fail: 53 cycles). The trim
 bench runs this state machine in the loop with the transistor macro (ngspice's d_cosim with
 Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 
+{trim_conditions}
+
 ## Area of the drawn blocks
 
 - bit cell rt_cell: {cell}
@@ -399,7 +477,7 @@ Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 
 ![Read butterfly of the bit cell, tt and sf](ds_butterfly.png)
 
-![Sense amplifier offset, {nsamp} fixed-seed samples at tt: mean {mean:.2f} mV, sigma {sigma:.2f} mV](ds_offset.png)
+![Sense amplifier offset, {nsamp} fixed-seed samples at tt, DL and DLB at VDD - 0.1 V cut off at SAE's rise with 12 fF each as in the macro, one decision from rest (not an offset on inputs held by sources): mean {mean:.2f} mV, sigma {sigma:.2f} mV](ds_offset.png)
 
 ![Reads under 60 mV peak-to-peak supply ripple at ss](ds_ripple.png)
 """

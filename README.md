@@ -108,7 +108,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | steps.access3_ns (access_budget, DR28) | <= 3.4 ns (project) | 1.878 | 2.681 | 1.329 | 2.305 | 2.433 | met |
 | steps.blb15_min3_v (BLB15's least level at code 3, DR27) | - | 0.60 | 0.43 | 0.56 | 0.33 | 0.74 | - |
 | snm.snm_mv (extracted cell) | >= 140 mV | 499.6 | 446.8 | 527.5 | 397.8 | 485.0 | met |
-| model.split_err_mv (extracted column) | <= 15 mV | 8.11 | 4.81 | 24.69 | 4.40 | 5.33 | **not met** at ff (pending) |
+| model.split_err_mv (extracted column) | <= 15 mV | 8.11 | 4.81 | 24.69 | 4.40 | 5.33 | **not met** at ff (pending); met at tt, ss, sf and fs only against a column read with t_res = 0, at RBL's trip; not shown at sense enable |
 | model.pfail_ppm (stretch) | <= 1 ppm | 5e-166 | 2e-141 | 3e-245 | 4e-164 | 5e-79 | met |
 | standby.bits_ok (10 us stopped, DR1) | >= 64 bits (project) | 64 | 64 | 64 | 64 | 64 | met |
 | power_up.bits_ok | >= 12 (project) | 12 | 12 | 12 | 12 | 12 | met |
@@ -116,7 +116,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 
 | figure | limit | value | status |
 |---|---|---|---|
-| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa) | sigma <= 15 mV | sigma 7.22 mV | met |
+| offset.offset_mv, 30 fixed-seed samples at tt (extracted rt_sa; DL and DLB at VDD - 0.1 V, cut off at SAE's rise with 12 fF each as in the macro, one decision from rest; not an offset on inputs held by sources) | sigma <= 15 mV | sigma 7.22 mV | met |
 | snm.snm_mv, 30 fixed-seed samples at tt (extracted rt_cell; the project's row) | >= 140 mV | least 424.6 mV | met |
 | trim, 4 fixed-seed mismatch samples at tt (DR9), the state machine in the loop | split >= 110 mV, access <= 4.0 ns | trim.first = 0, 0, 0, 0 (code 3, 3, 3, 3); access 1.844-1.869 ns; split (BL, DL) 332-365, 224-249 mV | met |
 | energy.read_pj at tt, code 3 | <= 3.0 pJ | 6.22 pJ (by line below) | **not met** (pending) |
@@ -128,7 +128,7 @@ simulate the extracted bit cell, sense amplifier and read column, the rest as sc
 | flow: cells (with fill and taps) / logic cells / registers | - | 679 / 195 / 32 | - |
 | planted faults: bit 0's write enable cut (wflip), RDONE wired to RWL (trim search at tt), TRIM in the gap's first cycle (fsm) | each caught | wflip.bits_ok below 8; trim.fail = 1 with no split or access printed; fsm.failures 26 | caught (faults PASS) |
 | rt_cell alone (signoff/rt_cell.toml): DRC, LVS, extraction, read SNM | >= 140 mV | SNM 397.8 mV least (sf); 4.04 x 2.26 um pitch | SIGNOFF PASS |
-| rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | sigma 7.23 mV over 30 samples; 575.3 um2 | SIGNOFF PASS |
+| rt_sa alone (signoff/rt_sa.toml): DRC, LVS, extraction, offset | sigma <= 15 mV | sigma 7.23 mV over 30 samples (the offset bench's conditions above); 575.3 um2 | SIGNOFF PASS |
 | rt_col alone (signoff/rt_col.toml): DRC, LVS, extraction, col.min_step_mv with ideal drivers | >= 35 mV | 46.3-71.6 mV at the five corners; 3139.2 um2 | SIGNOFF PASS |
 
 Read energy by the lines of the architecture's energy budget (energy at tt, code 3, all Q rising,

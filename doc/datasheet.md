@@ -23,8 +23,14 @@ off; the rows not met are on signoff/pending with their reasons.
 | TRIM[2:0] | in | replica load code, 0 fastest .. 7 slowest; change it only in an idle cycle (CEN high), as the trim state machine does |
 | VDD, VSS | supply | one supply, 1.62-1.98 V |
 
-Inputs are sampled on CLK's rise: hold them steady from half a period before to half a period
-after it (the benches and the trim state machine change them on CLK's fall).
+CEN, WEN, A and D are sampled on CLK's rise (flops clocked through the macro's clock buffer).
+The window that the project uses at the macro's pins is a setup of 0.6 ns before CLK's rise and
+a hold of 0.3 ns after it (the trim state machine's constraints, flow/rt_trim.sdc); the input
+cells alone ask for setup 0.14-0.33 ns and hold 0.18 ns at the slow corner and less at the fast
+one (`sta -no_init -exit flow/macro_inputs.tcl`). The trim state machine changes CEN, WEN, A and
+D a clock-to-output after CLK's rise (400 ps in the trim bench), and TRIM on CLK's fall, only in
+idle cycles. The other macro benches change every input on CLK's fall, 2.5 ns from each rise.
+No bench drives the inputs at the window's own edges on the transistor macro.
 
 ## Timing of a read and a write
 
@@ -99,6 +105,17 @@ on the bitline, then on the data line); "elsewhere": mismatch samples and other 
 | flow_unconstrained_slow | flow.unconstrained_endpoints_slow | <= 0 | endpoints | 0 | - | - | - | - |  | met |
 | flow_unconstrained_fast | flow.unconstrained_endpoints_fast | <= 0 | endpoints | 0 | - | - | - | - |  | met |
 
+Conditions of these figures:
+- sa_offset: the offset bench holds DL and DLB at VDD - 0.1 V through switches that open at
+  SAE's rise, each line then carrying 12 fF as in the macro, and takes one decision from rest
+  (SAE low 1 ns before it). It is not an offset on inputs held by sources through the decision.
+- bitline_split and read_access: taken in the trim bench's timed read at the code that its
+  search latched at each corner, 3 / 3 / 3 / 3 / 3 at tt / ss / ff / sf / fs; the pattern and ripple run
+  at code 3.
+- model_split: met at tt, ss, sf, fs only against a column read with t_res = 0, at RBL's trip
+  (the extracted column with WL15 and RWL rising together); not shown at sense enable in the
+  macro, where t_res is 63-169 ps (replica_t_res).
+
 ## Trim procedure
 
 TRIM sets the replica bitline's load: 0 is the fastest (the least split at sense enable), 7 the
@@ -115,6 +132,15 @@ that samples start (fail: 53 cycles). The trim
 bench runs this state machine in the loop with the transistor macro (ngspice's d_cosim with
 Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 
+Conditions of the search: the trim bench runs it at each corner's own supply and temperature; in
+the run named above it latched 3 / 3 / 3 / 3 / 3 at tt / ss / ff / sf / fs (first passing code 0
+/ 0 / 0 / 0 / 0), and 3, 3, 3, 3 in 4 fixed-seed mismatch samples at tt (1.80 V, 25 C). Run it
+at 1.80 V and 25 C: the code it latches there, 3, held over the five corners (1.62-1.98 V, -40
+to 105 C): the sixteen-word pattern and the ripple bench run at code 3 and read every bit at
+each corner, and at ss (1.62 V, -40 C) seven alternating back-to-back reads at code 3 read right
+with each of 4 fixed mismatch seeds (altread). A search at 1.80 V and 25 C was run on the
+typical process only.
+
 ## Area of the drawn blocks
 
 - bit cell rt_cell: 4.55 x 2.92 um = 13.29 um2
@@ -130,6 +156,6 @@ Icarus Verilog) and prints the code it latched (`make trim CORNER=ss`).
 
 ![Read butterfly of the bit cell, tt and sf](ds_butterfly.png)
 
-![Sense amplifier offset, 30 fixed-seed samples at tt: mean 4.15 mV, sigma 7.22 mV](ds_offset.png)
+![Sense amplifier offset, 30 fixed-seed samples at tt, DL and DLB at VDD - 0.1 V cut off at SAE's rise with 12 fF each as in the macro, one decision from rest (not an offset on inputs held by sources): mean 4.15 mV, sigma 7.22 mV](ds_offset.png)
 
 ![Reads under 60 mV peak-to-peak supply ripple at ss](ds_ripple.png)

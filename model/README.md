@@ -94,6 +94,9 @@ offset than the amplifier's).
 | sf | 0.776 | 47.9 / 51.1 | 15.1 / 18.6 | 35.8 | 124 / 124, 289 / 287, 580 / 576 | 4.40 | 4e-164 | 68 |
 | fs | 0.542 | 70.4 / 55.0 | 16.1 / 21.2 | 18.6 | 60 / 62, 200 / 201, 395 / 390 | 5.33 | 5e-79 | 62 |
 
+model_split is met at tt, ss, sf and fs only against a column read with t_res = 0, at RBL's trip;
+it is not shown at sense enable in the macro, where t_res is 63-169 ps (steps).
+
 C_RBL0 at fs reads high: at 105 C the off switches leak into RBL against the probe's current.
 With the column before (K = 32 and transmission-gate switches, the CI run of d4c7ca2)
 split_err_mv was 7.97, 5.20, 18.57, 55.06 and 7.45 mV at tt, ss, ff, sf, fs.
