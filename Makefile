@@ -34,12 +34,14 @@ typ: gds
 corners: gds
 	@for c in $(CORNERS); do $(SIM) pattern --corner $$c && $(SIM) ripple --corner $$c || exit 1; done
 
-# fixed-seed mismatch runs: sense amplifier offset and cell read SNM, 30 samples at tt, and the
-# trim bench, 4 samples at tt (trim.first of each sample in its log)
+# fixed-seed mismatch runs: sense amplifier offset and cell read SNM, 30 samples at tt, the
+# trim bench, 4 samples at tt (trim.first of each sample in its log), and the back-to-back
+# reads at ss, 4 samples (altread)
 mc: gds
 	@$(SIM) offset --corner tt --samples 30
 	@$(SIM) snm --corner tt --samples 30
 	@$(SIM) trim --corner tt --samples 4
+	@$(SIM) altread --corner ss --samples 4
 
 # the trim search at one corner (make trim CORNER=ss); prints the chosen code
 trim: gds

@@ -17,9 +17,10 @@
 * read; as figures onop_min_v (the lower of ON and OP, the least over the reads and bits),
 * onop_mv and x12_mv (the largest |ON - OP| and |X1 - X2|), x_min_v and t_min_v (the least
 * level of X1 or X2, and of T). The reset's time: reset_ns, the longest from SAE's fall (50 %) to
-* ON and OP both within 20 mV of VDD (the larger over the bits, in reads 1..6, whose resets end
-* before a checked read), against window_ns, the least time from SAE's fall to its next rise.
-* The row sa_history runs it at ss with 4 fixed mismatch seeds, code 3 (signoff/sram.toml).
+* ON and OP both within 20 mV of VDD (the larger over the bits, after reads 1..6, each followed
+* by a checked read), against window_ns, the least time from SAE's fall to its next rise.
+* The rows sa_history (bits_ok) and sa_reset (onop_mv) run it at ss with 4 fixed mismatch seeds,
+* code 3 (signoff/sram.toml).
 .param per=5n code=3 tr=100p
 .param vdd=1.8
 .include ramp.inc

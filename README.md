@@ -64,7 +64,7 @@ in columns 4i..4i+3.
 | layout | `layout/sky130.py, rt_cell.py, rt_sa.py, rt_col.py, plot.py` | the kit's layers and device helpers, the three drawn blocks (GDS under build/, never committed), the pictures in doc/ |
 | sign-off | `signoff/sram.toml`, `rt_cell.toml`, `rt_sa.toml`, `rt_col.toml` | the macro's rows; each drawn block's own configuration of kind analog |
 | levels | `levels/rt_bitcol, rt_slice, rt_rowdec, rt_macro` | the array, slices, row decoder and the whole macro |
-| benches | `benches/*.sp` | plain ngspice decks, one for each row and figure of the specification, and the project's own (col, steps, power_up, wflip) |
+| benches | `benches/*.sp` | plain ngspice decks, one for each row and figure of the specification, and the project's own (col, steps, altread, power_up, wflip) |
 | faults | `tests/faults/*.patch` | deliberate test bugs that signoff applies to a copy: bit 0's write enable cut, the replica's RDONE wired to RWL, the state machine's TRIM moved inside an access |
 | trim state machine | `rtl/rt_trim.sv`; `tests/fsm/` (its bench); `flow/` (OpenROAD flow); `benches/trim_host.sv` (its host in the trim bench) | the search of the specification; its bench against a behavioural macro; synthesis, placement and routing on sky130_fd_sc_hd at the slow and fast corners |
 | model | `model/` (its README) | the replica equation with every term from a short simulation of the extracted column, offset, ripple, P_fail |
@@ -226,7 +226,7 @@ Other targets: `make gds` (draws rt_cell, rt_sa and rt_col into build/layout/), 
 and stop on SIGNOFF FAIL or ERROR), `make plots` (the pictures in doc/), `make tables` (gm/ID,
 FO4, capacitance and cell read-current tables at the five corners, into `tables/`), `make
 corners` (pattern and ripple at every corner), `make mc` (offset and SNM, 30 fixed-seed samples
-at tt, and the trim bench, 4 samples at tt), `make trim CORNER=ss` (the trim search by the state
+at tt, the trim bench, 4 samples at tt, and altread, 4 samples at ss), `make trim CORNER=ss` (the trim search by the state
 machine in the loop with the macro; prints the code it latched), `make model CORNER=tt` (the
 model's terms and the split at every code at one corner), `make fsm` (the state machine's own
 bench), `make flow` (its OpenROAD flow; slack, DRC and cell count) and `make datasheet` (after
