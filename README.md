@@ -211,7 +211,9 @@ c3c3344 for the same work; and the steps bench at tt takes as long with the four
 without them (474 against 491 CPU-s, run side by side). At the earlier speed the run would be
 about 175 CPU-minutes (an estimate: 164.3 and altread scaled by 1.7, not measured); on a 2-core
 machine as slow as this one 310 CPU-minutes would be about 155 minutes of wall clock, over CI's
-120.
+120. `.ci/run` on a clean clone of 66d44bc (comments, the Makefile's mc target and documents
+after e323976), an hour later on the same machine, gave the same figures and verdict in 44 min
+46 s and 230.7 CPU-minutes (user 13,678 s + sys 165 s): still over the budget.
 
 ## Use
 
