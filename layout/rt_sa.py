@@ -5,7 +5,8 @@
 
 Floorplan, bottom to top: VSS rail | nfet row R2 (gates up) | nfet row R1 (gates down) |
 VSS and VDD rails | pfet row P3, the precharge between the X1 and X2 resets (gates up) | pfet
-row P1 (gates down) | VDD rail. P3 and P1 face each other across one gate channel, as R2 and R1 do. Each source or
+row P1 (gates down) | VDD rail. P3 and P1 face each other across one gate channel, as R2 and
+R1 do. Each source or
 drain is brought to a met1 stub away from its row's gates, each poly contact to a met1 stub
 toward them; met2 tracks run along the eight channels between rows and rails, and met3
 jumpers join a net's channels. PREB, SAE and Q leave on met3 at the top edge; DL and DLB are

@@ -163,9 +163,10 @@ def plot_split(splits, doc):
     plt.close(fig)
 
 
-def trim_codes(run):
-    """{corner: the code that the trim search latched} from the trim bench's logs."""
-    return {c: int(printed(os.path.join(run, "spec", "trim", c, "run.log"), "code"))
+def trim_search(run, name):
+    """{corner: the trim bench's printed figure name} ('code', the code the search latched, or
+    'first', its first passing code) from the trim bench's logs."""
+    return {c: int(printed(os.path.join(run, "spec", "trim", c, "run.log"), name))
             for c in CORNERS}
 
 
@@ -191,8 +192,7 @@ def wrap_item(text):
 
 def trim_conditions(run, run_values, codes):
     """The trim procedure's paragraph on the search's conditions, from the run's own figures."""
-    firsts = {c: int(printed(os.path.join(run, "spec", "trim", c, "run.log"), "first"))
-              for c in CORNERS}
+    firsts = trim_search(run, "first")
     samples = sorted(glob.glob(os.path.join(run, "spec", "trim", "tt_sample_*", "run.log")))
     sample_codes = [int(printed(log, "code")) for log in samples]
     text = ("Conditions of the search: the trim bench runs it at each corner's own supply and "
@@ -344,7 +344,7 @@ def main(argv):
     samples = offsets(run)
     wave = read_ripple(run)
     access = read_access(run_values)
-    codes = trim_codes(run)
+    codes = trim_search(run, "code")
     col_w, col_h = area("rt_col")
     cell_w, cell_h = area("rt_cell")
     sa_w, sa_h = area("rt_sa")
