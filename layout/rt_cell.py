@@ -109,9 +109,12 @@ def half_shapes():
     # neighbour's [diff/tap.3], 0.41 tall (licon 0.12 inside it along y [licon.7])
     ptap_x = nd_x0 - 0.27 - 0.09
     r(TAP, ptap_x - 0.09, H - 0.205, ptap_x + 0.09, H + 0.205)
-    # implants: n+ over the n-diffusion, p+ round the tap (0.38 wide [psdm.2])
-    r(NSDM, nd_x0, -0.27, XN + W_PG / 2 + 0.125, H + 0.27)
-    r(PSDM, ptap_x - 0.19, H - 0.33, ptap_x + 0.19, H + 0.33)
+    # implants, 0.125 past the diffusion or tap they cover [nsd.5a, psd.5a]: n+ over the
+    # n-diffusion (its wider pull-down part gets a second n+ rectangle, drawn last), p+ round
+    # the tap. Beside the access part the n+ clears the p+ of the left neighbour's tap on the
+    # bottom edge: that tap is 0.27 from the access diffusion, so the two implants end 0.02 apart
+    r(NSDM, XN - W_PG / 2 - 0.125, -0.27, XN + W_PG / 2 + 0.125, H + 0.27)
+    r(PSDM, ptap_x - 0.215, H - 0.33, ptap_x + 0.215, H + 0.33)
 
     # ---- left p-diffusion; n-tap on the top edge, 0.27 inside it [diff/tap.3], as tall as its
     # contact (0.055 above the gate poly [poly.5]) and 0.42 long (0.12 round the contact along
@@ -121,7 +124,8 @@ def half_shapes():
     ntap_x = ntap_x0 + 0.21
     r(TAP, ntap_x0, H - HC, ntap_x0 + 0.42, H + HC)
     r(PSDM, XP - W_PU / 2 - 0.125, QP_Y - DIFF_END - 0.125, XP + W_PU / 2 + 0.125, H + 0.27)
-    r(NSDM, ntap_x0 - 0.075, H - 0.21, ntap_x0 + 0.42 + 0.075, H + 0.21)
+    # n+ 0.125 round the n-tap [nsd.5a]; it ends 0.02 from the p-diffusion's p+
+    r(NSDM, ntap_x0 - 0.125, H - 0.21, ntap_x0 + 0.42 + 0.125, H + 0.21)
     # p+ bridge between the two pull-ups' implants, which face each other 0.22 apart (under
     # the 0.38 spacing [psdm.1]); self-symmetric
     r(PSDM, XP + W_PU / 2 + 0.125, QP_Y - DIFF_END - 0.125, W - XP - W_PU / 2 - 0.125,
@@ -183,6 +187,11 @@ def half_shapes():
     # the vias on the edges are enclosed and neighbours overlap)
     r(MET2, -0.16, H / 2 - 0.16, W + 0.16, H / 2 + 0.16)
     r(MET2, -0.16, H - 0.16, W + 0.16, H + 0.16)
+
+    # ---- n+ over the pull-down part of the n-diffusion, 0.125 past its outer edge [nsd.5a];
+    # drawn last so that the indices by which the replica column (layout/rt_col.py) leaves
+    # shapes out stay those of the shapes above
+    r(NSDM, nd_x0 - 0.125, JOG_Y - 0.125, XN + W_PG / 2 + 0.125, H + 0.27)
     return s
 
 
