@@ -36,8 +36,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sky130 import (DIFF, HVTP, LI1, LI1_LABEL, LICON, MCON, MET1, MET1_LABEL, MET1_PIN,  # noqa: E402
-                    MET2, MET2_LABEL, MET2_PIN, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA)
+from sky130 import (DIFF, HVTP, IMPL_ENC, LI1, LI1_LABEL, LICON, MCON, MET1, MET1_LABEL,  # noqa: E402
+                    MET1_PIN, MET2, MET2_LABEL, MET2_PIN, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA)
 
 # --- device sizes (cells/rt_cell.spice) ---
 W_PG, L_PG = 0.42, 1.5   # access
@@ -79,6 +79,11 @@ DIFF_END = HC + 0.06                                   # diffusion past an edge 
 # VSS metal-1 line: as far from BL as its li allows (the VSS li on the top edge ends 0.17
 # from the VDD li [li.3]), to keep the bitline's coupling to it low
 X_VSS = XP - HC - 0.08 - 0.17 - HC
+# n-tap of the left half on the top edge: 0.27 from the p-diffusion [diff/tap.3], 0.42 long;
+# its n+ implant spans NTAP_NSDM in x (the precharge under a column bridges to it)
+NTAP_X0 = XP + W_PU / 2 + 0.27
+NTAP_L = 0.42
+NTAP_NSDM = (NTAP_X0 - IMPL_ENC, NTAP_X0 + NTAP_L + IMPL_ENC)
 
 
 # where a level above finds the cell's lines (x of the vertical ones, y of the horizontal ones)
@@ -113,23 +118,23 @@ def half_shapes():
     # n-diffusion (its wider pull-down part gets a second n+ rectangle, drawn last), p+ round
     # the tap. Beside the access part the n+ clears the p+ of the left neighbour's tap on the
     # bottom edge: that tap is 0.27 from the access diffusion, so the two implants end 0.02 apart
-    r(NSDM, XN - W_PG / 2 - 0.125, -0.27, XN + W_PG / 2 + 0.125, H + 0.27)
-    r(PSDM, ptap_x - 0.215, H - 0.33, ptap_x + 0.215, H + 0.33)
+    r(NSDM, XN - W_PG / 2 - IMPL_ENC, -0.27, XN + W_PG / 2 + IMPL_ENC, H + 0.27)
+    r(PSDM, ptap_x - 0.09 - IMPL_ENC, H - 0.33, ptap_x + 0.09 + IMPL_ENC, H + 0.33)
 
     # ---- left p-diffusion; n-tap on the top edge, 0.27 inside it [diff/tap.3], as tall as its
     # contact (0.055 above the gate poly [poly.5]) and 0.42 long (0.12 round the contact along
     # x [licon.7], area 0.0701 [nsd.10b])
     r(DIFF, XP - W_PU / 2, QP_Y - DIFF_END, XP + W_PU / 2, H + DIFF_END)
-    ntap_x0 = XP + W_PU / 2 + 0.27
-    ntap_x = ntap_x0 + 0.21
-    r(TAP, ntap_x0, H - HC, ntap_x0 + 0.42, H + HC)
-    r(PSDM, XP - W_PU / 2 - 0.125, QP_Y - DIFF_END - 0.125, XP + W_PU / 2 + 0.125, H + 0.27)
+    ntap_x = NTAP_X0 + NTAP_L / 2
+    r(TAP, NTAP_X0, H - HC, NTAP_X0 + NTAP_L, H + HC)
+    r(PSDM, XP - W_PU / 2 - IMPL_ENC, QP_Y - DIFF_END - IMPL_ENC, XP + W_PU / 2 + IMPL_ENC,
+      H + 0.27)
     # n+ 0.125 round the n-tap [nsd.5a]; it ends 0.02 from the p-diffusion's p+
-    r(NSDM, ntap_x0 - 0.125, H - 0.21, ntap_x0 + 0.42 + 0.125, H + 0.21)
+    r(NSDM, NTAP_NSDM[0], H - 0.21, NTAP_NSDM[1], H + 0.21)
     # p+ bridge between the two pull-ups' implants, which face each other 0.22 apart (under
     # the 0.38 spacing [psdm.1]); self-symmetric
-    r(PSDM, XP + W_PU / 2 + 0.125, QP_Y - DIFF_END - 0.125, W - XP - W_PU / 2 - 0.125,
-      H - (QP_Y - DIFF_END - 0.125))
+    r(PSDM, XP + W_PU / 2 + IMPL_ENC, QP_Y - DIFF_END - IMPL_ENC, W - XP - W_PU / 2 - IMPL_ENC,
+      H - (QP_Y - DIFF_END - IMPL_ENC))
 
     # ---- n-well and high-Vt implant over both pull-ups (self-symmetric, drawn once)
     r(NWELL, XP - W_PU / 2 - 0.18, -0.325, W - XP + W_PU / 2 + 0.18, H + 0.325)
@@ -191,7 +196,7 @@ def half_shapes():
     # ---- n+ over the pull-down part of the n-diffusion, 0.125 past its outer edge [nsd.5a];
     # drawn last so that the indices by which the replica column (layout/rt_col.py) leaves
     # shapes out stay those of the shapes above
-    r(NSDM, nd_x0 - 0.125, JOG_Y - 0.125, XN + W_PG / 2 + 0.125, H + 0.27)
+    r(NSDM, nd_x0 - IMPL_ENC, JOG_Y - IMPL_ENC, XN + W_PG / 2 + IMPL_ENC, H + 0.27)
     return s
 
 

@@ -143,9 +143,9 @@ def draw_pre(c, sizes):
         m1v(c, x, PRE["dtop"] - 0.3, PRE["vdd"] + 0.16)
         v12(c, x, PRE["vdd"])
     k.tap(c, "ntap", 1.6, 2.44, PRE["vdd"])
-    # n+ bridge to the n-tap implant on the cells' edge, as wide as that implant (0.38 spacing
-    # [nsd.1])
-    rect(c, k.NSDM, 1.44, PRE["vdd"] + 0.3, 2.11, -0.2)
+    # n+ bridge to the n-tap implant on the cells' edge (the cell's right half, turned), as wide
+    # as that implant (0.38 spacing [nsd.1])
+    rect(c, k.NSDM, W - rt_cell.NTAP_NSDM[1], PRE["vdd"] + 0.3, W - rt_cell.NTAP_NSDM[0], -0.2)
     # one p+ implant over the three devices [psd.1]
     rect(c, k.PSDM, 0.055 - k.IMPL_ENC, yedge - k.IMPL_ENC, 3.985 + k.IMPL_ENC,
          PRE["dtop"] + k.IMPL_ENC)
